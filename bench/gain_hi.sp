@@ -1,0 +1,30 @@
+gain_hi: DC gain from a bridge step, high range, choppers running
+.include ip/pocketbridgeamp.spice
+.param period=5u step=10m t_flip=60u t_end=110u average=6 range_level=1
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+
+* bridge, 2.5 kOhm legs around vdd/2, full scale from the start
+Vbcm bcm 0 {vdd/2}
+Vbp bp bcm PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Vbn bcm bn PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Rbp bp inp 2.5k
+Rbn bn inn 2.5k
+
+* clock, reset, range
+Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Rclk clk_src clk 1k
+Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
+Vrange range 0 {vdd*range_level}
+
+Xdut inp inn outp outn clk range rst_n ibias vdd 0 pocketbridgeamp
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+save v(outp) v(outn)
+tran 20n 110u 0 50n
+wrdata out.txt v(outp) v(outn)
+.endc
+.end

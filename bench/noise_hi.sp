@@ -1,0 +1,38 @@
+noise_hi: input-referred noise at 200 kHz, high range, choppers held in phase 1, bridge included
+* ngspice has no periodic noise analysis: this .noise run is an estimate.
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
+
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {vdd}
+Vsettle settle 0 0
+Vhigh hi 0 {vdd}
+
+* bridge: the signal source sits in the inp leg, 2.5 kOhm each leg
+Vbcm bcm 0 {vdd/2}
+Vsig bp bcm DC 0 AC 1
+Rbp bp inp 2.5k
+Rbn bcm inn 2.5k
+
+Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap ap an xp xn fp fn hi settle vcm vcmi vrb vdd 0 ccia_capnet
+Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
+Xchfb outn outp fp fn p1 p1b p2 p2b vdd 0 ccia_chopper
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+option sparse
+op
+let xp_error = 1000*max(abs(v(xp)-v(vcmi)), abs(v(xn)-v(vcmi)))
+echo "xp_vcmi_mv = $&xp_error"
+noise v(outp,outn) Vsig lin 1 200k 200k
+setplot noise1
+let vn = 1e9*inoise_spectrum[0]
+echo "vn_nv = $&vn"
+.endc
+.end

@@ -1,0 +1,29 @@
+thd_hi: THD at 1.6 Vppd output, 2 kHz tone, high range, choppers running
+.include ip/pocketbridgeamp.spice
+.param period=5u tone=2k amplitude=8m t_tone=20u t_window=30u range_level=1
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+
+* bridge, differential tone around vdd/2
+Vbcm bcm 0 {vdd/2}
+Vbp bp bcm SIN(0 {amplitude/2} {tone} {t_tone})
+Vbn bcm bn SIN(0 {amplitude/2} {tone} {t_tone})
+Rbp bp inp 2.5k
+Rbn bn inn 2.5k
+
+Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Rclk clk_src clk 1k
+Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
+Vrange range 0 {vdd*range_level}
+
+Xdut inp inn outp outn clk range rst_n ibias vdd 0 pocketbridgeamp
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+save v(outp) v(outn)
+tran 20n 530u 0 50n
+wrdata out.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,32 @@
+top: whole IP from a supply ramp, high range, full-scale bridge from power-up, then a step
+.include ip/pocketbridgeamp.spice
+.param period=5u step=15m t_ramp=10u t_reset=20u t_flip=150u t_end=220u average=6 full_scale=1.6
+
+* supply ramp; the bias current follows it
+Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
+Iref vdd ibias PWL(0 0 {t_ramp} 5u)
+
+* bridge, 2.5 kOhm legs around vdd/2, +7.5 mV from power-up, then -7.5 mV
+Vbcm bcm 0 PWL(0 0 {t_ramp} {vdd/2})
+Vbp bp bcm PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Vbn bcm bn PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Rbp bp inp 2.5k
+Rbn bn inn 2.5k
+
+Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Rclk clk_src clk 1k
+Vrst rst_n 0 PWL(0 0 {t_reset} 0 {t_reset+2n} {vdd})
+Vrange range 0 PWL(0 0 {t_ramp} {vdd})
+
+Xdut inp inn outp outn clk range rst_n ibias vdd 0 pocketbridgeamp
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+save v(outp) v(outn) i(Vdd) v(vdd)
+tran 20n 220u 0 50n
+wrdata out.txt v(outp) v(outn)
+let supply_power = -v(vdd)*i(Vdd)
+wrdata power.txt supply_power
+.endc
+.end

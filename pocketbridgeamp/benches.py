@@ -1,0 +1,157 @@
+"""Figures of the transient and loop-gain benches, from what each deck wrote into its run folder.
+
+Run by the sign-off tool after each deck (SIGNOFF_DIR names the run folder), or by hand:
+    python3 -m pocketbridgeamp.benches gain --dir build/run
+"""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+from pocketbridgeamp import measure
+from pocketbridgeamp.measure import MeasureError
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def deck_parameters(run_dir):
+    """The numeric .param values of the deck that ran (expressions in braces are left out)."""
+    decks = [name for name in os.listdir(run_dir) if name.endswith(".sp")] if os.path.isdir(run_dir) else []
+    if len(decks) != 1:
+        raise MeasureError(f"{run_dir}: expected one deck, found {len(decks)}")
+    values = {}
+    with open(os.path.join(run_dir, decks[0])) as handle:
+        for line in handle:
+            if not line.lower().startswith(".param"):
+                continue
+            for name, text in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", line[6:]):
+                try:
+                    values[name.lower()] = spice_number(text)
+                except MeasureError:
+                    pass
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"the deck sets no .param {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def differential(run_dir):
+    time, (outp, outn) = measure.read_columns(os.path.join(run_dir, "out.txt"), 2)
+    return time, outp - outn, outp, outn
+
+
+def figures_gain(run_dir):
+    values = deck_parameters(run_dir)
+    period, step, flip, end, average = need(values, "period", "step", "t_flip", "t_end", "average")
+    time, diff, _, _ = differential(run_dir)
+    count = int(average)
+    gain = measure.step_gain(time, diff, period, (flip - count * period, count), (end - count * period, count), step)
+    return {"gain": gain}
+
+
+def figures_offset(run_dir):
+    values = deck_parameters(run_dir)
+    period, end, average, nominal = need(values, "period", "t_end", "average", "gain_nominal")
+    time, diff, _, _ = differential(run_dir)
+    count = int(average)
+    output = measure.period_averages(time, diff, end - count * period, period, count).mean()
+    return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output}
+
+
+def figures_thd(run_dir):
+    values = deck_parameters(run_dir)
+    period, tone, window = need(values, "period", "tone", "t_window")
+    time, diff, _, _ = differential(run_dir)
+    per_cycle = round(1 / (tone * period))
+    if abs(per_cycle * period * tone - 1) > 1e-6:
+        raise MeasureError("the tone period is not a whole number of clock periods")
+    averages = measure.period_averages(time, diff, window, period, per_cycle)
+    return {"thd_db": measure.thd_db(averages, 1), "vout_ppd": float(averages.max() - averages.min())}
+
+
+def figures_stability(run_dir):
+    frequency, columns = measure.read_columns(os.path.join(run_dir, "loops.txt"), 6)
+    low = columns[0] + 1j * columns[1]
+    high = columns[2] + 1j * columns[3]
+    common = columns[4] + 1j * columns[5]
+    crossover_low, margin_low = measure.phase_margin(frequency, low)
+    crossover_cm, margin_cm = measure.phase_margin(frequency, common)
+    return {
+        "pm_lo_deg": margin_low,
+        "fc_lo_khz": crossover_low / 1e3,
+        "pm_cm_deg": margin_cm,
+        "fc_cm_khz": crossover_cm / 1e3,
+        "t_hi_6k": measure.value_at(frequency, high, 6e3),
+    }
+
+
+def figures_top(run_dir):
+    values = deck_parameters(run_dir)
+    period, step, flip, end, average, full_scale, ramp = need(
+        values, "period", "step", "t_flip", "t_end", "average", "full_scale", "t_ramp")
+    time, diff, outp, outn = differential(run_dir)
+    count = int(average)
+    gain = measure.step_gain(time, diff, period, (flip - count * period, count), (end - count * period, count), step)
+
+    # start-up on clock-period averages, from the start of the ramp to the step
+    periods = int(round(flip / period))
+    starts = period * np.arange(periods)
+    band = 0.01 * full_scale
+    settled = []
+    for side in (outp, outn):
+        averages = measure.period_averages(time, side, 0.0, period, periods)
+        final = averages[-count:].mean()
+        settled.append(measure.settle_time(starts, averages, final, band))
+
+    power_time, (power,) = measure.read_columns(os.path.join(run_dir, "power.txt"), 1)
+    watts = measure.period_averages(power_time, power, flip - count * period, period, count).mean()
+    return {"gain": gain, "startup_us": 1e6 * measure.worst(settled, "max"), "power_uw": 1e6 * watts}
+
+
+FIGURES = {
+    "gain": figures_gain,
+    "offset": figures_offset,
+    "thd": figures_thd,
+    "stability": figures_stability,
+    "top": figures_top,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pocketbridgeamp.benches")
+    parser.add_argument("kind", choices=sorted(FIGURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("error: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    try:
+        figures = FIGURES[args.kind](args.dir)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+import pytest
+
+from pocketbridgeamp import benches, measure
+from pocketbridgeamp.measure import MeasureError
+
+
+def test_period_average_removes_ripple_and_keeps_offset():
+    period = 5e-6
+    time = np.linspace(0, 20 * period, 20001)
+    value = 0.3 + 0.1 * np.sign(np.sin(2 * math.pi * time / period))
+    averages = measure.period_averages(time, value, 2 * period, period, 10)
+    assert averages == pytest.approx(np.full(10, 0.3), abs=1e-3)
+
+
+def test_period_average_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 1, 11)
+    averages = measure.period_averages(time, 2 * time, 0.25, 0.5, 1)
+    assert averages[0] == pytest.approx(1.0)
+
+
+def test_period_average_outside_the_run_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.period_averages(time, time, 0.8, 0.5, 1)
+
+
+def test_step_gain_sign_and_size():
+    period = 5e-6
+    time = np.linspace(0, 40 * period, 8001)
+    output = np.where(time < 20 * period, 0.5, -0.5) + 0.05 * np.sign(np.sin(2 * math.pi * time / period))
+    gain = measure.step_gain(time, output, period, (12 * period, 6), (32 * period, 6), 0.01)
+    assert gain == pytest.approx(100, rel=1e-3)
+    assert measure.step_gain(time, -output, period, (12 * period, 6), (32 * period, 6), 0.01) == pytest.approx(-100, rel=1e-3)
+
+
+def test_thd_of_a_known_third_harmonic():
+    phase = 2 * math.pi * np.arange(100) / 100
+    one_percent = np.sin(phase) + 0.01 * np.sin(3 * phase)
+    two_percent = np.sin(phase) + 0.02 * np.sin(3 * phase)
+    assert measure.thd_db(one_percent, 1) == pytest.approx(-40, abs=0.01)
+    assert measure.thd_db(two_percent, 1) == pytest.approx(-33.98, abs=0.01)
+
+
+def test_thd_needs_room_for_the_harmonics():
+    with pytest.raises(MeasureError):
+        measure.thd_db(np.sin(np.arange(12)), 1)
+
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    loop = two_pole(frequency, 1e4, 100.0, 1e6)
+    crossover, margin = measure.phase_margin(frequency, loop)
+    # |T| = 1 where f^2 (1 + f^2/1e12) = 1e12, f = 786 kHz; PM = 180 - 90 - atan(0.786) = 51.8 deg
+    assert crossover == pytest.approx(786.2e3, rel=0.01)
+    assert margin == pytest.approx(51.83, abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(0, 9, 200)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, -two_pole(frequency, 1e4, 100.0, 1e6))
+
+
+def test_phase_margin_needs_a_crossover():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, two_pole(frequency, 1e4, 100.0, 1e6))
+
+
+def test_settle_time_takes_the_last_excursion():
+    starts = np.arange(6) * 1e-6
+    averages = np.array([0.0, 0.5, 0.95, 1.2, 1.001, 1.0])
+    assert measure.settle_time(starts, averages, 1.0, 0.01) == pytest.approx(4e-6)
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([3.0, 7.0], "max") == 7.0
+    assert measure.worst([7.0, 3.0], "max") == 7.0
+    assert measure.worst([3.0, 7.0], "min") == 3.0
+    assert measure.worst([7.0, 3.0], "min") == 3.0
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(tmp_path / "none.txt"), 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 2\n1e-9 1 1e-9 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(garbled), 2)
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 0 2\n1e-9 1\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(str(short), 2)
+
+
+def test_deck_parameters(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.param period=5u step=10m t_flip=60u\n.param vdd=1.8 half={vdd/2}\n")
+    values = benches.deck_parameters(str(tmp_path))
+    assert values["period"] == pytest.approx(5e-6)
+    assert values["step"] == pytest.approx(0.01)
+    assert "half" not in values
+    with pytest.raises(MeasureError):
+        benches.need(values, "t_end")
+
+
+def test_gain_figures_from_a_written_run(tmp_path):
+    period = 5e-6
+    (tmp_path / "run.sp").write_text(".param period=5u step=10m t_flip=60u t_end=110u average=6\n")
+    time = np.arange(0, 110e-6 + 1e-12, 10e-9)
+    outp = 0.9 + np.where(time < 60e-6, 0.25, -0.25)
+    outn = 0.9 - np.where(time < 60e-6, 0.25, -0.25)
+    rows = np.column_stack([time, outp, time, outn])
+    np.savetxt(tmp_path / "out.txt", rows)
+    assert benches.figures_gain(str(tmp_path))["gain"] == pytest.approx(100, rel=1e-3)
