@@ -19,7 +19,7 @@ Rbp bp inp 2.5k
 Rbn bcm inn 2.5k
 
 Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap ap an xp xn fp fn hi settle vcm vcmi vrb vdd 0 ccia_capnet
+Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
 Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
 Xchfb outn outp fp fn p1 p1b p2 p2b vdd 0 ccia_chopper
 Clp outp 0 2p
@@ -28,11 +28,17 @@ Cln outn 0 2p
 .control
 option sparse
 op
-let xp_error = 1000*max(abs(v(xp)-v(vcmi)), abs(v(xn)-v(vcmi)))
+let xp_error = 0
+foreach node xp xn
+  let error = 1000*abs(v($node)-v(vcmi))
+  if error > xp_error
+    let xp_error = error
+  end
+end
 echo "xp_vcmi_mv = $&xp_error"
 noise v(outp,outn) Vsig lin 1 200k 200k
 setplot noise1
-let vn = 1e9*inoise_spectrum[0]
+let vn = 1e9*inoise_spectrum
 echo "vn_nv = $&vn"
 .endc
 .end

@@ -1,5 +1,4 @@
 stability: differential and common-mode loop gains with the choppers held in phase 1
-.param fstart=10 fstop=1g
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -21,7 +20,7 @@ Rbn bcm inn 2.5k
 
 * low range, differential loop opened between the outputs and the feedback chopper
 Xchin1 inp inn ap1 an1 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap1 ap1 an1 xp1 xn1 fp1 fn1 lo settle vcm vcmi vrb vdd 0 ccia_capnet
+Xcap1 ap1 an1 xp1 xn1 fp1 fn1 lo settle vcmi vrb vdd 0 ccia_capnet
 Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm1 cm1 vdd 0 ccia_core
 Xchfb1 outn1b outp1b fp1 fn1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp1 outp1 outp1b 1g
@@ -38,7 +37,7 @@ Vinjn injn 0 AC -0.5
 
 * high range, same break
 Xchin2 inp inn ap2 an2 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap2 ap2 an2 xp2 xn2 fp2 fn2 hi settle vcm vcmi vrb vdd 0 ccia_capnet
+Xcap2 ap2 an2 xp2 xn2 fp2 fn2 hi settle vcmi vrb vdd 0 ccia_capnet
 Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm2 cm2 vdd 0 ccia_core
 Xchfb2 outn2b outp2b fp2 fn2 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp2 outp2 outp2b 1g
@@ -52,7 +51,7 @@ Crn2 outn2 0 0.03p
 
 * low range, common-mode loop opened between the error amplifier and the top sources
 Xchin3 inp inn ap3 an3 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap3 ap3 an3 xp3 xn3 fp3 fn3 lo settle vcm vcmi vrb vdd 0 ccia_capnet
+Xcap3 ap3 an3 xp3 xn3 fp3 fn3 lo settle vcmi vrb vdd 0 ccia_capnet
 Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cmo3 cmi3 vdd 0 ccia_core
 Xchfb3 outn3 outp3 fp3 fn3 p1 p1b p2 p2b vdd 0 ccia_chopper
 Clp3 outp3 0 2p
@@ -64,11 +63,17 @@ Vinjc injc 0 AC 1
 XMload3 vdd cmo3 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 .control
-save v(outp1) v(outn1) v(outp1b) v(outn1b) v(outp2) v(outn2) v(outp2b) v(outn2b) v(cmo3) v(cmi3) v(xp1) v(xn1) v(xp2) v(vcmi)
+save v(outp1) v(outn1) v(outp1b) v(outn1b) v(outp2) v(outn2) v(outp2b) v(outn2b) v(cmo3) v(cmi3) v(xp1) v(xn1) v(xp2) v(xn2) v(vcmi)
 op
-let xp_error = 1000*max(abs(v(xp1)-v(vcmi)), abs(v(xn1)-v(vcmi)), abs(v(xp2)-v(vcmi)))
+let xp_error = 0
+foreach node xp1 xn1 xp2 xn2
+  let error = 1000*abs(v($node)-v(vcmi))
+  if error > xp_error
+    let xp_error = error
+  end
+end
 echo "xp_vcmi_mv = $&xp_error"
-ac dec 20 {fstart} {fstop}
+ac dec 20 0.01 1g
 let tlo = -(v(outp1)-v(outn1))/(v(outp1b)-v(outn1b))
 let thi = -(v(outp2)-v(outn2))/(v(outp2b)-v(outn2b))
 let tcm = -v(cmo3)/v(cmi3)

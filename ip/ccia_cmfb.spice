@@ -8,8 +8,8 @@ XCsa outp vsense sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCsb outn vsense sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * error amplifier tail, one unit of the sink bias
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=18 CORNER=tt
-XMt ct vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMt ct vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS pair, because vcm at vdd/2 leaves a PMOS pair no headroom at ss_cold
 * make size DEV=nfet_01v8 L=1 ID=1.625u GMID=20 CORNER=tt

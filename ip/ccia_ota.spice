@@ -23,11 +23,24 @@ XMp2c fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 p
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
 XMp2d fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-* folding sinks, long for low flicker noise
-* make size DEV=nfet_01v8 L=8 ID=13u GMID=18 CORNER=tt
-XMsa fa vbn vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.6 ps=64.6
-* make size DEV=nfet_01v8 L=8 ID=13u GMID=18 CORNER=tt
-XMsb fb vbn vss vss sky130_fd_pr__nfet_01v8 W=32 L=8 ad=9.28 as=9.28 pd=64.6 ps=64.6
+* folding sinks, four units of the bias reference each, long for low flicker
+* noise and at low gm/ID so that their thermal noise stays below the pair's
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsa1 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsa2 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsa3 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsa4 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsb1 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsb3 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
+XMsb4 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output chopper, NMOS half: straight on p2b, crossed on p1b
 * make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold

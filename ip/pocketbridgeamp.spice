@@ -3,7 +3,7 @@
 Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss ccia_bias
 Xclock clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss ccia_clkgen
 Xchin inp inn ap an pi1 pi1b pi2 pi2b vdd vss ccia_chopper
-Xcapnet ap an xp xn fp fn hi settle vcm vcmi vrb vdd vss ccia_capnet
+Xcapnet ap an xp xn fp fn hi settle vcmi vrb vdd vss ccia_capnet
 Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd vss ccia_core
 Xchfb outn outp fp fn pi1 pi1b pi2 pi2b vdd vss ccia_chopper
 

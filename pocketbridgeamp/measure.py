@@ -79,22 +79,29 @@ def thd_db(samples, cycles, harmonics=9):
 
 
 def phase_margin(frequency, loop_gain):
-    """Crossover frequency and phase margin of a loop gain T (positive at low frequency for negative feedback)."""
+    """Crossover frequency and phase margin of a loop gain T (positive in its band for negative feedback).
+
+    The loop gain of an AC-coupled loop is a band-pass, so the crossover is the first fall through 1 above
+    the frequency of largest |T|. A phase lag beyond 180 degrees there gives a negative margin.
+    """
     loop_gain = np.asarray(loop_gain)
     magnitude = np.abs(loop_gain)
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency: no crossover")
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency: positive feedback or wrong sign")
-    below = np.nonzero(magnitude < 1)[0]
+    phase = np.degrees(np.angle(loop_gain))
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError(f"loop gain peaks at {magnitude[peak]:.3g}: no crossover")
+    if abs(phase[peak]) > 90:
+        raise MeasureError(f"loop gain phase is {phase[peak]:.1f} deg where |T| peaks: positive feedback or wrong sign")
+    below = np.nonzero(magnitude[peak:] < 1)[0]
     if len(below) == 0:
         raise MeasureError("loop gain stays above 1 up to the last frequency")
-    k = below[0]
+    k = peak + below[0]
     fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossover = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-    phase_at = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return crossover, 180.0 + phase_at
+    step = np.degrees(np.angle(loop_gain[k] / loop_gain[k - 1]))
+    angle = phase[k - 1] + fraction * step
+    angle = (angle + 180.0) % 360.0 - 180.0
+    return crossover, 180.0 + angle if angle <= 0 else angle - 180.0
 
 
 def value_at(frequency, loop_gain, at):

@@ -69,6 +69,23 @@ def test_phase_margin_rejects_positive_feedback():
         measure.phase_margin(frequency, -two_pole(frequency, 1e4, 100.0, 1e6))
 
 
+def test_phase_margin_of_a_band_pass_loop():
+    frequency = np.logspace(-3, 9, 3000)
+    s = 1j * frequency
+    loop = two_pole(frequency, 1e4, 100.0, 1e6) * (s / 10.0) / (1 + s / 10.0)
+    crossover, margin = measure.phase_margin(frequency, loop)
+    assert crossover == pytest.approx(786.2e3, rel=0.01)
+    assert margin == pytest.approx(51.83, abs=0.3)
+
+
+def test_phase_margin_beyond_180_degrees_is_negative():
+    frequency = np.logspace(0, 9, 2000)
+    s = 1j * frequency
+    loop = 1e4 / ((1 + s / 100.0) * (1 + s / 1e4) * (1 + s / 1e4))
+    _, margin = measure.phase_margin(frequency, loop)
+    assert margin < 0
+
+
 def test_phase_margin_needs_a_crossover():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(MeasureError):

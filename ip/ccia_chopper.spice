@@ -1,0 +1,36 @@
+* ccia_chopper: low-Vt transmission-gate chopper, straight on p1 and crossed on p2
+
+* The four gates are identical and drawn the same way round (drain on a/b,
+* source on c/d), so c and d each see one p1 gate and one p2 gate and the
+* clock coupling into them matches.
+* The pfet_01v8_lvt has no model below L = 0.35, so the PMOS halves use 0.35.
+* At ss_cold the sum of both thresholds is about 1.5 V, so the worst point is
+* near 0.87 V, where both devices are barely on; that sets W, not the rails.
+
+.subckt ccia_chopper a b c d p1 p1b p2 p2b vdd vss
+
+* straight, a to c
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XN1 a p1 c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XP1 a p1b c vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+
+* straight, b to d
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XN2 b p1 d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XP2 b p1b d vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+
+* crossed, a to d
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XN3 a p2 d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XP3 a p2b d vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+
+* crossed, b to c
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XN4 b p2 c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+XP4 b p2b c vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+
+.ends ccia_chopper

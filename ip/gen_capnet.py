@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Write ip/ccia_capnet.spice: the unit-capacitor arrays, range switches, reset and Rb."""
+import pathlib
+
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715"
+INPUT_UNITS = 100
+SWITCHED_UNITS = 9
+
+
+def fet(name, drain, gate, source, body, model, width, length, call):
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return [f"* make size {call}",
+            f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} W={width:g} L={length:g} "
+            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} nf=1"]
+
+
+def capacitors(prefix, top, bottom, count):
+    return [f"XC{prefix}{index} {top} {bottom} {UNIT}" for index in range(count)]
+
+
+def side(tag, x, a, f, s):
+    lines = [f"* input capacitors, {tag} side"]
+    lines += capacitors(f"in{tag}", x, a, INPUT_UNITS)
+    lines += ["", f"* feedback capacitors, {tag} side"]
+    lines += capacitors(f"fb{tag}", x, f, 1)
+    lines += capacitors(f"sw{tag}", x, s, SWITCHED_UNITS)
+    lines += ["", f"* range switches, {tag} side"]
+    lines += fet(f"XMlon{tag}", s, "hib", f, "vss", "nfet_01v8_lvt", 16, 0.15,
+                 "SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold")
+    lines += fet(f"XMlop{tag}", s, "hi", f, "vdd", "pfet_01v8_lvt", 24, 0.35,
+                 "SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold")
+    if tag == "p":
+        lines += ["* In the high range the switched units are parked on vss, not vcm: the",
+                  "* off lvt gates to fp leak up to a microamp at ff_hot, which pulled the",
+                  "* vcm divider and with it the output common mode to the rail."]
+    lines += fet(f"XMhi{tag}", s, "hi", "vss", "vss", "nfet_01v8", 1, 0.15,
+                 "SWITCH=nfet_std L=0.15 RON=5k VCH=0:0.1 CORNER=ss_cold")
+    lines += ["", f"* reset and Rb, {tag} side"]
+    if tag == "p":
+        lines += ["* The reset switch is a standard nfet_01v8. At vcmi it still has 1.4 V",
+                  "* of gate drive, and when off it leaks less onto xp than the lvt device.",
+                  "* Rb gets its gate from a 300-finger replica in ccia_bias, so its",
+                  "* forward current is 1/300 of the replica current at every corner."]
+    lines += fet(f"XMrst{tag}", x, "settle", "vcmi", "vss", "nfet_01v8", 0.42, 0.15,
+                 "SWITCH=nfet_std L=0.15 RON=10k VCH=0.15:0.8 CORNER=ss_cold")
+    lines += fet(f"XMrb{tag}", x, "vrb", "vcmi", "vss", "nfet_01v8", 0.42, 4,
+                 "DEV=nfet_01v8 L=4 ID=12p GMID=28 CORNER=tt")
+    return lines
+
+
+def netlist():
+    lines = ["* ccia_capnet: written by ip/gen_capnet.py, edit the script and rerun it",
+             ".subckt ccia_capnet ap an xp xn fp fn hi settle vcmi vrb vdd vss",
+             "",
+             "* Every unit is its own instance so that each draws its own mismatch.",
+             "* The bottom plate (c1, metal3) faces the choppers and the range",
+             "* switches, the top plate (c0, capm) faces xp/xn.",
+             ""]
+    lines += side("p", "xp", "ap", "fp", "sp") + [""]
+    lines += side("n", "xn", "an", "fn", "sn") + [""]
+    lines += ["* complement of hi"]
+    lines += fet("XMinvp", "hib", "hi", "vdd", "vdd", "pfet_01v8", 1, 0.15,
+                 "DEV=pfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt")
+    lines += fet("XMinvn", "hib", "hi", "vss", "vss", "nfet_01v8", 0.42, 0.15,
+                 "DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt")
+    lines += ["",
+              "* estimated wire loads, plus the metal3 bottom plates on ap/an",
+              "Cwxp xp vss 20f", "Cwxn xn vss 20f",
+              "Cwfp fp vss 10f", "Cwfn fn vss 10f",
+              "Cwap ap vss 25f", "Cwan an vss 25f",
+              ".ends ccia_capnet"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = pathlib.Path(__file__).with_name("ccia_capnet.spice")
+    target.write_text(netlist())
