@@ -5,10 +5,10 @@ gain_lo: DC gain from a bridge step, low range, choppers running
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
 
-* bridge, 2.5 kOhm legs around vdd/2, full scale from the start
+* bridge, 2.5 kOhm legs around vdd/2, each leg moves a quarter of the step
 Vbcm bcm 0 {vdd/2}
-Vbp bp bcm PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
-Vbn bcm bn PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Vbp bp bcm PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
+Vbn bcm bn PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
 Rbp bp inp 2.5k
 Rbn bn inn 2.5k
 

@@ -6,10 +6,10 @@ top: whole IP from a supply ramp, high range, full-scale bridge from power-up, t
 Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
 Iref vdd ibias PWL(0 0 {t_ramp} 5u)
 
-* bridge, 2.5 kOhm legs around vdd/2, +7.5 mV from power-up, then -7.5 mV
+* bridge, 2.5 kOhm legs around vdd/2: +7.5 mV from power-up, then -7.5 mV
 Vbcm bcm 0 PWL(0 0 {t_ramp} {vdd/2})
-Vbp bp bcm PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
-Vbn bcm bn PWL(0 {step/2} {t_flip} {step/2} {t_flip+100n} {-step/2})
+Vbp bp bcm PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
+Vbn bcm bn PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
 Rbp bp inp 2.5k
 Rbn bn inn 2.5k
 

@@ -6,10 +6,10 @@
 * and current density of the devices they bias in ccia_ota.
 
 * reference diode, a quarter of a folding sink plus a trim so it carries 3.25 of 5 uA
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* make size DEV=nfet_01v8 L=8 ID=1.75u GMID=9 CORNER=tt
-XMtrim ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1.12 L=8 ad=0.325 as=0.325 pd=2.82 ps=2.82 nf=1
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* make size DEV=nfet_01v8 L=16 ID=1.75u GMID=9 CORNER=tt
+XMtrim ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2.24 L=16 ad=0.65 as=0.65 pd=5.06 ps=5.06 nf=1
 
 * vbn is the reference gate itself, joined through a short poly link
 XRlink ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=1
@@ -17,8 +17,8 @@ XRlink ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=1
 * vbp, one PMOS unit at 2 uA
 * make size DEV=pfet_01v8 L=2 ID=2u GMID=13 CORNER=tt
 XMvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-* make size DEV=nfet_01v8 L=8 ID=2u GMID=9 CORNER=tt
-XMvbps vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=1.23 L=8 ad=0.357 as=0.357 pd=3.04 ps=3.04 nf=1
+* make size DEV=nfet_01v8 L=16 ID=2u GMID=9 CORNER=tt
+XMvbps vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2.46 L=16 ad=0.713 as=0.713 pd=5.5 ps=5.5 nf=1
 
 * vbnc, cascode replica at 0.25 uA/um standing on the folding-node resistor
 * make size DEV=pfet_01v8 L=2 ID=1u GMID=13 CORNER=tt
@@ -40,8 +40,8 @@ XRtop vdd top vss sky130_fd_pr__res_high_po w=0.35 l=380
 * vcmi, one finger of the input pair at the pair's density
 * The n-well is tied to the source, as in the pair, and the source sits one
 * tail margin below vdd.
-* make size DEV=nfet_01v8 L=8 ID=2u GMID=9 CORNER=tt
-XMcmis vcmi vbn vss vss sky130_fd_pr__nfet_01v8 W=1.23 L=8 ad=0.357 as=0.357 pd=3.04 ps=3.04 nf=1
+* make size DEV=nfet_01v8 L=16 ID=2u GMID=9 CORNER=tt
+XMcmis vcmi vbn vss vss sky130_fd_pr__nfet_01v8 W=2.46 L=16 ad=0.713 as=0.713 pd=5.5 ps=5.5 nf=1
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16 CORNER=tt
 XMcmir vcmi vcmi tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XRtail vdd tail vss sky130_fd_pr__res_high_po w=0.35 l=130

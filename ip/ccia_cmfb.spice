@@ -8,8 +8,8 @@ XCsa outp vsense sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCsb outn vsense sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * error amplifier tail, one unit of the sink bias
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMt ct vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMt ct vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS pair, because vcm at vdd/2 leaves a PMOS pair no headroom at ss_cold
 * make size DEV=nfet_01v8 L=1 ID=1.625u GMID=20 CORNER=tt

@@ -23,24 +23,25 @@ XMp2c fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 p
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
 XMp2d fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
-* folding sinks, four units of the bias reference each, long for low flicker
-* noise and at low gm/ID so that their thermal noise stays below the pair's
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsa1 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsa2 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsa3 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsa4 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsb1 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsb3 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* make size DEV=nfet_01v8 L=8 ID=3.25u GMID=9 CORNER=tt
-XMsb4 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding sinks, four units of the bias reference each, at low gm/ID so that
+* their thermal noise stays below the pair's, and long for low flicker noise and
+* a low output conductance, which turns the cascodes' mismatch into offset
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsa1 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsa2 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsa3 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsa4 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsb1 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsb3 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+XMsb4 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output chopper, NMOS half: straight on p2b, crossed on p1b
 * make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
@@ -52,11 +53,11 @@ XMna2 fa p1b nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 * make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
 XMnb2 fb p1b na vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascodes, 40 um2 each for the residual offset
-* make size DEV=nfet_01v8 L=2 ID=5u GMID=20 CORNER=tt
-XMca o1a vbnc na vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* make size DEV=nfet_01v8 L=2 ID=5u GMID=20 CORNER=tt
-XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* NMOS cascodes, 160 um2 each: their Vgs mismatch is not chopped and sets most of the residual offset
+* make size DEV=nfet_01v8 L=4 ID=5u GMID=24 CORNER=tt
+XMca o1a vbnc na vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* make size DEV=nfet_01v8 L=4 ID=5u GMID=24 CORNER=tt
+XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * top current sources, gate from the common-mode loop
 * make size DEV=pfet_01v8 L=2 ID=5u GMID=16 CORNER=ss_cold
