@@ -1,13 +1,14 @@
 * ccia_chopper: low-Vt transmission-gate chopper, straight on p1 and crossed on p2
 
+.subckt ccia_chopper a b c d p1 p1b p2 p2b vdd vss
+
 * The four gates are identical and drawn the same way round (drain on a/b,
 * source on c/d), so c and d each see one p1 gate and one p2 gate and the
 * clock coupling into them matches.
-* The pfet_01v8_lvt has no model below L = 0.35, so the PMOS halves use 0.35.
-* At ss_cold the sum of both thresholds is about 1.5 V, so the worst point is
-* near 0.87 V, where both devices are barely on; that sets W, not the rails.
-
-.subckt ccia_chopper a b c d p1 p1b p2 p2b vdd vss
+* At ss_cold the two low thresholds add up to about 1.5 V, so the worst point
+* is near 0.87 V, where both devices are barely on. That point sets W.
+* The PMOS halves use L = 0.35 because the kit has no pfet_01v8_lvt model
+* below that length.
 
 * straight, a to c
 * make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
