@@ -121,9 +121,14 @@ def figures_top(run_dir):
         final = averages[-count:].mean()
         settled.append(measure.settle_time(starts, averages, final, band))
 
+    # ripple of the settled output, chopper glitches included
+    window = (time >= flip - count * period) & (time <= flip)
+    ripple = diff[window].max() - diff[window].min()
+
     power_time, (power,) = measure.read_columns(os.path.join(run_dir, "power.txt"), 1)
     watts = measure.period_averages(power_time, power, flip - count * period, period, count).mean()
-    return {"gain": gain, "startup_us": 1e6 * measure.worst(settled, "max"), "power_uw": 1e6 * watts}
+    return {"gain": gain, "startup_us": 1e6 * measure.worst(settled, "max"), "power_uw": 1e6 * watts,
+            "ripple_mvpp": 1e3 * ripple}
 
 
 FIGURES = {

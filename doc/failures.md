@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the design.
+
+## Amplifier core
+
+**Outputs stuck at the supply with a PMOS common-mode error amplifier.** The error amplifier compared the sensed output common mode with vcm (vdd/2) on a PMOS pair. With |Vth| near 1 V that pair had no Vsg left at 1.8 V, the loop starved the top sources and both outputs went to vdd. Fixed with an NMOS pair whose sense-side drain is the diode of the top sources.
+
+**No room for the PMOS cascode gate at ss_cold.** Cascodes and top sources of W = 10 um, L = 4 um needed a Vsg of 1.25 V to 1.35 V, which left vbpc below 0 V at 1.62 V. Fixed with W = 20 um, L = 2 um devices of the same area.
+
+**The first stage collapsed at ss_cold with a single-device sink.** A sink drawn as one W = 8 um device, mirrored from a W = 2 um reference, did not carry four times the reference current, and the top sources fell into triode. Fixed by drawing every sink as four instances of the reference device.
+
+**Folding sinks set the noise.** At gm/ID near 20 the sinks gave 27 nV/rtHz each, input-referred, and noise_hi read 45.5 nV/rtHz at tt. Fixed by running them at gm/ID near 9 (W/L = 0.25 units); noise_hi then read 36 nV/rtHz at tt.
+
+**The residual offset missed at 60 uV (3 sigma).** A 1 mV step on one NMOS cascode gate moved the input offset by 13.7 uV, because the sinks' output conductance (0.97 uS a side) turned the unchopped cascode mismatch into current. Fixed with sinks of L = 16 um and NMOS cascodes of 160 um2; offset_hi then read -46 uV to +46 uV (3 sigma of 30 samples).
+
+## Capacitor network and bias
+
+**Output common mode pulled to the rail at ff_hot.** In the high range the nine switched units were parked on vcm, and the off low-Vt range switches between them and the feedback plates leaked enough at 85 C to lift the 1 uA vcm divider, and with it the output common mode, until the loop railed. Fixed by parking the units on vss through a standard nfet; vcm now feeds only gates.
+
+**PMOS pseudo-resistors could not be biased at 0.2 V.** Their gate cannot go below vss with |Vth| near 1.1 V. Fixed with NMOS pseudo-resistors and an NMOS replica that sets vrb above vcmi.
+
+**An L = 1 um pseudo-resistor spread by 2.8 times over corners.** Drain-induced barrier lowering differs between the replica (Vds of 0.4 V) and Rb (Vds near 0), and its weight changes with temperature. Fixed with L = 4 um and replica fingers of exactly the Rb width.
+
+**A series stack of pseudo-resistors was set by leakage at its inner nodes.** Fixed with one device a side.
+
+**Narrow PMOS mirrors drifted by up to 1.7 times over corners.** Widths under 0.84 um follow the narrow-width effect. Fixed with a stack of W = 1 um, L = 20 um devices.
+
+**Top sources with 0.14 V of Vsd at ss_cold.** The replica's margin resistor was too short; it is now 0.35 um by 380 um, for 0.23 V.
+
+## Choppers and clock generator
+
+**pfet_01v8_lvt below L = 0.35 um has no model.** The PMOS halves of the low-Vt gates use L = 0.35 um.
+
+**Low-Vt gates of 1 um to 3 um read 10 kOhm to 80 kOhm near 0.85 V at ss_cold.** Both thresholds with body effect nearly fill 1.62 V. The gates are now nfet W = 16 um and pfet W = 24 um, 946 Ohm at worst.
+
+**Phase skew of 1.1 ns at ss_cold.** The splitter's inverter and pass gate were fed from a slow delay node and switched at different levels. Two small inverters now sharpen the edge first.
+
+**Dead time of 18 ns at tt.** The first delay stage was too slow (L = 4 um, 18 fF). It is now L = 2.1 um with 8 fF, 3.6 ns to 8.5 ns over the corners.
+
+## Benches
+
+**THD read -53 dB at ss_cold in the high range.** Integration error at ngspice's default reltol, not the circuit: the same run read -77.4 dB at reltol = 1e-4 and -77.3 dB at 2e-5, while a 10 ns step limit alone read -59.6 dB. Every simulation now runs at reltol = 1e-4, which also moved gain_hi at ss_cold from 98.92 to 99.07.
+
+**Gain read 198 in the first gain run.** Each bridge leg moved by half the step, so the differential input moved by twice the step. Each leg now moves by a quarter of the step.
+
+**Clock-generator dead times off by 0.7 ns.** A 1 ns step limit misplaced the crossings; the bench uses 0.1 ns.
