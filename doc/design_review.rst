@@ -80,3 +80,46 @@ First review
      - minor
      - Set by ccia_bias; see the operating-point bench.
      - bench ota_op
+
+R6 was run once outside CI at tt: gain_hi read 99.685 with 0 Ohm legs and 99.167 with 2.5 kOhm
+legs (schematic, reltol 1e-3 for the 0 Ohm run and 1e-4 for the other), so the source-impedance term
+is about -0.5 %, larger than the -0.15 % of the corrected estimate. The model must carry the
+measured term.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Reset release with the bridge at full scale traps the chopped bridge voltage on Cin, so the
+       output settles at different levels in the two phases. It held for the plan: with the input
+       and feedback choppers on the free-running phases the top bench at tt read 616 mVppd of
+       ripple where the design reads 101 mVppd, while the period-averaged gain stayed right.
+     - serious
+     - ccia_clkgen closes all four gates of CHin and CHfb while settle is high and keeps CHout's
+       phases running. The top bench starts with the bridge at +7.5 mV from power-up. The control
+       logic must raise settle on every range change as well.
+     - row reset_charge (top.ripple_mvpp at most 340 mVppd) at every corner, and its planted fault
+       reset_trap
+   * - S2
+     - The residual offset depends on the clock's duty cycle, which had no tolerance. It held:
+       with a 1 mV offset placed on the input pair, the offset bench at 50.2 % read 5.0 uV, the
+       (2D - 1) Ctot/Cin of the case.
+     - serious
+     - clk duty is 50 % within 0.2 %, about 5 uV (1 sigma) in the offset budget. The offset bench
+       runs at 50.2 %.
+     - row offset_hi (30 samples at 50.2 % duty)
+   * - S3
+     - PMOS pseudo-resistors at 0.2 V cannot be biased to 1 to 5 GOhm, because their gate cannot go
+       below vss. It held for the plan.
+     - serious
+     - NMOS pseudo-resistors, with vrb generated above vcmi by an NMOS replica in ccia_bias.
+     - bench rb, rows rb_low and rb_high at every corner

@@ -120,14 +120,14 @@ XCswp7 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCswp8 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
 * range switches, p side
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XMlonp sp hib fp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XMlopp sp hi fp vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 * In the high range the switched units are parked on vss, not vcm: the
 * off lvt gates to fp leak up to a microamp at ff_hot, which pulled the
 * vcm divider and with it the output common mode to the rail.
-* make size SWITCH=nfet_std L=0.15 RON=5k VCH=0:0.1 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
 XMhip sp hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * reset and Rb, p side
@@ -135,9 +135,9 @@ XMhip sp hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 * of gate drive, and when off it leaks less onto xp than the lvt device.
 * Rb gets its gate from a 300-finger replica in ccia_bias, so its
 * forward current is 1/300 of the replica current at every corner.
-* make size SWITCH=nfet_std L=0.15 RON=10k VCH=0.15:0.8 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=400k VCH=0.15:0.8 CORNER=ss_cold
 XMrstp xp settle vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* make size DEV=nfet_01v8 L=4 ID=12p GMID=28 CORNER=tt
+* make size DEV=nfet_01v8 L=4 ID=12p GMID=26.48 CORNER=tt
 XMrbp xp vrb vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * input capacitors, n side
@@ -255,21 +255,21 @@ XCswn7 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCswn8 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
 * range switches, n side
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XMlonn sn hib fn vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XMlopn sn hi fn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-* make size SWITCH=nfet_std L=0.15 RON=5k VCH=0:0.1 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
 XMhin sn hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * reset and Rb, n side
-* make size SWITCH=nfet_std L=0.15 RON=10k VCH=0.15:0.8 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=400k VCH=0.15:0.8 CORNER=ss_cold
 XMrstn xn settle vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* make size DEV=nfet_01v8 L=4 ID=12p GMID=28 CORNER=tt
+* make size DEV=nfet_01v8 L=4 ID=12p GMID=26.48 CORNER=tt
 XMrbn xn vrb vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * complement of hi
-* make size DEV=pfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt
+* make size DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt
 XMinvp hib hi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * make size DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt
 XMinvn hib hi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

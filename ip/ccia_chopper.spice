@@ -11,27 +11,27 @@
 * below that length.
 
 * straight, a to c
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XN1 a p1 c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XP1 a p1b c vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * straight, b to d
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XN2 b p1 d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XP2 b p1b d vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * crossed, a to d
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XN3 a p2 d vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XP3 a p2b d vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 * crossed, b to c
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XN4 b p2 c vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
+* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
 XP4 b p2b c vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 
 .ends ccia_chopper

@@ -2,93 +2,93 @@
 .subckt ccia_ota xp xn outp outn p1 p1b p2 p2b vtop vbp vbn vbnc vbpc vdd vss
 
 * tail, 8 units of the bias PMOS
-* make size DEV=pfet_01v8 L=2 ID=16u GMID=12 CORNER=ss_cold
+* make size DEV=pfet_01v8 L=2 ID=16u GMID=15.5 CORNER=ss_cold
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * input pair, four fingers a side for a common-centroid layout
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp1a fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp1b fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp1c fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp1d fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp2a fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp2b fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp2c fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-* make size DEV=pfet_01v8 L=1 ID=2u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
 XMp2d fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * folding sinks, four units of the bias reference each, at low gm/ID so that
 * their thermal noise stays below the pair's, and long for low flicker noise and
 * a low output conductance, which turns the cascodes' mismatch into offset
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsa1 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsa2 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsa3 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsa4 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb1 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb3 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=9 CORNER=tt
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb4 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output chopper, NMOS half: straight on p2b, crossed on p1b
-* make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
 XMna1 fa p2b na vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
 XMnb1 fb p2b nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
 XMna2 fa p1b nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=nfet_std L=0.15 RON=2k VCH=0:0.5 CORNER=ss_cold
+* make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
 XMnb2 fb p1b na vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS cascodes, 160 um2 each: their Vgs mismatch is not chopped and sets most of the residual offset
-* make size DEV=nfet_01v8 L=4 ID=5u GMID=24 CORNER=tt
+* make size DEV=nfet_01v8 L=4 ID=5u GMID=19.6 CORNER=tt
 XMca o1a vbnc na vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* make size DEV=nfet_01v8 L=4 ID=5u GMID=24 CORNER=tt
+* make size DEV=nfet_01v8 L=4 ID=5u GMID=19.6 CORNER=tt
 XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * top current sources, gate from the common-mode loop
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=16 CORNER=ss_cold
+* make size DEV=pfet_01v8 L=2 ID=5u GMID=15.5 CORNER=ss_cold
 XMta ta vtop vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=16 CORNER=ss_cold
+* make size DEV=pfet_01v8 L=2 ID=5u GMID=15.5 CORNER=ss_cold
 XMtb tb vtop vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * output chopper, PMOS half: straight on p2, crossed on p1
-* make size SWITCH=pfet_lvt L=0.35 RON=2k VCH=1.2:1.8 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpa1 ta p2 pa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.35 RON=2k VCH=1.2:1.8 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpb1 tb p2 pb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.35 RON=2k VCH=1.2:1.8 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpa2 ta p1 pb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.35 RON=2k VCH=1.2:1.8 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpb2 tb p1 pa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascodes
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=2 ID=5u GMID=13 CORNER=tt
 XMqa o1a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=20 CORNER=tt
+* make size DEV=pfet_01v8 L=2 ID=5u GMID=13 CORNER=tt
 XMqb o1b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * second stage
-* make size DEV=nfet_01v8 L=1 ID=10u GMID=15 CORNER=tt
+* make size DEV=nfet_01v8 L=1 ID=10u GMID=16.5 CORNER=tt
 XMda outp o1a vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* make size DEV=nfet_01v8 L=1 ID=10u GMID=15 CORNER=tt
+* make size DEV=nfet_01v8 L=1 ID=10u GMID=16.5 CORNER=tt
 XMdb outn o1b vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* make size DEV=pfet_01v8 L=2 ID=10u GMID=12 CORNER=ss_cold
+* make size DEV=pfet_01v8 L=2 ID=10u GMID=15.5 CORNER=ss_cold
 XMla outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* make size DEV=pfet_01v8 L=2 ID=10u GMID=12 CORNER=ss_cold
+* make size DEV=pfet_01v8 L=2 ID=10u GMID=15.5 CORNER=ss_cold
 XMlb outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * Miller compensation with nulling resistors

@@ -27,15 +27,15 @@ def side(tag, x, a, f, s):
     lines += capacitors(f"sw{tag}", x, s, SWITCHED_UNITS)
     lines += ["", f"* range switches, {tag} side"]
     lines += fet(f"XMlon{tag}", s, "hib", f, "vss", "nfet_01v8_lvt", 16, 0.15,
-                 "SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold")
+                 "SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
     lines += fet(f"XMlop{tag}", s, "hi", f, "vdd", "pfet_01v8_lvt", 24, 0.35,
-                 "SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold")
+                 "SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
     if tag == "p":
         lines += ["* In the high range the switched units are parked on vss, not vcm: the",
                   "* off lvt gates to fp leak up to a microamp at ff_hot, which pulled the",
                   "* vcm divider and with it the output common mode to the rail."]
     lines += fet(f"XMhi{tag}", s, "hi", "vss", "vss", "nfet_01v8", 1, 0.15,
-                 "SWITCH=nfet_std L=0.15 RON=5k VCH=0:0.1 CORNER=ss_cold")
+                 "SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold")
     lines += ["", f"* reset and Rb, {tag} side"]
     if tag == "p":
         lines += ["* The reset switch is a standard nfet_01v8. At vcmi it still has 1.4 V",
@@ -43,9 +43,9 @@ def side(tag, x, a, f, s):
                   "* Rb gets its gate from a 300-finger replica in ccia_bias, so its",
                   "* forward current is 1/300 of the replica current at every corner."]
     lines += fet(f"XMrst{tag}", x, "settle", "vcmi", "vss", "nfet_01v8", 0.42, 0.15,
-                 "SWITCH=nfet_std L=0.15 RON=10k VCH=0.15:0.8 CORNER=ss_cold")
+                 "SWITCH=nfet_std L=0.15 RON=400k VCH=0.15:0.8 CORNER=ss_cold")
     lines += fet(f"XMrb{tag}", x, "vrb", "vcmi", "vss", "nfet_01v8", 0.42, 4,
-                 "DEV=nfet_01v8 L=4 ID=12p GMID=28 CORNER=tt")
+                 "DEV=nfet_01v8 L=4 ID=12p GMID=26.48 CORNER=tt")
     return lines
 
 
@@ -61,7 +61,7 @@ def netlist():
     lines += side("n", "xn", "an", "fn", "sn") + [""]
     lines += ["* complement of hi"]
     lines += fet("XMinvp", "hib", "hi", "vdd", "vdd", "pfet_01v8", 1, 0.15,
-                 "DEV=pfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt")
+                 "DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt")
     lines += fet("XMinvn", "hib", "hi", "vss", "vss", "nfet_01v8", 0.42, 0.15,
                  "DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt")
     lines += ["",
