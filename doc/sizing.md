@@ -11,9 +11,9 @@ make charts DEV=nfet_01v8 L=0.5 CORNER=tt
 make charts-all
 ```
 
-`make charts` writes `build/charts/nfet_01v8_L0.5_tt.csv` and a PNG beside it. `make charts-all` builds every line of `sizing/chart_set.txt` at every corner of `signoff/corners.toml` (tt, ss_cold and ff_hot), switch tables included. Each line of that file names a device, or a switch table (switch_lvt, switch_std), and a length. All lengths of a device at one corner share one ngspice run, because loading the kit's models takes longer than the sweeps. A table is rebuilt only when it is missing or older than `pocketbridgeamp/gmid.py` or the corners file. The runs go two at a time (`CHART_JOBS`), each on one thread. The whole set of 66 tables took about 200 CPU seconds (1 min 41 s wall clock) on our shared 8-core machine.
+`make charts` writes `build/charts/nfet_01v8_L0.5_tt.csv` and a PNG beside it. `make charts-all` builds every line of `sizing/chart_set.txt` at every corner of `signoff/corners.toml` (tt, ss_cold and ff_hot), switch tables included. Each line of that file names a device, or a switch table (switch_lvt, switch_std), and a length. Up to four lengths of a device at one corner share one ngspice run, because loading the kit's models takes longer than the sweeps. With eight in one run, a long device that could not follow the strong-inversion feed left the short pfet's servo unconverged at ff_hot. A table is rebuilt only when it is missing or older than `pocketbridgeamp/gmid.py` or the corners file. The runs go two at a time (`CHART_JOBS`, which CI raises to the number of cores), each on one thread. The whole set of 81 tables took about 4 CPU minutes (45 s wall clock with `CHART_JOBS=8`).
 
-The bench in each deck holds the drain at 0.9 V from a voltage source (|V_DS| = 0.9 V, so a PMOS drain sits 0.9 V below the corner's vdd) and feeds it W x 10^x A from a current source. An ideal controlled source drives the gate until the holding source carries no current. The sweep runs x from -4 down to -10 in 20 steps a decade with W = 2 um. It starts in strong inversion because at 0.1 nA the simulator's gmin stepping can push the servo onto a false operating point. The gate is limited to 2.2 V from the source, so a long device that cannot carry the top densities at that drive leaves the servo, and the table stops at the last density it held (about 2e-5 A/um for pfet_01v8 at L = 2 um).
+The bench in each deck holds the drain at 0.9 V from a voltage source (|V_DS| = 0.9 V, so a PMOS drain sits 0.9 V below the corner's vdd) and feeds it W x 10^x A from a current source. An ideal controlled source drives the gate until the holding source carries no current. The sweep runs x from -4 down to -11.5 in 20 steps a decade with W = 2 um, with gmin at 1e-15 S so that the weakest feeds of tens of fA are not swamped. It starts in strong inversion because at the weak end the simulator's gmin stepping can push the servo onto a false operating point. The gate is limited to 2.2 V from the source, so a long device that cannot carry the top densities at that drive leaves the servo. A short device at ff_hot leaks more than the weakest feed. The table keeps the longest run of densities that the servo held.
 
 The columns are computed as follows.
 
@@ -51,7 +51,13 @@ $ make size SWITCH=tg_lvt L=0.15 RON=1k VCH=0.3:1.3 CORNER=ss_cold
 Wn 26 um, Wp 26 um, worst Ron*W 2.588e+04 Ohm*um at 0.87 V, Ron 995.3 Ohm
 ```
 
-SWITCH is one of nfet_lvt, pfet_lvt, tg_lvt, nfet_std, pfet_std and tg_std. The tool takes the largest R_on x W over the channel range VCH, divides it by RON and rounds the width up on the grid above. A transmission gate gets Wn = Wp. The line also gives the channel voltage of the worst point and R_on there at the chosen width. For comparison, tg_std needs 1335 um for the same call, because its two devices are both nearly off around 0.9 V at ss_cold.
+SWITCH is one of nfet_lvt, pfet_lvt, tg_lvt, nfet_std, pfet_std and tg_std. The tool takes the largest R_on x W over the channel range VCH, divides it by RON and rounds the width up on the grid above. A transmission gate gets Wn = Wp, unless RATIO=Wp/Wn is given, in which case its R_on x Wn comes from the nfet and pfet columns in parallel. The line also gives the channel voltage of the worst point and R_on there at the chosen width. For comparison, tg_std needs 1335 um for the same call, because its two devices are both nearly off around 0.9 V at ss_cold.
+
+Note that the tables are measured at W = 2 um, and wide low-Vt gates do better than that. The chopper's gates (nfet 16 um, pfet 24 um) carry the call `SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5`, which gives their widths, while the switch_ron bench measures 946 Ohm on them at ss_cold.
+
+## Calls in the netlists
+
+Every transistor in ip/ has the call that gives its drawn width on the line above it, and `tests/test_sizing_calls.py` runs each call against the tables and holds the result to the drawn width within 5 % (or 0.05 um). Amplifier devices are sized in the device form at the corner named in the call. Digital gates in the clock generator and every switch use the switch form, where RON is the drive near the rail (VCH=0:0.2 for an nfet, the top 0.2 V for a pfet) or across the switch's working range.
 
 ## Errors
 
@@ -59,11 +65,11 @@ The tool stops with one line on stderr and a non-zero exit when a table is missi
 
 ## Tests
 
-`tests/test_gmid.py` runs ngspice on nfet_01v8 at L = 0.5 um and tt and checks four known answers from "Transconductance and gm/ID". It builds the table first when the table is missing or older than the tool. The broken tables it feeds the tool are in `tests/cases/gmid_*.csv`.
+`tests/test_gmid.py` (pytest) runs ngspice on nfet_01v8 at L = 0.5 um and tt and checks four known answers from "Transconductance and gm/ID". It builds the table first when the table is missing or older than the tool. The broken tables it feeds the tool are in `tests/cases/gmid_*.csv`.
 
 | Known answer | Reference | Measured |
 |---|---|---|
 | g_m/I_D at 2.77 uA/um | 15 (within 0.3) | 15.00 |
 | g_m of 2.4 um at 6.667 uA, current-fed | 100 uS (within 2 %) | 100.3 uS |
-| weak-inversion plateau | 26.4 1/V (within 0.5) | 26.2 1/V |
+| weak-inversion plateau | 26.4 1/V (within 0.5) | 26.5 1/V |
 | W = 8 um against W = 2 um at equal density | 1.4 % to 4.3 % above (within 6 %) | 0.6 % to 4.3 % above |
