@@ -36,9 +36,10 @@ foreach node xp xn
   end
 end
 echo "xp_vcmi_mv = $&xp_error"
-noise v(outp,outn) Vsig lin 1 200k 200k
+noise v(outp,outn) Vsig lin 1 200k 200k 1
 setplot noise1
 let vn = 1e9*inoise_spectrum
 echo "vn_nv = $&vn"
+print all > noise_parts.txt
 .endc
 .end

@@ -5,6 +5,7 @@ Run by the sign-off tool after each deck (SIGNOFF_DIR names the run folder), or 
 """
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -131,7 +132,43 @@ def figures_top(run_dir):
             "ripple_mvpp": 1e3 * ripple}
 
 
+NOISE_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
+
+
+def noise_shares(path):
+    """Each device's share of the output noise, from ngspice's 'print all' of the noise1 plot."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file; did the noise run write it?")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: not a number in '{line.strip()}'") from None
+    if "inoise_spectrum" not in values:
+        raise MeasureError(f"{path}: no inoise_spectrum")
+    devices = {name[len("onoise."):]: value for name, value in values.items()
+               if name.startswith("onoise.") and name.rsplit(".", 1)[-1] not in NOISE_PARTS}
+    total = math.fsum(value ** 2 for value in devices.values())
+    if total <= 0:
+        raise MeasureError(f"{path}: no device noise")
+    gain = math.sqrt(total) / values["inoise_spectrum"]
+    shares = sorted(((value / gain, value ** 2 / total, name) for name, value in devices.items()), reverse=True)
+    return values["inoise_spectrum"], shares
+
+
+def figures_noise(run_dir):
+    inoise, shares = noise_shares(os.path.join(run_dir, "noise_parts.txt"))
+    for density, share, name in shares[:8]:
+        print(f"# {name}: {1e9 * density:.2f} nV/rtHz input-referred, {100 * share:.1f} %")
+    return {"largest_share_pct": 100 * shares[0][1]}
+
+
 FIGURES = {
+    "noise": figures_noise,
     "gain": figures_gain,
     "offset": figures_offset,
     "thd": figures_thd,

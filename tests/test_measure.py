@@ -137,3 +137,35 @@ def test_gain_figures_from_a_written_run(tmp_path):
     rows = np.column_stack([time, outp, time, outn])
     np.savetxt(tmp_path / "out.txt", rows)
     assert benches.figures_gain(str(tmp_path))["gain"] == pytest.approx(100, rel=1e-3)
+
+
+def write_noise(path, first, second):
+    path.write_text("frequency = 2e5\ninoise_spectrum = 5e-9\nonoise_spectrum = 5e-7\n"
+                    f"onoise.m.xa.msky130_fd_pr__nfet_01v8 = {first}\n"
+                    "onoise.m.xa.msky130_fd_pr__nfet_01v8.id = 1e-9\n"
+                    f"onoise.r.xb.rbody = {second}\n")
+
+
+def test_noise_shares_in_both_orders(tmp_path):
+    parts = tmp_path / "noise_parts.txt"
+    write_noise(parts, "3e-7", "4e-7")
+    inoise, shares = benches.noise_shares(str(parts))
+    assert inoise == pytest.approx(5e-9)
+    assert [round(share, 3) for _, share, _ in shares] == [0.64, 0.36]
+    assert shares[0][0] == pytest.approx(4e-9)
+    write_noise(parts, "4e-7", "3e-7")
+    _, shares = benches.noise_shares(str(parts))
+    assert shares[0][2] == "m.xa.msky130_fd_pr__nfet_01v8"
+    assert shares[0][1] == pytest.approx(0.64)
+
+
+def test_noise_shares_refuse_bad_files(tmp_path):
+    with pytest.raises(MeasureError):
+        benches.noise_shares(str(tmp_path / "none.txt"))
+    parts = tmp_path / "noise_parts.txt"
+    write_noise(parts, "3e-7", "x")
+    with pytest.raises(MeasureError):
+        benches.noise_shares(str(parts))
+    parts.write_text("frequency = 2e5\nonoise_spectrum = 5e-7\n")
+    with pytest.raises(MeasureError):
+        benches.noise_shares(str(parts))
