@@ -81,10 +81,10 @@ First review
      - Set by ccia_bias; see the operating-point bench.
      - bench ota_op
 
-R6 was run once outside CI at tt: gain_hi read 99.685 with 0 Ohm legs and 99.167 with 2.5 kOhm
-legs (schematic, reltol 1e-3 for the 0 Ohm run and 1e-4 for the other), so the source-impedance term
-is about -0.5 %, larger than the -0.15 % of the corrected estimate. The model must carry the
-measured term.
+R6 was run once outside CI, at tt on the schematic netlists: gain_hi read 99.89 with 0 Ohm legs and
+99.29 with the bench's 2.5 kOhm legs, so the source-impedance term is -0.60 %, four times the
+-0.15 % of the corrected estimate and close to the first one. The model must carry the measured
+term.
 
 Second review
 -------------

@@ -68,6 +68,24 @@ benches at the corners and holds every figure to the specification. Only a run w
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which `make test` prints.
 
+## Blocks
+
+| Block | Ports | What it does |
+|---|---|---|
+| ccia_chopper | a b c d p1 p1b p2 p2b vdd vss | four low-Vt transmission gates, a-c and b-d on p1, a-d and b-c on p2; used as CHin and CHfb |
+| ccia_capnet | ap an xp xn fp fn hi settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus 9 switched units, NMOS pseudo-resistors and reset switches to vcmi |
+| ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop |
+| ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors |
+| ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources |
+| ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
+| ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
+
+While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
+are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
+charge is trapped when settle falls. In the high range the nine switched feedback units are parked on
+vss. The output chopper is make-before-break: its NMOS half runs on p2b and p1b and its PMOS half on
+p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
+
 ## Ports
 
 | Port | Direction | Description |
