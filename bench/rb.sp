@@ -5,7 +5,7 @@ Ibias vdd ibias 5u
 Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
 Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
 
-* settle low, high range, plates held at vcm
+* settle low, high range, plates held at vdd/2
 Vsettle settle 0 0
 Vhi hi 0 {vdd}
 Vap ap 0 {vdd/2}
