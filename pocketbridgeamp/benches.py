@@ -12,21 +12,14 @@ import sys
 
 import numpy as np
 
-from pocketbridgeamp import measure
+from pocketbridgeamp import measure, spice
 from pocketbridgeamp.measure import MeasureError
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-
-
 def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise MeasureError(f"'{text}' is not a SPICE number")
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SUFFIXES[match.group(2).lower()]
-    return value
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def deck_parameters(run_dir):

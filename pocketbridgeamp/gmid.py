@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pocketbridgeamp import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS_FILE = ROOT / "signoff" / "corners.toml"
@@ -56,10 +58,6 @@ GROUP_SIZE = 4
 NGSPICE_TIMEOUT = 300
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 class SizingError(Exception):
     pass
 
@@ -67,11 +65,10 @@ class SizingError(Exception):
 # inputs
 
 def parse_value(text, name):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         str(text).strip().lower())
-    if not match:
-        raise SizingError(f"{name}={text} is not a number (examples: 100u, 6.667e-6, 1k)")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise SizingError(f"{name}={text} is not a number (examples: 100u, 6.667e-6, 1k)") from None
 
 
 def length_name(length):
