@@ -24,82 +24,53 @@ Cln outn 0 2p
 
 .control
 op
-let worst = 1e6
-let margin_xmtail = 1000*(abs(@m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmtail = $&margin_xmtail"
-if margin_xmtail < worst
-  let worst = margin_xmtail
-end
-let margin_xmp1a = 1000*(abs(@m.xcore.xota.xmp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmp1a.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmp1a = $&margin_xmp1a"
-if margin_xmp1a < worst
-  let worst = margin_xmp1a
-end
-let margin_xmp2a = 1000*(abs(@m.xcore.xota.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmp2a = $&margin_xmp2a"
-if margin_xmp2a < worst
-  let worst = margin_xmp2a
-end
-let margin_xmta = 1000*(abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmta = $&margin_xmta"
-if margin_xmta < worst
-  let worst = margin_xmta
-end
-let margin_xmtb = 1000*(abs(@m.xcore.xota.xmtb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmtb.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmtb = $&margin_xmtb"
-if margin_xmtb < worst
-  let worst = margin_xmtb
-end
-let margin_xmqa = 1000*(abs(@m.xcore.xota.xmqa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmqa.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmqa = $&margin_xmqa"
-if margin_xmqa < worst
-  let worst = margin_xmqa
-end
-let margin_xmqb = 1000*(abs(@m.xcore.xota.xmqb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmqb.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmqb = $&margin_xmqb"
-if margin_xmqb < worst
-  let worst = margin_xmqb
-end
-let margin_xmla = 1000*(abs(@m.xcore.xota.xmla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmla.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmla = $&margin_xmla"
-if margin_xmla < worst
-  let worst = margin_xmla
-end
-let margin_xmlb = 1000*(abs(@m.xcore.xota.xmlb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmlb.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xmlb = $&margin_xmlb"
-if margin_xmlb < worst
-  let worst = margin_xmlb
-end
-let margin_xmsa1 = 1000*(abs(@m.xcore.xota.xmsa1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmsa1 = $&margin_xmsa1"
-if margin_xmsa1 < worst
-  let worst = margin_xmsa1
-end
-let margin_xmsb1 = 1000*(abs(@m.xcore.xota.xmsb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsb1.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmsb1 = $&margin_xmsb1"
-if margin_xmsb1 < worst
-  let worst = margin_xmsb1
-end
-let margin_xmca = 1000*(abs(@m.xcore.xota.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmca.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmca = $&margin_xmca"
-if margin_xmca < worst
-  let worst = margin_xmca
-end
-let margin_xmcb = 1000*(abs(@m.xcore.xota.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmcb.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmcb = $&margin_xmcb"
-if margin_xmcb < worst
-  let worst = margin_xmcb
-end
-let margin_xmda = 1000*(abs(@m.xcore.xota.xmda.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmda.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmda = $&margin_xmda"
-if margin_xmda < worst
-  let worst = margin_xmda
-end
-let margin_xmdb = 1000*(abs(@m.xcore.xota.xmdb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmdb.msky130_fd_pr__nfet_01v8[vdsat]))
-echo "margin_xmdb = $&margin_xmdb"
-if margin_xmdb < worst
-  let worst = margin_xmdb
-end
+let margins = vector(15)
+let margin = 1000*(abs(@m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmtail = $&margin"
+let margins[0] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmp1a.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmp1a = $&margin"
+let margins[1] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmp2a = $&margin"
+let margins[2] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmta = $&margin"
+let margins[3] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmtb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmtb.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmtb = $&margin"
+let margins[4] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmqa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmqa.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmqa = $&margin"
+let margins[5] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmqb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmqb.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmqb = $&margin"
+let margins[6] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmla.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmla = $&margin"
+let margins[7] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmlb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xota.xmlb.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xmlb = $&margin"
+let margins[8] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmsa1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsa1.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmsa1 = $&margin"
+let margins[9] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmsb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsb1.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmsb1 = $&margin"
+let margins[10] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmca.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmca = $&margin"
+let margins[11] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmcb.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmcb = $&margin"
+let margins[12] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmda.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmda.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmda = $&margin"
+let margins[13] = margin
+let margin = 1000*(abs(@m.xcore.xota.xmdb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmdb.msky130_fd_pr__nfet_01v8[vdsat]))
+echo "margin_xmdb = $&margin"
+let margins[14] = margin
+let worst = vecmin(margins)
 echo "margin_min_mv = $&worst"
 let tail_vsd = v(vdd) - v(xcore.xota.tail)
 echo "tail_vsd_v = $&tail_vsd"
