@@ -32,13 +32,13 @@ layout.
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 41.4 nV/rtHz | ff_hot | noise_hi |
+| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 41.3 nV/rtHz | ff_hot | noise_hi |
 | THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -77.0 dB | tt | thd_hi |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -65.7 dB | ss_cold | thd_lo |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -45.9 uV to +45.1 uV | tt | offset |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -65.6 dB | ss_cold | thd_lo |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -47.1 uV to +45.8 uV | tt | offset |
 | Gain, high range | 97.5 to 102.5 | 99.07 | ss_cold | gain_hi |
 | Gain, low range | 9.75 to 10.25 | 9.938 | ss_cold | gain_lo |
-| Phase margin, low range, choppers held | at least 55 deg | 87.1 deg | ff_hot | stability |
+| Phase margin, low range, choppers held | at least 55 deg | 87.2 deg | ff_hot | stability |
 | Common-mode loop phase margin | at least 45 deg | 56.2 deg | ff_hot | stability |
 | Power, whole IP with the 5 uA reference | at most 180 uW | 105.5 uW | tt | top |
 | Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.06 | ss_cold | top |
@@ -47,7 +47,7 @@ layout.
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
-| Smallest Vds - Vdsat in the amplifier | at least 0 mV | 37.8 mV | ss_cold | ota_op |
+| Smallest Vds - Vdsat in the amplifier | at least 0 mV | 37.9 mV | ss_cold | ota_op |
 
 The stretch rows of 1 % gain error hold on the schematic as well (gain_hi 99.07, gain_lo 9.938, both
 at ss_cold). The model's rows, the control logic's rows and the extracted-core figures are open; see
