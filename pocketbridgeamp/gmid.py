@@ -582,6 +582,10 @@ def command_size(args):
         if args.ron is None or args.vch is None:
             raise SizingError("the switch form needs RON=... and VCH=low:high")
         kind, flavor = SWITCHES[args.switch]
+        pfet = FLAVORS[flavor][1]
+        if kind == "pfet" and args.length is not None and float(length_name(args.length)) < MIN_LENGTH[pfet]:
+            raise SizingError(f"{pfet} has no model below L = {MIN_LENGTH[pfet]:g} um, "
+                              f"so {args.switch} takes L={MIN_LENGTH[pfet]:g} or longer")
         path = args.table or find_table(f"switch_{flavor}", args.length, args.corner, args.chart_dir)
         table = read_table(path, SWITCH_COLUMNS, "vch")
         try:

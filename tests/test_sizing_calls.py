@@ -34,7 +34,10 @@ def call_width(call, device):
         ratio = gmid.parse_value(words["RATIO"], "RATIO") if "RATIO" in words else None
         width, _, _ = gmid.size_switch(table, words["SWITCH"], gmid.parse_value(words["RON"], "RON"), low, high, ratio)
         if kind == "tg" and device.startswith("pfet"):
-            return width if ratio is None else gmid.round_width(ratio * width), float(words["L"])
+            # An lvt gate's table pairs the nfet at the call's length with the pfet at 0.35 um,
+            # the shortest that pfet_01v8_lvt is modelled at, so that is the pfet's drawn length.
+            pfet_width = width if ratio is None else gmid.round_width(ratio * width)
+            return pfet_width, float(gmid.switch_pfet_length(flavor, words["L"]))
         return width, float(words["L"])
     if words["DEV"] != device:
         raise gmid.SizingError(f"the call sizes {words['DEV']}, the netlist draws {device}")
@@ -49,7 +52,5 @@ def call_width(call, device):
 def test_call_gives_the_drawn_width(place, call, device, width, length):
     assert call.startswith("* make size "), f"{place}: no sizing call above the transistor"
     sized, call_length = call_width(call, device)
-    if device == "pfet_01v8_lvt" and call_length < 0.35:
-        call_length = 0.35
     assert call_length == pytest.approx(length), f"{place}: call at L={call_length}, drawn L={length}"
     assert sized == pytest.approx(width, rel=0.05, abs=0.05), f"{place}: call gives W={sized}, drawn W={width}"
