@@ -1,5 +1,9 @@
 stability: differential and common-mode loop gains with the choppers held in phase 1
 
+* At ss_cold with vdd 1.98 V Newton needs more than the default 100 iterations to find the
+* operating point of the three loops at once, and gmin and source stepping both fail.
+.options itl1=1000
+
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
 Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias

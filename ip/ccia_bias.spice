@@ -20,11 +20,11 @@ XMvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 p
 * make size DEV=nfet_01v8 L=16 ID=2u GMID=5.6 CORNER=tt
 XMvbps vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2.46 L=16 ad=0.713 as=0.713 pd=5.5 ps=5.5 nf=1
 
-* vbnc, cascode replica at 0.125 uA/um standing on the folding-node resistor
+* vbnc, cascode replica at 0.0625 uA/um standing on the folding-node resistor
 * make size DEV=pfet_01v8 L=2 ID=1u GMID=13 CORNER=tt
 XMvbncs vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* make size DEV=nfet_01v8 L=4 ID=1u GMID=19.6 CORNER=tt
-XMvbncr vbnc vbnc fold vss sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* make size DEV=nfet_01v8 L=4 ID=1u GMID=21.3 CORNER=tt
+XMvbncr vbnc vbnc fold vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XRfold fold vss vss sky130_fd_pr__res_high_po w=0.35 l=380
 
 * vbpc, PMOS cascode replica below the top-source resistor
@@ -33,8 +33,8 @@ XRfold fold vss vss sky130_fd_pr__res_high_po w=0.35 l=380
 * still leaves the top sources about 0.23 V.
 * make size DEV=nfet_01v8 L=16 ID=1u GMID=5.6 CORNER=tt
 XMvbpcs vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1.23 L=16 ad=0.357 as=0.357 pd=3.04 ps=3.04 nf=1
-* make size DEV=pfet_01v8 L=2 ID=1u GMID=13 CORNER=tt
-XMvbpcr vbpc vbpc top vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* make size DEV=pfet_01v8 L=2 ID=1u GMID=16.6 CORNER=tt
+XMvbpcr vbpc vbpc top vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XRtop vdd top vss sky130_fd_pr__res_high_po w=0.35 l=380
 
 * vcmi, one finger of the input pair at the pair's density

@@ -1,29 +1,45 @@
 * ccia_ota: folded cascode with split output chopper, Miller second stage
 .subckt ccia_ota xp xn outp outn p1 p1b p2 p2b vtop vbp vbn vbnc vbpc vdd vss
 
-* tail, 8 units of the bias PMOS
-* make size DEV=pfet_01v8 L=2 ID=16u GMID=15.5 CORNER=ss_cold
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+* tail, 16 units of the bias PMOS
+* make size DEV=pfet_01v8 L=2 ID=32u GMID=15.5 CORNER=ss_cold
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=2 ad=37.12 as=37.12 pd=256.6 ps=256.6
 
-* input pair, four fingers a side for a common-centroid layout
+* input pair, eight fingers a side for a common-centroid layout
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp1a fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1a fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp1b fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1b fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp1c fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1c fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp1d fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1d fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp2a fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1e fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp2b fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1f fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp2c fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1g fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
-XMp2d fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMp1h fa xp tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2a fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2b fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2c fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2d fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2e fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2f fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2g fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* make size DEV=pfet_01v8 L=1 ID=2u GMID=16.2 CORNER=tt
+XMp2h fb xn tail tail sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* folding sinks, four units of the bias reference each, at low gm/ID so that
+* folding sinks, seven units of the bias reference each, at low gm/ID so that
 * their thermal noise stays below the pair's, and long for low flicker noise and
 * a low output conductance, which turns the cascodes' mismatch into offset
 * make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
@@ -35,6 +51,12 @@ XMsa3 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps
 * make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsa4 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsa5 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsa6 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsa7 fa vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb1 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,6 +64,12 @@ XMsb2 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps
 XMsb3 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
 XMsb4 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsb5 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsb6 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* make size DEV=nfet_01v8 L=16 ID=3.25u GMID=5.6 CORNER=tt
+XMsb7 fb vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output chopper, NMOS half: straight on p2b, crossed on p1b
 * make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
@@ -53,33 +81,34 @@ XMna2 fa p1b nb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 * make size SWITCH=nfet_std L=0.15 RON=2.2k VCH=0:0.5 CORNER=ss_cold
 XMnb2 fb p1b na vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascodes, 160 um2 each: their Vgs mismatch is not chopped and sets most of the residual offset
-* make size DEV=nfet_01v8 L=4 ID=5u GMID=19.6 CORNER=tt
-XMca o1a vbnc na vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-* make size DEV=nfet_01v8 L=4 ID=5u GMID=19.6 CORNER=tt
-XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* NMOS cascodes, 432 um2 each. Their Vgs mismatch is not chopped: through the
+* folding node's conductance it sets most of the residual offset (14 uV per mV).
+* make size DEV=nfet_01v8 L=4 ID=6.75u GMID=21.3 CORNER=tt
+XMca o1a vbnc na vss sky130_fd_pr__nfet_01v8 W=108 L=4 ad=31.32 as=31.32 pd=216.6 ps=216.6
+* make size DEV=nfet_01v8 L=4 ID=6.75u GMID=21.3 CORNER=tt
+XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=108 L=4 ad=31.32 as=31.32 pd=216.6 ps=216.6
 
 * top current sources, gate from the common-mode loop
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=15.5 CORNER=ss_cold
-XMta ta vtop vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=15.5 CORNER=ss_cold
-XMtb tb vtop vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* make size DEV=pfet_01v8 L=2 ID=6.75u GMID=15.5 CORNER=ss_cold
+XMta ta vtop vdd vdd sky130_fd_pr__pfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58
+* make size DEV=pfet_01v8 L=2 ID=6.75u GMID=15.5 CORNER=ss_cold
+XMtb tb vtop vdd vdd sky130_fd_pr__pfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * output chopper, PMOS half: straight on p2, crossed on p1
-* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.35 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpa1 ta p2 pa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.35 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpb1 tb p2 pb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.35 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpa2 ta p1 pb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* make size SWITCH=pfet_lvt L=0.15 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
+* make size SWITCH=pfet_lvt L=0.35 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold
 XMpb2 tb p1 pa vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascodes
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=13 CORNER=tt
-XMqa o1a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* make size DEV=pfet_01v8 L=2 ID=5u GMID=13 CORNER=tt
-XMqb o1b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* PMOS cascodes, 216 um2 each for the same reason (7.5 uV per mV)
+* make size DEV=pfet_01v8 L=2 ID=6.75u GMID=16.6 CORNER=tt
+XMqa o1a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=108 L=2 ad=31.32 as=31.32 pd=216.6 ps=216.6
+* make size DEV=pfet_01v8 L=2 ID=6.75u GMID=16.6 CORNER=tt
+XMqb o1b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=108 L=2 ad=31.32 as=31.32 pd=216.6 ps=216.6
 
 * second stage
 * make size DEV=nfet_01v8 L=1 ID=10u GMID=16.5 CORNER=tt
@@ -94,14 +123,10 @@ XMlb outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.6 p
 * Miller compensation with nulling resistors
 XRza o1a za vss sky130_fd_pr__res_high_po W=1 L=30
 XRzb o1b zb vss sky130_fd_pr__res_high_po W=1 L=30
-XCca outp za sky130_fd_pr__cap_mim_m3_1 W=38 L=38
-XCcb outn zb sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+* two units a side, because the kit's rules allow no MIM plate over 40 um
+XCca1 outp za sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+XCca2 outp za sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+XCcb1 outn zb sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+XCcb2 outn zb sky130_fd_pr__cap_mim_m3_1 W=38 L=38
 
-* estimated wire loads
-Cwfa fa vss 10f
-Cwfb fb vss 10f
-Cwo1a o1a vss 5f
-Cwo1b o1b vss 5f
-Cwoa outp vss 20f
-Cwob outn vss 20f
 .ends ccia_ota
