@@ -5,10 +5,11 @@ CORNER ?= tt
 RANGE ?= high
 CONFIG := signoff/pocketbridgeamp.toml
 STAMP := build/.setup
+LAYOUT := build/gds/ccia_core.gds
 
 include sizing/charts.mk
 
-.PHONY: setup bench test pytest signoff pending clean
+.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -17,13 +18,13 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # main job: the gain bench of one range at one corner
-bench: $(STAMP)
+bench: $(STAMP) $(LAYOUT)
 	signoff sim $(CONFIG) gain_$(if $(filter low,$(RANGE)),lo,hi) --corner $(CORNER)
 
 pytest: $(STAMP) charts-all
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) $(LAYOUT)
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  signoff run $$config; \
@@ -36,3 +37,37 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# drawn core
+$(LAYOUT): layout/ccia_core.py $(STAMP)
+	$(PYTHON) layout/ccia_core.py
+
+layout: $(LAYOUT)
+
+extract: $(LAYOUT)
+	signoff extract signoff/ccia_core.toml ccia_core
+
+# picture of the core for the docs, with KLayout's Python
+layout-picture: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/plot.py
+
+# supply crossings outside CI, ss_cold at the high supply and ff_hot at the low one
+CROSSING_BENCHES := ota_op noise_hi gain_hi thd_lo stability
+CROSSING_POINTS := ss_cold:1.98 ff_hot:1.62
+SIM_JOBS ?= 2
+
+# Every point runs even after a failure, and the target fails at the end if any did.
+crossings: $(STAMP) $(LAYOUT)
+	@mkdir -p build/crossings; failed=0; \
+	for bench in $(CROSSING_BENCHES); do for point in $(CROSSING_POINTS); do \
+	  corner=$${point%:*}; vdd=$${point#*:}; log=build/crossings/$${bench}_$${corner}_vdd$$vdd.txt; \
+	  echo "signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$vdd"; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$vdd --out build/crossings/run > $$log 2>&1 || failed=1; \
+	  grep -E "^$$bench |^row " $$log; \
+	done; done; exit $$failed
+
+# offset over 200 fixed-seed mismatch samples, outside CI (about an hour of CPU)
+offset-mc: $(STAMP) $(LAYOUT)
+	@mkdir -p build/offset-mc
+	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(SIM_JOBS) --out build/offset-mc/run \
+	  > build/offset-mc/offset_tt.txt 2>&1; status=$$?; cat build/offset-mc/offset_tt.txt; exit $$status
