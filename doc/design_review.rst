@@ -41,8 +41,11 @@ First review
    * - R4
      - Unchopped cascodes after CHout leave about 100 uV of residual offset (3 sigma).
      - serious
-     - Cascodes of 40 um2, long folding sinks, dead time of 10 ns at most.
-     - row offset_hi (30 samples at tt); rows dead_time_min and dead_time_max
+     - NMOS cascodes of 432 um2 and PMOS cascodes of 216 um2, folding sinks of L = 16 um, dead time
+       of 10 ns at most. A 1 mV shift on one cascode gate moves the input offset by 14 uV (NMOS) or
+       7.5 uV (PMOS), so the cascodes are the largest devices of the core.
+     - row offset_hi (30 samples at tt); ``make offset-mc`` (200 samples, figure below); rows
+       dead_time_min and dead_time_max
    * - R5
      - THD was budgeted with the loop gain at the fundamental, not at each harmonic.
      - serious
@@ -61,10 +64,13 @@ First review
      - Ripple added to the operating-point table; swing still closes at ss_cold.
      - bench ota_op prints the output common mode
    * - R8
-     - MIM mismatch spreads the gain by about 0.54 % sigma.
+     - MIM mismatch spreads the gain by about 0.54 % sigma. The plan took 0.76 % a unit; the kit's
+       term is 0.47 % um over the square root of the area (sw_mm_cmim), 0.13 % for a 30 fF unit.
      - minor
-     - Reported, not bound.
-     - none yet (the model and its bench are not built)
+     - Reported, not bound. Measured: 30 samples of gain_hi at tt read 99.10 to 99.44, sigma
+       0.085 V/V (0.09 %), on main 83ef062 with ``signoff sim signoff/pocketbridgeamp.toml gain_hi
+       --corner tt --samples 30``.
+     - the gain_hi run above, outside CI
    * - R9
      - A 30 ns dead time puts CHout's switching 15 ns from CHin and CHfb.
      - minor
@@ -73,8 +79,9 @@ First review
    * - R10
      - The noise lines did not hold together; short folding sinks set the 1/f line.
      - minor
-     - Sinks of L = 8 um.
-     - row noise_hi
+     - Sinks of L = 16 um at a gm/ID near 6, and the pair's current doubled (tail 32 uA), which
+       cuts the folded branch's input-referred share by 2.5 to 4 times.
+     - row noise_hi, which prints each device's share
    * - R11
      - The first-stage output and the PMOS cascode gate at ss_cold.
      - minor
@@ -123,3 +130,68 @@ Second review
      - serious
      - NMOS pseudo-resistors, with vrb generated above vcmi by an NMOS replica in ccia_bias.
      - bench rb, rows rb_low and rb_high at every corner
+
+Review of the plan for the drawn core, the model and the logic
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A control logic that holds settle for several periods after the synchronised reset release
+       covers the measurement windows of every transient bench, so gain reads about half and THD
+       about -20 dB.
+     - serious
+     - settle lasts 4 periods after the release; every transient bench measures from at least 4
+       periods after settle falls and fails when settle is high inside a window.
+     - open: the control logic is not built (signoff/pending, item ctrl)
+   * - T2
+     - Once the core is simulated from its flat extracted netlist, the device probes of bench ota_op
+       no longer exist and rows ota_saturation and ota_tail fail at every corner.
+     - serious
+     - ota_op instantiates ccia_ota and ccia_cmfb from their files, which are not listed cells, and
+       its rows no longer name ccia_core. Every bench that holds ccia_core runs its extracted
+       netlist.
+     - bench ota_op at every corner; every row of noise_hi, gain_hi, gain_lo, stability, thd_hi,
+       thd_lo, offset and top on the extracted core (README, results)
+   * - T3
+     - The noise margin cannot be won by degenerating the folding sinks or lowering their gm/ID,
+       because they have 36 mV of headroom at ff_hot with vdd 1.62 V.
+     - serious
+     - The pair's current is doubled at its gm/ID (tail 32 uA), the sinks grow to seven units a side
+       and the Miller capacitors to two 38 um units a side. noise_hi fell from 41.3 to 30.2 nV/rtHz
+       at ff_hot on the schematic, for 142 uW at tt.
+     - row noise_hi at every corner; the wiring run below
+   * - T4
+     - A bench of the core alone with ideal bias or feedback capacitors has no DC path at xp/xn, as
+       in case R2, and stands an ideal element in for an IP block.
+     - serious
+     - The analog configuration of the core runs bench core_pm, the low-range loop of the stability
+       bench with the real ccia_bias, ccia_capnet and ccia_chopper around the extracted core. It
+       prints xp_vcmi_mv.
+     - row core_pm_lo of ``signoff/ccia_core.toml`` (pending with a tool reason, see signoff/pending)
+   * - T5
+     - Neither planted circuit fault moved a figure of the model.
+     - minor
+     - The gain fault gain_unit gets a second entry, caught by the model's predicted gain.
+     - open: the model is not built (signoff/pending, items model and faults)
+
+Over 200 fixed-seed mismatch samples at tt, ``make offset-mc`` (``signoff sim
+signoff/pocketbridgeamp.toml offset --corner tt --samples 200``, extracted core) on main 9272d54 read
+a mean of +0.04 uV and a sigma of 8.6 uV: -25.8 uV to +25.9 uV at 3 sigma, against 50 uV. The 30
+samples of CI read -24.6 uV to +29.4 uV.
+
+The cost of wiring was measured once on the schematic at ff_hot, with 100 fF more on each of xp, xn,
+fa and fb: noise_hi rose from 30.24 to 31.08 nV/rtHz, and pm_lo stayed at 87.3 deg (run on main
+9272d54 with ``signoff sim ... --schematic``, outside CI). The extracted core reads 28.9 nV/rtHz there.
+
+The extracted core (``make extract`` on main 9272d54) has no capacitance from any of p1, p1b, p2 and
+p2b to xp or xn: Magic reports coupling only within its halo, and the clock wires run in the left
+channel more than 40 um from the input wires. xp and xn see 15.51 and 15.49 fF to tail, 0.80 and
+0.82 fF to vss, and 5.27 fF each to their own folding node.

@@ -26,32 +26,53 @@ capacitors close the loop, so the gain is Cin/Cfb.
 ## Results
 
 Every figure below is the worst over the three corners (tt: 1.8 V, 27 C; ss_cold: 1.62 V, -40 C;
-ff_hot: 1.98 V, 85 C) from the sign-off run of `make test` (`signoff run signoff/pocketbridgeamp.toml`),
-on the schematic netlists of every block. No block is drawn yet, so no figure is from an extracted
-layout.
+ff_hot: 1.98 V, 85 C) from the sign-off run of `make test` (`signoff run signoff/pocketbridgeamp.toml`)
+on main 9272d54. ccia_core is drawn, and every bench that holds it simulates its extracted netlist
+(Magic, capacitance only). The other blocks are simulated from their schematics, which is why signoff
+labels each row "met on the schematic".
+
+The five rows that the specification holds on the extracted core, beside the same benches on the
+schematic of ccia_core (`signoff sim signoff/pocketbridgeamp.toml BENCH --corner C --schematic`, same
+commit):
+
+| Row | Limit | Schematic | Extracted | Bench |
+|---|---|---|---|---|
+| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 30.2 nV/rtHz (ff_hot) | 28.9 nV/rtHz (ff_hot) | noise_hi |
+| Gain, high range | 97.5 to 102.5 | 99.07 (ss_cold) | 99.08 (ss_cold) | gain_hi |
+| Gain, low range | 9.75 to 10.25 | 9.933 (ss_cold) | 9.932 (ss_cold) | gain_lo |
+| Phase margin, low range, choppers held | at least 55 deg | 87.3 deg (ff_hot) | 87.1 deg (ff_hot) | stability |
+| Common-mode loop phase margin | at least 45 deg | 68.5 deg (ff_hot) | 69.4 deg (ff_hot) | stability |
+
+The other rows, with the extracted core:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 41.3 nV/rtHz | ff_hot | noise_hi |
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -77.0 dB | tt | thd_hi |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -65.6 dB | ss_cold | thd_lo |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -47.1 uV to +45.8 uV | tt | offset |
-| Gain, high range | 97.5 to 102.5 | 99.07 | ss_cold | gain_hi |
-| Gain, low range | 9.75 to 10.25 | 9.938 | ss_cold | gain_lo |
-| Phase margin, low range, choppers held | at least 55 deg | 87.2 deg | ff_hot | stability |
-| Common-mode loop phase margin | at least 45 deg | 56.2 deg | ff_hot | stability |
-| Power, whole IP with the 5 uA reference | at most 180 uW | 105.5 uW | tt | top |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.06 | ss_cold | top |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -77.4 dB | ss_cold | thd_hi |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.7 dB | ss_cold | thd_lo |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -24.6 uV to +29.4 uV | tt | offset |
+| Power, whole IP with the 5 uA reference | at most 180 uW | 142.3 uW | tt | top |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.08 | ss_cold | top |
 | Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 30 us | every corner | top |
-| Output ripple after power-up at full-scale input | at most 340 mVppd | 100.5 mVppd | tt | top |
+| Output ripple after power-up at full-scale input | at most 340 mVppd | 96.3 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
-| Smallest Vds - Vdsat in the amplifier | at least 0 mV | 37.9 mV | ss_cold | ota_op |
+| Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
 
-The stretch rows of 1 % gain error hold on the schematic as well (gain_hi 99.07, gain_lo 9.938, both
-at ss_cold). The model's rows, the control logic's rows and the extracted-core figures are open; see
-signoff/pending.
+The stretch rows of 1 % gain error hold too (gain_hi 99.08, gain_lo 9.932, both at ss_cold). Over 200
+fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54) the residual offset
+has a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma span -25.8 uV to +25.9 uV
+(single samples from -26.5 uV to +28.3 uV). The model's rows and the control logic's rows are open; see signoff/pending.
+
+The drawn core takes 37,445 um2 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`) and passes
+Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop reads 87.0 deg of phase margin at
+ff_hot in that configuration, but the row stays pending, because signoff counts it as met on the
+schematic while the blocks around the core are not drawn.
+
+![ccia_core as drawn](doc/layout.png)
+
+doc/layout.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
+writes. doc/corners.md has the supply crossings.
 
 ## Using it
 
@@ -59,6 +80,9 @@ signoff/pending.
 make bench RANGE=high CORNER=tt    # gain bench of one range at one corner (installs what it needs first)
 make test                          # the tests: pytest, signoff run, the pending list
 ```
+
+`make layout` writes build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it
+with signoff. `make crossings` and `make offset-mc` run the longer checks outside CI (doc/corners.md).
 
 `make charts DEV=nfet_01v8 L=0.5 CORNER=tt` builds one gm/ID chart and `make size DEV=nfet_01v8 L=0.5
 GM=100u GMID=15` sizes a device from it; doc/sizing.md explains both.
@@ -109,13 +133,39 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_bias, ccia_clkgen and the top level pocketbridgeamp |
 | bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py) and the bench measurements (measure.py, benches.py) |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| doc/ | design review, design failures, sizing |
+| layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
+| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
+| doc/ | design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
+
+## Layout
+
+layout/ccia_core.py draws the core from the kit's rules with gdstk: every device as fingers on one
+diffusion per row, each group of rows in its own tap ring, met1 tracks in a channel at the left for the
+bias, clock and folding nets, and met3 tracks at the right for the outputs. The device table at the top
+of the script gives each group's finger width and order, so that a new size is a one-line change; the
+totals must stay equal to the schematic's, which LVS checks.
+
+| Group | Fingers, A for the xp side and B for the xn side | Matching |
+|---|---|---|
+| input pair | AABBBBAA over BBAAAABB, 12/1 each, a shorted dummy at each row end | common centroid, own n-well tied to tail |
+| folding sinks | ABBAABB over BAABBAA, 4/16 each | common centroid |
+| NMOS cascodes | AAABBBBBBAAA, 18/4 each | interleaved |
+| top sources, PMOS cascodes, second stage | AABBBBAA, AAAABBBBBBBBAAAA, ABBA | interleaved |
+| Miller capacitors, nulling and sense resistors, sense capacitors | two 38 um MIM units a side | mirrored about one axis |
+
+xp and xn leave the pair upwards between tail lines and never run beside a clock phase, so the
+extraction shows no capacitance from p1, p1b, p2 or p2b to either input (doc/design_review.rst). Only
+vss taps the substrate.
+
+Two asymmetries remain in the extraction. The output-chopper rows put pa and na at both row ends, so
+p2 couples 0.34 fF to pa against 0.10 fF to pb, and p2b 0.22 fF to na against 0.03 fF to nb. Each
+edge's charge is returned by the opposite edge, and the mean offset over 200 samples is +0.04 uV. The
+outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 pF loads.
 
 ## Not built yet
 
-The Python model, the control logic ccia_ctrl with its bench and flow, the layout of ccia_core and
-the datasheet are not built yet; signoff/pending lists them with every row they leave open. Until
-the control logic exists, the top level makes settle from rst_n and hi from range with kit
-inverters.
+The Python model, the control logic ccia_ctrl with its bench and flow, and the datasheet are not built
+yet; signoff/pending lists them with every row they leave open. Until the control logic exists, the
+top level makes settle from rst_n and hi from range with kit inverters. ccia_bias, ccia_capnet,
+ccia_chopper and ccia_clkgen are not drawn: the specification draws the core alone.

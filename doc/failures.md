@@ -14,6 +14,21 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 
 **The residual offset missed at 60 uV (3 sigma).** A 1 mV step on one NMOS cascode gate moved the input offset by 13.7 uV, because the sinks' output conductance (0.97 uS a side) turned the unchopped cascode mismatch into current. Fixed with sinks of L = 16 um and NMOS cascodes of 160 um2; offset_hi then read -46 uV to +46 uV (3 sigma of 30 samples).
 
+**Doubling the pair's current left the residual offset where it was.** With the tail at 32 uA and the
+cascodes scaled with their current, offset_hi read -45.8 uV to +39.7 uV (3 sigma of 30 samples at tt),
+against 40 uV wanted. The cascode term goes as g_F/gm1, and the folding node's conductance g_F (sinks
+and pair) grew with the current as gm1 did. A 1 mV shift on one gate moved the input offset by 14.2 uV
+for an NMOS cascode and 7.5 uV for a PMOS one, against 5.0 uV for the input pair and under 3 uV for a
+sink or top source. Fixed by drawing the NMOS cascodes at 432 um2 and the PMOS cascodes at 216 um2, at a
+lower density with their replicas in ccia_bias following. offset_hi then read -34.7 uV to +32.1 uV on
+the schematic.
+
+**Top sources with 6 mV of margin at ss_cold.** At ss_cold the top sources carry 9.6 uA while the vbpc
+replica, whose sink is in triode there, carries 0.6 uA. With the PMOS cascodes at the replica's old
+density they ran at 2.4 times its density and needed 58 mV more Vsg than it, which came out of the top
+sources' Vsd. The larger PMOS cascodes and their replica run at a quarter of that density, closer to
+weak inversion, where the same ratio costs less Vsg. The margin is now 53 mV.
+
 ## Capacitor network and bias
 
 **Output common mode pulled to the rail at ff_hot.** In the high range the nine switched units were parked on vcm, and the off low-Vt range switches between them and the feedback plates leaked enough at 85 C to lift the 1 uA vcm divider, and with it the output common mode, until the loop railed. Fixed by parking the units on vss through a standard nfet; vcm now feeds only gates.
@@ -39,6 +54,12 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 **Dead time of 18 ns at tt.** The first delay stage was too slow (L = 4 um, 18 fF). It is now L = 2.1 um with 8 fF, 3.6 ns to 8.5 ns over the corners.
 
 ## Benches
+
+**No operating point for the stability bench at ss_cold with vdd 1.98 V.** Gmin stepping, source
+stepping and the transient op all failed, and the bias nodes went to nan, while the single-loop benches
+converged at the same point. The three loops of the bench need more Newton iterations at once than the
+default 100. The bench now sets itl1 = 1000. Setting gmin to 1e-15 S or gear integration instead found
+false operating points with xp 0.15 V to 0.44 V off vcmi.
 
 **THD read -53 dB at ss_cold in the high range.** Integration error at ngspice's default reltol, not the circuit: the same run read -77.4 dB at reltol = 1e-4 and -77.3 dB at 2e-5, while a 10 ns step limit alone read -59.6 dB. Every simulation now runs at reltol = 1e-4, which also moved gain_hi at ss_cold from 98.92 to 99.07.
 

@@ -29,7 +29,7 @@ The columns are computed as follows.
 
 We take g_m from the terminal slope and not from the model's `gm`, because the model's value leaves out the source and drain series resistance and reads about 0.35 % high at L = 0.5 um. The operating-point `cgg` leaves out the overlap capacitances, so they are added back. At three densities on nfet_01v8 (L = 0.15 um) and pfet_01v8 (L = 1 um) this C_gg agreed within 1.2 % with the gate current of an `.ac` run, and g_m agreed within 0.1 %.
 
-The switch tables (`build/charts/switch_lvt_L0.15_ss_cold.csv` and the like) hold R_on x W in Ohm um of an nfet with its gate at vdd, a pfet with its gate at 0, and a transmission gate made of both at equal width. The channel is swept from 0 to vdd in 10 mV steps with 1 mV across the switch. pfet_01v8_lvt has no model below L = 0.35 um, so in an lvt table shorter than that the pfet stays at 0.35 um, which the plot title states.
+The switch tables (`build/charts/switch_lvt_L0.15_ss_cold.csv` and the like) hold R_on x W in Ohm um of an nfet with its gate at vdd, a pfet with its gate at 0, and a transmission gate made of both at equal width. The channel is swept from 0 to vdd in 10 mV steps with 1 mV across the switch. pfet_01v8_lvt has no model below L = 0.35 um, so in an lvt table shorter than that the pfet stays at 0.35 um, which the plot title states. A lone pfet switch has no such pairing, so `make size SWITCH=pfet_lvt` refuses a length under 0.35 um; the PMOS half of the output chopper is sized from the 0.35 um table.
 
 ## Sizing a device
 

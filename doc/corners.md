@@ -1,0 +1,28 @@
+# Supply crossings
+
+The three sign-off corners pair slow devices with the low supply and fast devices with the high one.
+The crossings swap the supplies: ss_cold at 1.98 V, where the bias replicas and the pseudo-resistors
+see the most voltage, and ff_hot at 1.62 V, where the folding sinks have the least headroom. They run
+outside CI with `make crossings`, which calls `signoff sim signoff/pocketbridgeamp.toml BENCH --corner
+CORNER --at vdd=V` for each bench and point and fails if any run fails.
+
+The table is from `make crossings` on main 9272d54, with ccia_core simulated from its extracted
+netlist and the other blocks from their schematics.
+
+| Bench | Figure | ss_cold, 1.98 V | ff_hot, 1.62 V | Limit |
+|---|---|---|---|---|
+| ota_op | smallest Vds - Vdsat | 138.2 mV (top sources) | 29.5 mV (folding sinks) | at least 0 mV |
+| ota_op | tail Vsd | 0.270 V | 0.237 V | at least 0.15 V |
+| noise_hi | input-referred noise at 200 kHz | 20.4 nV/rtHz | 29.0 nV/rtHz | at most 45 nV/rtHz |
+| noise_hi | xp - vcmi, clock held | 2.9 mV | 2.6 mV | at most 10 mV |
+| gain_hi | gain | 99.25 | 99.25 | 97.5 to 102.5 |
+| thd_lo | THD at 1.6 Vppd, 2 kHz | -69.1 dB | -77.9 dB | at most -60 dB |
+| stability | low-range phase margin | 93.9 deg | 87.1 deg | at least 55 deg |
+| stability | common-mode phase margin | 85.5 deg | 72.0 deg | at least 45 deg |
+
+Every row holds at both crossings. The folding sinks at ff_hot with 1.62 V keep the smallest margin
+of the amplifier, 29.5 mV, which is why their noise could not be lowered by degeneration or a lower
+gm/ID.
+
+The stability bench at first found no operating point at ss_cold with 1.98 V. doc/failures.md has the
+cause, and the bench now sets more Newton iterations.
