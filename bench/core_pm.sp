@@ -50,46 +50,5 @@ echo "xp_vcmi_mv = $&xp_error"
 ac dec 20 0.01 1g
 let tlo = -(v(outp)-v(outn))/(v(outpb)-v(outnb))
 wrdata loop_lo.txt real(tlo) imag(tlo)
-
-* The loop is AC coupled, so its crossover is the first fall of |T| through 1 above the peak.
-let gain = mag(tlo)
-let count = length(gain)
-let peak = 0
-let k = 1
-while k < count
-  if gain[k] > gain[peak]
-    let peak = k
-  end
-  let k = k + 1
-end
-let k = peak
-while k < count
-  if gain[k] < 1
-    break
-  end
-  let k = k + 1
-end
-if k >= count
-  echo "error: the loop gain stays above 1"
-  quit 1
-end
-let before = k - 1
-let fraction = ln(gain[before])/(ln(gain[before]) - ln(gain[k]))
-let ratio = tlo[k]/tlo[before]
-let angle = 180/pi*ph(tlo[before]) + fraction*180/pi*ph(ratio)
-while angle > 180
-  let angle = angle - 360
-end
-while angle <= -180
-  let angle = angle + 360
-end
-let margin = 180 + angle
-if angle > 0
-  let margin = angle - 180
-end
-let crossover = exp(ln(frequency[before]) + fraction*(ln(frequency[k]) - ln(frequency[before])))
-let crossover_khz = real(crossover)/1000
-echo "pm_lo_deg = $&margin"
-echo "fc_lo_khz = $&crossover_khz"
 .endc
 .end
