@@ -172,9 +172,9 @@ Review of the plan for the drawn core, the model and the logic
      - A bench of the core alone with ideal bias or feedback capacitors has no DC path at xp/xn, as
        in case R2, and stands an ideal element in for an IP block.
      - serious
-     - The analog configuration of the core runs bench core_pm, the low-range loop of the stability
-       bench with the real ccia_bias, ccia_capnet and ccia_chopper around the extracted core. It
-       prints xp_vcmi_mv.
+     - The analog configuration of the core runs the stability bench itself, whose loops have the
+       real ccia_bias, ccia_capnet and ccia_chopper around the extracted core. It prints
+       xp_vcmi_mv.
      - row core_pm_lo of ``signoff/ccia_core.toml`` (pending with a tool reason, see signoff/pending)
    * - T5
      - Neither planted circuit fault moved a figure of the model.

@@ -97,13 +97,6 @@ def figures_stability(run_dir):
     }
 
 
-def figures_loop(run_dir):
-    """The low-range loop alone, as bench core_pm writes it."""
-    frequency, columns = measure.read_columns(os.path.join(run_dir, "loop_lo.txt"), 2)
-    crossover, margin = measure.phase_margin(frequency, columns[0] + 1j * columns[1])
-    return {"pm_lo_deg": margin, "fc_lo_khz": crossover / 1e3}
-
-
 def figures_top(run_dir):
     values = deck_parameters(run_dir)
     period, step, flip, end, average, full_scale, ramp = need(
@@ -173,7 +166,6 @@ FIGURES = {
     "offset": figures_offset,
     "thd": figures_thd,
     "stability": figures_stability,
-    "loop": figures_loop,
     "top": figures_top,
 }
 

@@ -170,16 +170,3 @@ def test_noise_shares_refuse_bad_files(tmp_path):
     with pytest.raises(MeasureError):
         benches.noise_shares(str(parts))
 
-
-def test_loop_figures_from_a_written_run(tmp_path):
-    frequency = np.logspace(0, 9, 2000)
-    loop = two_pole(frequency, 1e4, 100.0, 1e6)
-    np.savetxt(tmp_path / "loop_lo.txt", np.column_stack([frequency, loop.real, frequency, loop.imag]))
-    figures = benches.figures_loop(str(tmp_path))
-    assert figures["fc_lo_khz"] == pytest.approx(786.2, rel=0.01)
-    assert figures["pm_lo_deg"] == pytest.approx(51.83, abs=0.3)
-
-
-def test_loop_figures_need_the_loop_file(tmp_path):
-    with pytest.raises(MeasureError):
-        benches.figures_loop(str(tmp_path))

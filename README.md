@@ -65,7 +65,7 @@ has a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma span -25.8 uV 
 (single samples from -26.5 uV to +28.3 uV). The model's rows and the control logic's rows are open; see signoff/pending.
 
 The drawn core takes 37,445 um2 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`) and passes
-Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop reads 87.0 deg of phase margin at
+Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop (the stability bench) reads 87.1 deg of phase margin at
 ff_hot in that configuration, but the row stays pending, because signoff counts it as met on the
 schematic while the blocks around the core are not drawn.
 
