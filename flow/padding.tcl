@@ -1,0 +1,4 @@
+# Room beside the tie cell, before each legalisation
+
+# conb_1 next to some cells breaks the kit's npc.2 rule, so it keeps one site free on each side.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
