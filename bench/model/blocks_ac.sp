@@ -1,0 +1,165 @@
+model blocks_ac: core gain through the loop break, and the capacitors on xp/xn, choppers held in phase 1
+.include @HEADER@
+.include @NETLIST@
+
+* Newton needs more than the default 100 iterations for several loops at once (as in bench stability).
+.options itl1=1000
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
+
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {vdd}
+Vsettle settle 0 0
+Vlow lo 0 0
+Vhigh hi 0 {vdd}
+Vbcm bcm 0 {vdd/2}
+
+* high range, differential loop opened between the outputs and the feedback chopper
+Rbp1 bcm inp1 2.5k
+Rbn1 bcm inn1 2.5k
+Xchin1 inp1 inn1 ap1 an1 p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap1 ap1 an1 xp1 xn1 fp1 fn1 hi settle vcmi vrb vdd 0 ccia_capnet
+Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm1 cm1 vdd 0 ccia_core
+Xchfb1 outn1b outp1b fp1 fn1 p1 p1b p2 p2b vdd 0 ccia_chopper
+Lbp1 outp1 outp1b 1g
+Lbn1 outn1 outn1b 1g
+Cip1 outp1b injp1 1
+Cin1 outn1b injn1 1
+Clp1 outp1 0 2p
+Cln1 outn1 0 2p
+Crp1 outp1 0 0.03p
+Crn1 outn1 0 0.03p
+Vinjp1 injp1 0 AC 0.5
+Vinjn1 injn1 0 AC -0.5
+
+* high and low range, same break, xp/xn held or driven through 1 F; Rb still sets their DC
+Vsp2 bp2 bcm DC 0 AC 0
+Vsn2 bcm bn2 DC 0 AC 0
+Rbp2 bp2 inp2 2.5k
+Rbn2 bn2 inn2 2.5k
+Xchin2 inp2 inn2 ap2 an2 p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap2 ap2 an2 xp2 xn2 fp2 fn2 hi settle vcmi vrb vdd 0 ccia_capnet
+Vxp2 xp2 xhp2 DC 0 AC 0
+Vxn2 xn2 xhn2 DC 0 AC 0
+Chp2 xhp2 0 1
+Chn2 xhn2 0 1
+Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm2 cm2 vdd 0 ccia_core
+Xchfb2 outn2b outp2b fp2 fn2 p1 p1b p2 p2b vdd 0 ccia_chopper
+Lbp2 outp2 outp2b 1g
+Lbn2 outn2 outn2b 1g
+Cip2 outp2b injp2 1
+Cin2 outn2b injn2 1
+Clp2 outp2 0 2p
+Cln2 outn2 0 2p
+Vinjp2 injp2 0 AC 0
+Vinjn2 injn2 0 AC 0
+
+Vsp3 bp3 bcm DC 0 AC 0
+Vsn3 bcm bn3 DC 0 AC 0
+Rbp3 bp3 inp3 2.5k
+Rbn3 bn3 inn3 2.5k
+Xchin3 inp3 inn3 ap3 an3 p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap3 ap3 an3 xp3 xn3 fp3 fn3 lo settle vcmi vrb vdd 0 ccia_capnet
+Vxp3 xp3 xhp3 DC 0 AC 0
+Vxn3 xn3 xhn3 DC 0 AC 0
+Chp3 xhp3 0 1
+Chn3 xhn3 0 1
+Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm3 cm3 vdd 0 ccia_core
+Xchfb3 outn3b outp3b fp3 fn3 p1 p1b p2 p2b vdd 0 ccia_chopper
+Lbp3 outp3 outp3b 1g
+Lbn3 outn3 outn3b 1g
+Cip3 outp3b injp3 1
+Cin3 outn3b injn3 1
+Clp3 outp3 0 2p
+Cln3 outn3 0 2p
+Vinjp3 injp3 0 AC 0
+Vinjn3 injn3 0 AC 0
+
+.control
+set num_threads=1
+op
+let xp_error = 0
+foreach node xp1 xn1 xp2 xn2 xp3 xn3
+  let error = 1000*abs(v($node)-v(vcmi))
+  if error > xp_error
+    let xp_error = error
+  end
+end
+echo "xp_vcmi_mv = $&xp_error"
+
+* core gain and loop gain, high range
+ac dec 20 0.01 10meg
+let gain = -(v(outp1)-v(outn1))/(v(xp1)-v(xn1))
+let loop = -(v(outp1)-v(outn1))/(v(outp1b)-v(outn1b))
+let beta = (v(xp1)-v(xn1))/(v(outp1b)-v(outn1b))
+wrdata loop.txt real(gain) imag(gain) real(loop) imag(loop) real(beta) imag(beta)
+
+* the held instances, driven in turn from the bridge, the feedback side and xp/xn
+alter @vinjp1[acmag] = 0
+alter @vinjn1[acmag] = 0
+
+* bridge drive
+alter @vsp2[acmag] = 0.5
+alter @vsn2[acmag] = 0.5
+alter @vsp3[acmag] = 0.5
+alter @vsn3[acmag] = 0.5
+ac lin 5 8k 12k
+let ixh = i(vxp2)-i(vxn2)
+let ixl = i(vxp3)-i(vxn3)
+let vah = v(ap2)-v(an2)
+let val = v(ap3)-v(an3)
+let vfh = v(fp2)-v(fn2)
+let vfl = v(fp3)-v(fn3)
+let vxh = v(xp2)-v(xn2)
+let vxl = v(xp3)-v(xn3)
+wrdata caps_bridge.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+* the input chopper's on-resistance from the drops across it and across the 2.5 kOhm legs
+let legs = v(bp2)-v(bn2)-v(inp2)+v(inn2)
+let chopper = v(inp2)-v(inn2)-v(ap2)+v(an2)
+wrdata chopper.txt real(legs) imag(legs) real(chopper) imag(chopper)
+
+* feedback drive
+alter @vsp2[acmag] = 0
+alter @vsn2[acmag] = 0
+alter @vsp3[acmag] = 0
+alter @vsn3[acmag] = 0
+alter @vinjp2[acmag] = 0.5
+alter @vinjn2[acmag] = -0.5
+alter @vinjp3[acmag] = 0.5
+alter @vinjn3[acmag] = -0.5
+ac lin 5 8k 12k
+let ixh = i(vxp2)-i(vxn2)
+let ixl = i(vxp3)-i(vxn3)
+let vah = v(ap2)-v(an2)
+let val = v(ap3)-v(an3)
+let vfh = v(fp2)-v(fn2)
+let vfl = v(fp3)-v(fn3)
+let vxh = v(xp2)-v(xn2)
+let vxl = v(xp3)-v(xn3)
+wrdata caps_feedback.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+
+* input drive
+alter @vinjp2[acmag] = 0
+alter @vinjn2[acmag] = 0
+alter @vinjp3[acmag] = 0
+alter @vinjn3[acmag] = 0
+alter @vxp2[acmag] = 0.5
+alter @vxn2[acmag] = -0.5
+alter @vxp3[acmag] = 0.5
+alter @vxn3[acmag] = -0.5
+ac lin 5 8k 12k
+let ixh = i(vxp2)-i(vxn2)
+let ixl = i(vxp3)-i(vxn3)
+let vah = v(ap2)-v(an2)
+let val = v(ap3)-v(an3)
+let vfh = v(fp2)-v(fn2)
+let vfl = v(fp3)-v(fn3)
+let vxh = v(xp2)-v(xn2)
+let vxl = v(xp3)-v(xn3)
+wrdata caps_input.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+.endc
+.end

@@ -1,0 +1,33 @@
+model gain: DC gain of the whole IP from a bridge step, high range, choppers running
+.include @HEADER@
+.include @NETLIST@
+.include @KIT_CELLS@
+.include @TOP@
+.param period=5u step=10m t_release=10u t_flip=95u t_end=145u leg=@LEG@
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+
+* bridge around vdd/2, each leg moves a quarter of the step
+Vbcm bcm 0 {vdd/2}
+Vbp bp bcm PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
+Vbn bcm bn PWL(0 {step/4} {t_flip} {step/4} {t_flip+100n} {-step/4})
+Rbp bp inp {leg}
+Rbn bn inn {leg}
+
+Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Rclk clk_src clk 1k
+Vrst rst_n 0 PWL(0 0 {t_release} 0 {t_release+2n} {vdd})
+Vrange range 0 {vdd}
+
+Xdut inp inn outp outn clk range rst_n ibias vdd 0 pocketbridgeamp
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.settle)
+tran 20n 145u 0 50n
+wrdata out.txt v(outp) v(outn) v(xdut.settle)
+.endc
+.end

@@ -1,0 +1,48 @@
+model noise: input-referred noise at 200 kHz, choppers held in phase 1, bridge included
+* ngspice has no periodic noise analysis: this .noise run is an estimate.
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 5u
+Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
+
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {vdd}
+Vsettle settle 0 0
+Vrange hi 0 {vdd*@RANGE_LEVEL@}
+
+* bridge: the signal source sits in the inp leg, 2.5 kOhm each leg
+Vbcm bcm 0 {vdd/2}
+Vsig bp bcm DC 0 AC 1
+Rbp bp inp 2.5k
+Rbn bcm inn 2.5k
+
+Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
+Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
+Xchfb outn outp fp fn p1 p1b p2 p2b vdd 0 ccia_chopper
+Clp outp 0 2p
+Cln outn 0 2p
+
+.control
+set num_threads=1
+* KLU breaks .noise
+option sparse
+op
+let xp_error = 0
+foreach node xp xn
+  let error = 1000*abs(v($node)-v(vcmi))
+  if error > xp_error
+    let xp_error = error
+  end
+end
+echo "xp_vcmi_mv = $&xp_error"
+noise v(outp,outn) Vsig lin 1 200k 200k 1
+setplot noise1
+let vn = 1e9*inoise_spectrum
+echo "vn_nv = $&vn"
+.endc
+.end

@@ -1,0 +1,140 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from pocketbridgeamp import model
+from pocketbridgeamp.model import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def defaults():
+    return {name: value for name, (value, _) in model.PARAMETERS.items()}
+
+
+# gain
+
+def test_feedback_factor_is_cfb_over_the_total():
+    assert model.feedback_factor(3000, 30, 770) == pytest.approx(30 / 3800)
+
+
+def test_closed_loop_gain_by_hand():
+    # beta = 1/101 and A0 = 9999, so A0 beta = 99 and G = 100 / (1 + 1/99) = 99
+    assert model.closed_loop_gain(100, 1, 0, 9999, 0) == pytest.approx(99.0)
+    assert model.closed_loop_gain(100, 1, 0, 9999, 0.01) == pytest.approx(98.01)
+    # Cp lowers beta: Ctot = 202, A0 beta = 49.5, G = 100 / (1 + 1/49.5)
+    assert model.closed_loop_gain(100, 1, 101, 9999, 0) == pytest.approx(100 * 49.5 / 50.5)
+
+
+def test_settling_loss_lowers_the_gain():
+    e_s = model.settling_loss(99.29, 99.89)
+    assert e_s == pytest.approx(0.6 / 99.89, rel=1e-3)
+    assert model.closed_loop_gain(100, 1, 0, 1e12, e_s) < 100
+    with pytest.raises(ModelError):
+        model.closed_loop_gain(100, 1, 0, 1e12, model.settling_loss(99.89, 99.29))
+
+
+def test_settling_loss_estimate():
+    assert model.settling_loss_estimate(2500, 3e-12, 200e3) == pytest.approx(0.006)
+
+
+# offset and ripple
+
+def test_duty_offset():
+    # 50.2 % duty, 1 mV at xp/xn, Ctot/Cin = 1.25: 0.004 x 1.25 mV = 5 uV
+    assert model.duty_offset(0.502, 1e-3, 3.0, 3.75) == pytest.approx(5e-6)
+    assert model.duty_offset(0.498, 1e-3, 3.0, 3.75) == pytest.approx(-5e-6)
+    assert model.duty_offset(0.5, 1e-3, 3.0, 3.75) == 0
+
+
+def test_cascode_offset():
+    assert model.cascode_offset(1e-3, 0.0112, 3.0, 3.75) == pytest.approx(14e-6)
+
+
+def test_chopper_ripple():
+    # pi x 6 MHz x 1 mV / 200 kHz
+    assert model.chopper_ripple(6e6, 1e-3, 200e3) == pytest.approx(94.25e-3, rel=1e-4)
+
+
+# noise
+
+def test_bridge_noise_of_5_kohm():
+    assert model.bridge_noise(2500, 27) == pytest.approx(9.104e-9, rel=1e-3)
+
+
+def test_dynamic_range_by_hand():
+    # 1.6 Vppd / 2 sqrt 2 / 10 = 56.57 mV rms; 25 nV x sqrt(1990 Hz) = 1.1152 uV
+    assert model.dynamic_range_db(1.6, 10, 25e-9, 10, 2000) == pytest.approx(94.105, abs=0.01)
+    assert model.dynamic_range_db(1.6, 100, 25e-9, 10, 2000) == pytest.approx(74.105, abs=0.01)
+    with pytest.raises(ModelError):
+        model.dynamic_range_db(1.6, 10, 25e-9, 2000, 10)
+
+
+# distortion
+
+def test_hd3_uses_the_loop_gain_at_the_third_harmonic():
+    # T(6 kHz) = 1e4 / (1 + 1000 j), |1 + T| = |1.01 - 10 j| = 10.0509
+    value = model.hd3(1e-3, 0.8, 1e6, 6e6, 0.01, 2e3)
+    assert value == pytest.approx(1e-3 * 0.64 / 4 / 10.0509, rel=1e-4)
+    assert model.db(value) == pytest.approx(-95.96, abs=0.01)
+
+
+def test_loop_gain_rolls_off_above_the_dominant_pole():
+    assert abs(model.loop_gain_at(0, 1e6, 6e6, 0.01)) == pytest.approx(1e4)
+    assert abs(model.loop_gain_at(60e3, 1e6, 6e6, 0.01)) == pytest.approx(1.0, rel=1e-4)
+
+
+# predictions and parameters
+
+def test_predictions_from_the_defaults():
+    predictions = model.predict(defaults())
+    assert 99 < predictions["gain_hi_model"] < 100
+    assert 9.9 < predictions["gain_lo_model"] < 10
+    assert predictions["beta_lo"] > predictions["beta_hi"]
+    assert predictions["hd3_lo_db"] < predictions["hd3_hi_db"]
+
+
+def test_prediction_needs_every_parameter():
+    values = defaults()
+    del values["a0"]
+    with pytest.raises(ModelError, match="a0"):
+        model.predict(values)
+
+
+def test_two_feedback_units_halve_the_gain():
+    values = defaults()
+    values["cfb_ff"] *= 2
+    assert model.predict(values)["gain_hi_model"] == pytest.approx(model.predict(defaults())["gain_hi_model"] / 2,
+                                                                   rel=1e-3)
+
+
+def test_parameters_from_json_and_csv():
+    for name in ("model_fitted.json", "model_fitted.csv"):
+        values = model.read_parameters(str(CASES / name))
+        assert values == {"cin_ff": 3000.0, "cfb_ff": 60.0, "a0": 1e6}
+
+
+@pytest.mark.parametrize("name", ["model_unknown.csv", "model_garbled.csv", "model_short_row.csv", "model_none.csv"])
+def test_bad_parameter_files_fail(name):
+    with pytest.raises(ModelError):
+        model.read_parameters(str(CASES / name))
+
+
+def test_command_line(capsys):
+    # --set wins over the file, which sets cfb_ff = 60
+    assert model.main(["--set", "cfb_ff=30", "--params", str(CASES / "model_fitted.json")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert float(printed["gain_ideal_hi"]) == pytest.approx(100)
+    assert model.main(["--set", "cfb_ff=sixty"]) == 1
+    assert model.main(["--set", "cfb=30"]) == 1
+    assert math.isfinite(float(printed["dr_db"]))
+
+
+def test_gain_from_block_runs_alone():
+    values = defaults()
+    values.update(r_on_ohm=500, r_leg_ohm=2500, cin_ff=3000, f_chop_khz=200, e_s_pct=0.6)
+    predictions = model.predict(values)
+    # 4 x 200 kHz x 500 Ohm x 3 pF = 0.12 %, and with the 2.5 kOhm leg 4 x 200 kHz x 3 kOhm x 3 pF = 0.72 %
+    assert predictions["e_on_pct"] == pytest.approx(0.12)
+    assert predictions["gain_hi_blocks"] == pytest.approx(predictions["gain_hi_model"] / (1 - 0.006) * (1 - 0.0072))
