@@ -1,0 +1,188 @@
+# pocketbridgeamp datasheet
+
+pocketbridgeamp is a capacitively coupled chopper instrumentation amplifier for the resistive bridge of a
+pressure sensor, on SKY130. The bridge's DC signal is chopped at 200 kHz on its way through the input
+capacitors, brought back to baseband inside the amplifier, and fed back through a second set of
+capacitors, so the gain is set by a capacitor ratio and the amplifier's offset and 1/f noise are moved
+out of the signal band.
+
+## Features
+
+- Two gain ranges selected by a pin: 100 (40 dB) and 10 (20 dB).
+- Chopping at 200 kHz from an external clock, with the non-overlapping phases made inside.
+- Amplifies DC: the bridge connects directly to the input chopper, with no trim of offset or gain.
+- Differential output of 1.6 Vppd at full scale around vdd/2, for loads up to 2 pF a side.
+- One supply of 1.62 V to 1.98 V and a 5 uA reference current, -40 C to 85 C.
+- Reset and range changes are sequenced on chip, so no differential charge is trapped on the input
+  capacitors.
+
+## Block diagram
+
+```
+ bridge   +------+  Cin   xp,xn  +------------------------------+  outp,outn
+ inp,inn->| CHin |--||--+------->| ccia_core                    |-----+---> filter, ADC
+          +------+      | Rb,rst |  folded cascode, CHout at    |     |
+                        |        |  both cascode sources,       |     |
+                        +--||----|  Miller stage; CMFB          |     |
+                        |  Cfb   +------------------------------+     |
+                        +-----------------<| CHfb |<------------------+
+ clk ----------> ccia_clkgen --> phases of CHin, CHfb and CHout
+ rst_n, range -> ccia_ctrl ----> settle, hi
+ ibias --------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
+```
+
+Cin is 100 capacitor units a side. Cfb is 1 unit in the high range and 10 units in the low range, and
+the range switches are driven by hi. While settle is high the amplifier inputs xp and xn are held at
+vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and inp to inn.
+
+## Pins
+
+{{pins}}
+
+## Operating conditions
+
+{{operating}}
+
+The electrical characteristics are simulated at three corners:
+
+{{corners}}
+
+## Electrical characteristics
+
+Unless a row says otherwise, the bridge has 2.5 kOhm legs, each output carries 2 pF and the clock runs
+at 200 kHz with a 50 % duty cycle. Typ is the tt corner. Min and Max are the least and the greatest
+value over the three corners, each with the corner where it occurs. They are simulated values at three
+corners and not limits of a production test. The limit is the specification's row that the sign-off
+holds at every corner, or the design's own row where it says so.
+
+Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
+{{commit}}. The source column names the bench and its netlist: "extracted core" means that ccia_core was
+simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
+schematics, and "schematic" means that the bench holds no ccia_core.
+
+{{electrical}}
+
+THD and gain are read from clock-period averages of the output, so the chopper ripple is left out of
+them. The noise row is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise
+with the choppers held in one phase and reads the density at 200 kHz, which is the band that the
+output chopper brings down to baseband.
+
+## Typical curves
+
+The curves are drawn by `make datasheet` (pocketbridgeamp/datasheet.py). The gain, noise and THD
+sweeps run the benches of doc/curves.toml through `signoff sim` at tt. The step, the offset histogram
+and the THD point at 1.6 Vppd are read from the sign-off run. Each caption names the netlist, bench,
+corner and commit.
+
+![Closed-loop gain against frequency](gain_frequency.png)
+
+*{{caption_gain_frequency}}* The gain is fitted at each tone of one multi-tone run, over a whole
+period of the 2 kHz base tone, with the bridge voltage as the reference.
+
+![Input-referred noise](noise_spectrum.png)
+
+*{{caption_noise_spectrum}}* With the choppers running, the band around 200 kHz is what reaches the
+output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
+the pseudo-resistors, which the running choppers move away from the signal.
+
+![Output for a bridge step](bridge_step.png)
+
+*{{caption_bridge_step}}* The right panel is the ripple at full scale just before the step.
+
+![THD against output amplitude](thd_amplitude.png)
+
+*{{caption_thd_amplitude}}*
+
+![Offset histogram](offset_histogram.png)
+
+*{{caption_offset_histogram}}*
+
+## Model
+
+The Python model (pocketbridgeamp.model) predicts the gain, the offset and ripple, the distortion
+and the dynamic range from parameters fitted to block runs at each corner. The amplifier of DC gain
+A_0 sees the capacitive feedback factor beta, with C_p everything else on xp, and the bridge's legs
+leave a settling loss e_s on the input capacitors after each chopper edge:
+
+```
+beta   = C_fb / (C_in + C_fb + C_p)
+G      = (C_in / C_fb) * (1 - e_s) / (1 + 1 / (A_0 * beta))
+V_os   = (2D - 1) * V_chop * (C_in + C_fb + C_p) / C_in          D the clock's duty cycle
+ripple = pi * GBW * V_chop / f_ch                                 peak to peak
+T(f)   = A_0 * beta / (1 + j * f * A_0 / GBW)
+HD3    = k_3 * V_o^2 / 4 / |1 + T(3 f)|                           V_o the peak output
+DR     = 20 log10((FS / (2 sqrt 2) / G) / (v_n * sqrt(2 kHz - 10 Hz)))
+```
+
+V_chop is the offset at xp and xn that CHout chops, f_ch is 200 kHz and FS is the full-scale
+output of 1.6 Vppd.
+
+e_s is fitted at each corner as 1 - G(2.5 kOhm legs) / G(0 Ohm) from two transient runs of the whole
+IP, and the 2.5 kOhm run is also the transistor-level gain that the model is compared with. So the
+agreement row tests the capacitor ratio and the loop gain against the transistors' gain with 0 Ohm
+legs. The row "from block runs alone" replaces the fitted e_s with the estimate
+4 f_ch (R_leg + R_on) C_in, where R_on is the input chopper's gate resistance from an AC block run,
+and uses no transient run at all.
+
+{{model}}
+
+## Power
+
+Supply power of the whole IP with its 5 uA reference and the clock running, from the top bench of
+the sign-off run ({{top_netlist}}), as clock-period averages of vdd times its current after start-up.
+The specification states power at tt only, where the row above holds it.
+
+{{power}}
+
+## Output ripple
+
+The output carries a ripple at 200 kHz and its harmonics: the chopped residue of the amplifier's
+offset and the glitches of the chopper edges. It is read from the top bench of the sign-off run
+({{top_netlist}}) as the peak-to-peak differential output over the last clock periods before the bridge
+step, with a full-scale bridge since power-up.
+
+{{ripple}}
+
+## Area
+
+ccia_core is drawn and takes {{area}} um2, from `signoff run signoff/ccia_core.toml` at commit
+{{core_commit}}, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
+ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
+
+![ccia_core as drawn](layout.png)
+
+*ccia_core as drawn, by `make layout-picture` from the GDS of layout/ccia_core.py.*
+
+## Application notes
+
+### Bridge connection
+
+Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
+figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
+through the bridge in each chopper phase, so the source resistance lowers the gain a little. At tt on
+the schematic the high range read 99.89 with 0 Ohm legs and 99.29 with 2.5 kOhm legs (design review,
+case R6).
+
+### Clock
+
+The clock must be 200 kHz with a duty cycle of 50 % within 0.2 %. The loop nulls the average of the
+demodulated input, so unequal phases leave (2D - 1) of the chopped offset at the input, about 5 uV
+(1 sigma) at 50.2 %. The offset row is simulated at that limit. The clock generator makes the dead
+time between the output chopper's phases itself.
+
+### Filtering the ripple
+
+The ripple at 200 kHz must be filtered downstream. An ADC that averages over a whole number of clock
+periods, such as an integrating or sinc filter with its notches at 200 kHz, removes it, which is how
+the benches read gain and THD. A first-order low-pass at 20 kHz attenuates the fundamental by about
+20 dB. Note that the closed-loop bandwidth in the curves above reaches well beyond the 2 kHz signal
+band, so such a filter also sets the noise bandwidth.
+
+### Reset and range changes
+
+After rst_n rises, and after every change of range, the control block synchronises the pin with two
+flip-flops on clk and then holds settle high for 4 clock periods, about 6 periods (30 us) in all.
+While settle is high the outputs are shorted, inp is tied to inn through the closed input chopper, and
+the amplifier inputs are held at vcmi, so the input capacitors take the bridge voltage without trapping
+a differential charge. The new range takes effect one clock after settle rises. Discard the output
+until settle has fallen and the loop has settled, as the start-up row gives. {{control_note}}
