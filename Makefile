@@ -8,8 +8,10 @@ STAMP := build/.setup
 LAYOUT := build/gds/ccia_core.gds
 
 include sizing/charts.mk
+include flow/flow.mk
 
-.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc
+.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc model \
+  datasheet datasheet-tables
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -18,17 +20,22 @@ $(STAMP): requirements.txt
 setup: $(STAMP)
 
 # main job: the gain bench of one range at one corner
-bench: $(STAMP) $(LAYOUT)
+bench: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff sim $(CONFIG) gain_$(if $(filter low,$(RANGE)),lo,hi) --corner $(CORNER)
 
 pytest: $(STAMP) charts-all
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) $(LAYOUT)
+signoff: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  signoff run $$config; \
 	done
+
+# the model fitted at one corner, beside the transistor-level gain (about 4 CPU minutes)
+model: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
+	@cat build/sim/model_$(CORNER)/spec/model/$(CORNER)/command.log
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -57,7 +64,7 @@ CROSSING_POINTS := ss_cold:1.98 ff_hot:1.62
 SIM_JOBS ?= 2
 
 # Every point runs even after a failure, and the target fails at the end if any did.
-crossings: $(STAMP) $(LAYOUT)
+crossings: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	@mkdir -p build/crossings; failed=0; \
 	for bench in $(CROSSING_BENCHES); do for point in $(CROSSING_POINTS); do \
 	  corner=$${point%:*}; vdd=$${point#*:}; log=build/crossings/$${bench}_$${corner}_vdd$$vdd.txt; \
@@ -67,7 +74,25 @@ crossings: $(STAMP) $(LAYOUT)
 	done; done; exit $$failed
 
 # offset over 200 fixed-seed mismatch samples, outside CI (about an hour of CPU)
-offset-mc: $(STAMP) $(LAYOUT)
+offset-mc: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	@mkdir -p build/offset-mc
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(SIM_JOBS) --out build/offset-mc/run \
 	  > build/offset-mc/offset_tt.txt 2>&1; status=$$?; cat build/offset-mc/offset_tt.txt; exit $$status
+
+# The datasheet: curve runs at tt (about 11 CPU minutes), then its curves and tables from the last
+# sign-off runs of signoff/pocketbridgeamp.toml and signoff/ccia_core.toml.
+CURVES := doc/curves.toml
+
+datasheet: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
+	$(PYTHON) -m pocketbridgeamp.datasheet check
+	signoff sim $(CURVES) freq_hi --corner tt --out build/datasheet/freq_hi
+	signoff sim $(CURVES) freq_lo --corner tt --out build/datasheet/freq_lo
+	signoff sim $(CURVES) noise_spectrum --corner tt --out build/datasheet/noise
+	signoff sim $(CURVES) thd_sweep --corner tt --at amplitude=2m,5m,9m -j $(SIM_JOBS) --out build/datasheet/thd
+	$(PYTHON) -m pocketbridgeamp.datasheet curves
+	$(PYTHON) -m pocketbridgeamp.datasheet tables
+
+# the tables alone, from the last sign-off runs and the committed curves
+datasheet-tables: $(STAMP)
+	$(PYTHON) -m pocketbridgeamp.datasheet tables
+

@@ -1,6 +1,6 @@
 gain_lo: DC gain from a bridge step, low range, choppers running
 .include ip/pocketbridgeamp.spice
-.param period=5u step=100m t_flip=60u t_end=110u average=6 range_level=0
+.param period=5u step=100m t_flip=95u t_end=145u average=6 range_level=0
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -15,6 +15,7 @@ Rbn bn inn 2.5k
 * clock, reset, range
 Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk clk_src clk 1k
+* settle falls about 6 periods after the release; both windows start 4 periods after that
 Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
 Vrange range 0 {vdd*range_level}
 
@@ -23,8 +24,8 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn)
-tran 20n 110u 0 50n
-wrdata out.txt v(outp) v(outn)
+save v(outp) v(outn) v(xdut.settle) v(vdd)
+tran 20n 145u 0 50n
+wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 .endc
 .end

@@ -1,6 +1,6 @@
 offset: residual input offset, balanced bridge, high range, clock duty at its 50.2 % limit
 .include ip/pocketbridgeamp.spice
-.param period=5u duty=0.502 t_end=80u average=8 gain_nominal=100
+.param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -12,6 +12,7 @@ Rbn bcm inn 2.5k
 
 Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {duty*period-2n} {period})
 Rclk clk_src clk 1k
+* settle falls about 6 periods after the release; the window starts 4 periods after that
 Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
 Vrange range 0 {vdd}
 
@@ -20,8 +21,8 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn)
-tran 20n 80u 0 50n
-wrdata out.txt v(outp) v(outn)
+save v(outp) v(outn) v(xdut.settle) v(vdd)
+tran 20n 115u 0 50n
+wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 .endc
 .end

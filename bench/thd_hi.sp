@@ -1,6 +1,6 @@
 thd_hi: THD at 1.6 Vppd output, 2 kHz tone, high range, choppers running
 .include ip/pocketbridgeamp.spice
-.param period=5u tone=2k amplitude=8m t_tone=20u t_window=30u range_level=1
+.param period=5u tone=2k amplitude=8m t_tone=20u t_window=65u range_level=1
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -14,6 +14,7 @@ Rbn bn inn 2.5k
 
 Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk clk_src clk 1k
+* settle falls about 6 periods after the release; the window starts 4 periods after that
 Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
 Vrange range 0 {vdd*range_level}
 
@@ -22,8 +23,8 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn)
-tran 20n 530u 0 50n
-wrdata out.txt v(outp) v(outn)
+save v(outp) v(outn) v(xdut.settle) v(vdd)
+tran 20n 565u 0 50n
+wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 .endc
 .end

@@ -23,9 +23,9 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn) i(Vdd) v(vdd)
+save v(outp) v(outn) v(xdut.settle) i(Vdd) v(vdd)
 tran 20n 220u 0 50n
-wrdata out.txt v(outp) v(outn)
+wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 let supply_power = -v(vdd)*i(Vdd)
 wrdata power.txt supply_power
 .endc

@@ -7,8 +7,6 @@ Xcapnet ap an xp xn fp fn hi settle vcmi vrb vdd vss ccia_capnet
 Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd vss ccia_core
 Xchfb outn outp fp fn pi1 pi1b pi2 pi2b vdd vss ccia_chopper
 
-* settle and hi from the pins until the control logic is in
-Xsettle rst_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_1
-Xrange1 range vss vss vdd vdd range_b sky130_fd_sc_hd__inv_1
-Xrange2 range_b vss vss vdd vdd hi sky130_fd_sc_hd__inv_1
+* settle and hi from the routed control logic
+Xctrl clk rst_n range settle hi vdd vss ccia_ctrl
 .ends pocketbridgeamp

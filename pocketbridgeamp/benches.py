@@ -48,37 +48,48 @@ def need(values, *names):
 
 
 def differential(run_dir):
-    time, (outp, outn) = measure.read_columns(os.path.join(run_dir, "out.txt"), 2)
-    return time, outp - outn, outp, outn
+    """Time, outp - outn, outp, outn and settle as a share of the supply, from out.txt."""
+    time, (outp, outn, settle, supply) = measure.read_columns(os.path.join(run_dir, "out.txt"), 4)
+    return time, outp - outn, outp, outn, settle / np.maximum(supply, 1e-3)
+
+
+def check_settle(time, settle, start, stop):
+    """Fail when settle is high inside the span; the time settle fell, in us."""
+    measure.settle_clear(time, settle, start, stop, 0.5)
+    return 1e6 * measure.settle_fall(time, settle, 0.5)
 
 
 def figures_gain(run_dir):
     values = deck_parameters(run_dir)
     period, step, flip, end, average = need(values, "period", "step", "t_flip", "t_end", "average")
-    time, diff, _, _ = differential(run_dir)
+    time, diff, _, _, settle = differential(run_dir)
     count = int(average)
+    settle_us = check_settle(time, settle, flip - count * period, end)
     gain = measure.step_gain(time, diff, period, (flip - count * period, count), (end - count * period, count), step)
-    return {"gain": gain}
+    return {"gain": gain, "settle_us": settle_us}
 
 
 def figures_offset(run_dir):
     values = deck_parameters(run_dir)
     period, end, average, nominal = need(values, "period", "t_end", "average", "gain_nominal")
-    time, diff, _, _ = differential(run_dir)
+    time, diff, _, _, settle = differential(run_dir)
     count = int(average)
+    settle_us = check_settle(time, settle, end - count * period, end)
     output = measure.period_averages(time, diff, end - count * period, period, count).mean()
-    return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output}
+    return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output, "settle_us": settle_us}
 
 
 def figures_thd(run_dir):
     values = deck_parameters(run_dir)
     period, tone, window = need(values, "period", "tone", "t_window")
-    time, diff, _, _ = differential(run_dir)
+    time, diff, _, _, settle = differential(run_dir)
     per_cycle = round(1 / (tone * period))
     if abs(per_cycle * period * tone - 1) > 1e-6:
         raise MeasureError("the tone period is not a whole number of clock periods")
+    settle_us = check_settle(time, settle, window, window + per_cycle * period)
     averages = measure.period_averages(time, diff, window, period, per_cycle)
-    return {"thd_db": measure.thd_db(averages, 1), "vout_ppd": float(averages.max() - averages.min())}
+    return {"thd_db": measure.thd_db(averages, 1), "vout_ppd": float(averages.max() - averages.min()),
+            "settle_us": settle_us}
 
 
 def figures_stability(run_dir):
@@ -101,8 +112,9 @@ def figures_top(run_dir):
     values = deck_parameters(run_dir)
     period, step, flip, end, average, full_scale, ramp = need(
         values, "period", "step", "t_flip", "t_end", "average", "full_scale", "t_ramp")
-    time, diff, outp, outn = differential(run_dir)
+    time, diff, outp, outn, settle = differential(run_dir)
     count = int(average)
+    settle_us = check_settle(time, settle, flip - count * period, end)
     gain = measure.step_gain(time, diff, period, (flip - count * period, count), (end - count * period, count), step)
 
     # start-up on clock-period averages, from the start of the ramp to the step
@@ -122,7 +134,7 @@ def figures_top(run_dir):
     power_time, (power,) = measure.read_columns(os.path.join(run_dir, "power.txt"), 1)
     watts = measure.period_averages(power_time, power, flip - count * period, period, count).mean()
     return {"gain": gain, "startup_us": 1e6 * measure.worst(settled, "max"), "power_uw": 1e6 * watts,
-            "ripple_mvpp": 1e3 * ripple}
+            "ripple_mvpp": 1e3 * ripple, "settle_us": settle_us}
 
 
 NOISE_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")

@@ -125,3 +125,38 @@ def worst(values, pick):
     if not values:
         raise MeasureError("no values to pick from")
     return max(values) if pick == "max" else min(values)
+
+
+def settle_clear(time, settle, start, stop, threshold):
+    """Fail when settle lies above `threshold` anywhere from `start` to `stop`, or the run misses that span.
+
+    While settle is high the feedback chopper is open and the outputs are shorted, so a window that
+    overlaps it reads a held output rather than the amplifier.
+    """
+    time = np.asarray(time)
+    settle = np.asarray(settle)
+    if start >= stop:
+        raise MeasureError(f"empty settle check from {start:.6g} s to {stop:.6g} s")
+    if start < time[0] - 1e-15 or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"settle check from {start:.6g} s to {stop:.6g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    values = np.concatenate((np.interp([start, stop], time, settle), settle[inside]))
+    if values.max() > threshold:
+        high = time[inside][settle[inside] > threshold]
+        at = high[0] if len(high) else start
+        raise MeasureError(f"settle is high at {1e6 * at:.2f} us, inside the window from "
+                           f"{1e6 * start:.2f} us to {1e6 * stop:.2f} us")
+
+
+def settle_fall(time, settle, threshold):
+    """Time of settle's last fall through `threshold`; fails when settle never falls or ends high."""
+    time = np.asarray(time)
+    settle = np.asarray(settle)
+    if settle[-1] > threshold:
+        raise MeasureError("settle is still high at the end of the run")
+    high = np.nonzero(settle > threshold)[0]
+    if len(high) == 0:
+        raise MeasureError("settle is never high: the run did not start in reset")
+    k = high[-1]
+    fraction = (settle[k] - threshold) / (settle[k] - settle[k + 1])
+    return float(time[k] + fraction * (time[k + 1] - time[k]))

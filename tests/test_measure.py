@@ -128,15 +128,49 @@ def test_deck_parameters(tmp_path):
         benches.need(values, "t_end")
 
 
+def write_gain_run(path, settle_fall):
+    (path / "run.sp").write_text(".param period=5u step=10m t_flip=95u t_end=145u average=6\n")
+    time = np.arange(0, 145e-6 + 1e-12, 10e-9)
+    outp = 0.9 + np.where(time < 95e-6, 0.25, -0.25)
+    outn = 0.9 - np.where(time < 95e-6, 0.25, -0.25)
+    supply = np.full_like(time, 1.8)
+    settle = np.where(time < settle_fall, 1.8, 0.0)
+    rows = np.column_stack([time, outp, time, outn, time, settle, time, supply])
+    np.savetxt(path / "out.txt", rows)
+
+
 def test_gain_figures_from_a_written_run(tmp_path):
-    period = 5e-6
-    (tmp_path / "run.sp").write_text(".param period=5u step=10m t_flip=60u t_end=110u average=6\n")
-    time = np.arange(0, 110e-6 + 1e-12, 10e-9)
-    outp = 0.9 + np.where(time < 60e-6, 0.25, -0.25)
-    outn = 0.9 - np.where(time < 60e-6, 0.25, -0.25)
-    rows = np.column_stack([time, outp, time, outn])
-    np.savetxt(tmp_path / "out.txt", rows)
-    assert benches.figures_gain(str(tmp_path))["gain"] == pytest.approx(100, rel=1e-3)
+    write_gain_run(tmp_path, 37.5e-6)
+    figures = benches.figures_gain(str(tmp_path))
+    assert figures["gain"] == pytest.approx(100, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(37.5, abs=0.02)
+
+
+def test_gain_fails_when_settle_is_high_in_a_window(tmp_path):
+    # settle falling at 70 us covers the first window (65 us to 95 us)
+    write_gain_run(tmp_path, 70e-6)
+    with pytest.raises(MeasureError, match="settle is high"):
+        benches.figures_gain(str(tmp_path))
+
+
+def test_settle_clear_and_fall():
+    time = np.linspace(0, 100e-6, 10001)
+    settle = np.where(time < 40e-6, 1.0, 0.0)
+    measure.settle_clear(time, settle, 45e-6, 100e-6, 0.5)
+    with pytest.raises(MeasureError):
+        measure.settle_clear(time, settle, 35e-6, 100e-6, 0.5)
+    with pytest.raises(MeasureError):
+        measure.settle_clear(time, settle, 45e-6, 120e-6, 0.5)
+    assert measure.settle_fall(time, settle, 0.5) == pytest.approx(40e-6, abs=2e-8)
+    # a pulse inside the window, shorter than a sample step of the check
+    glitch = settle.copy()
+    glitch[(time > 60e-6) & (time < 60.02e-6)] = 1.0
+    with pytest.raises(MeasureError):
+        measure.settle_clear(time, glitch, 45e-6, 100e-6, 0.5)
+    with pytest.raises(MeasureError):
+        measure.settle_fall(time, np.zeros_like(time), 0.5)
+    with pytest.raises(MeasureError):
+        measure.settle_fall(time, 1.0 - settle, 0.5)
 
 
 def write_noise(path, first, second):

@@ -66,3 +66,9 @@ false operating points with xp 0.15 V to 0.44 V off vcmi.
 **Gain read 198 in the first gain run.** Each bridge leg moved by half the step, so the differential input moved by twice the step. Each leg now moves by a quarter of the step.
 
 **Clock-generator dead times off by 0.7 ns.** A 1 ns step limit misplaced the crossings; the bench uses 0.1 ns.
+
+## Control logic
+
+**The routed logic raced in ngspice at the default reltol.** At 1e-3, or with gear integration, a flop of the range synchroniser took its data one edge early, so hi moved early and settle missed a restart. At reltol = 1e-4, which every bench of the project uses, the routed netlist matched the RTL at every corner except for one cell: dfstp_1, the flop with an asynchronous set, switched on the falling clock edge at ff_hot (right at 1e-5 or with trtol = 1, a 1 ns step limit did not help). The flow now leaves the set-type flops out (DONT_USE_CELLS), and synthesis builds settle's flop from a reset flop and an inverter. Row ctrl_release and ctrl_settle hold the routed netlist to the RTL's timing at every corner.
+
+**The logic tripled the CPU time of every transient bench.** The first routed netlist had 384 transistors, more than the analog blocks together, and the gain bench went from 35 to 95 CPU seconds at tt with the same number of time points (matrix load time 18 s to 53 s). A clock tree of clkbuf_2 instead of clkbuf_8 took it to 344 transistors. The nine flops are the bulk of what remains.
