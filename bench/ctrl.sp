@@ -10,7 +10,7 @@ Xctrl clk rst_n range settle hi vdd vss ccia_ctrl
 Csettle settle 0 20f
 Chi hi 0 20f
 
-.tran 5n 100u
+.tran 20n 100u 0 50n
 
 * rising clk edges from the release of rst_n to the fall of settle (a count, read to 0.5 of an edge)
 .meas tran release_fall when v(settle)={vdd/2} fall=1

@@ -56,8 +56,8 @@ First review
      - The source-impedance gain term was four times too large, so a model carrying it would miss the
        transistors.
      - serious
-     - The model carries the corrected settling term, fitted from block runs.
-     - gain_hi at tt with 0 Ohm and with 2.5 kOhm legs, run once outside CI (figures below)
+     - The model carries the settling term e_s = 1 - G(2.5 kOhm) / G(0 Ohm), fitted at each corner.
+     - the model bench's two gain runs at every corner and row model_gain (figures below)
    * - R7
      - The output swing left out the chopper ripple.
      - minor
@@ -88,10 +88,13 @@ First review
      - Set by ccia_bias; see the operating-point bench.
      - bench ota_op
 
-R6 was run once outside CI, at tt on the schematic netlists: gain_hi read 99.89 with 0 Ohm legs and
-99.29 with the bench's 2.5 kOhm legs, so the source-impedance term is -0.60 %, four times the
--0.15 % of the corrected estimate and close to the first one. The model must carry the measured
-term.
+R6 was first run once outside CI, at tt on the schematic netlists: gain_hi read 99.89 with 0 Ohm legs
+and 99.29 with the bench's 2.5 kOhm legs, so the source-impedance term is -0.60 %, four times the
+-0.15 % of the corrected estimate and close to the first one. The model bench now runs both at every
+corner. In the CI run on main cae7ce9 e_s read 0.604 %, 0.672 % and 0.541 % at tt, ss_cold and
+ff_hot, and 4 f_ch R_leg C_in with C_in from the block run reads 0.598 %, 0.699 % and 0.506 %. The
+corrected estimate of the plan took the series capacitance of C_in and the rest of the node, while
+the loss follows C_in itself.
 
 Second review
 -------------
@@ -148,9 +151,14 @@ Review of the plan for the drawn core, the model and the logic
        covers the measurement windows of every transient bench, so gain reads about half and THD
        about -20 dB.
      - serious
-     - settle lasts 4 periods after the release; every transient bench measures from at least 4
-       periods after settle falls and fails when settle is high inside a window.
-     - open: the control logic is not built (signoff/pending, item ctrl)
+     - settle lasts 4 periods after the synchronised release, so it falls on the sixth rising clock
+       edge after rst_n rises (37.5 us in the benches). Every transient bench of the whole IP
+       (gain_hi, gain_lo, thd_hi, thd_lo, offset, top and the model's own gain runs) starts its
+       windows at least 4 periods after that, saves v(xdut.settle) and fails when settle is high
+       inside a window.
+     - rows ctrl_release and ctrl_settle (the routed netlist in ngspice) and every row of the
+       benches named, at every corner, in the sign-off run named in the README; the pytest case
+       with settle falling inside the gain window
    * - T2
      - Once the core is simulated from its flat extracted netlist, the device probes of bench ota_op
        no longer exist and rows ota_saturation and ota_tail fail at every corner.
@@ -179,8 +187,12 @@ Review of the plan for the drawn core, the model and the logic
    * - T5
      - Neither planted circuit fault moved a figure of the model.
      - minor
-     - The gain fault gain_unit gets a second entry, caught by the model's predicted gain.
-     - open: the model is not built (signoff/pending, items model and faults)
+     - The model bench prints its predicted high-range gain, gain_hi_model, and a row of the
+       design's own, model_gain_hi, holds it within 2.5 % of 100. The gain fault gets a second
+       entry, gain_unit_model, caught by that row: its doubled fixed Cfb unit reads 59.8 fF in the
+       capacitor block run and the model predicts 49.7.
+     - faults gain_unit (spec:gain_hi) and gain_unit_model (spec:model_gain_hi) in the sign-off run
+       named in the README
 
 Over 200 fixed-seed mismatch samples at tt, ``make offset-mc`` (``signoff sim
 signoff/pocketbridgeamp.toml offset --corner tt --samples 200``, extracted core) on main 9272d54 read

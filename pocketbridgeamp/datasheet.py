@@ -211,9 +211,14 @@ def git(*args):
 
 
 def tree_commit():
-    """Short commit of the checkout, with +changes when the tree differs from it."""
+    """Short commit of the checkout, with +changes when the tree differs from it.
+
+    The datasheet and its curves are left out, because this generator writes them while it runs.
+    """
     commit = git("rev-parse", "--short", "HEAD").strip()
-    return commit + ("+changes" if git("status", "--porcelain").strip() else "")
+    outputs = ["doc/datasheet.md"] + [f"doc/{name}.png" for name in FIGURES]
+    changes = git("status", "--porcelain", "--", ".", *[f":(exclude){path}" for path in outputs]).strip()
+    return commit + ("+changes" if changes else "")
 
 
 @functools.lru_cache

@@ -15,6 +15,7 @@ SPICE subcircuit of kit devices, sized with the project's gm/ID tool.
                         +-----------------<| CHfb |<------------------+
  clk --> ccia_clkgen --> p1 p1b p2 p2b (CHout), pi1 pi1b pi2 pi2b (CHin, CHfb)
  ibias --> ccia_bias --> vbp vbn vbnc vbpc vcmi vcm vrb
+ rst_n, range --> ccia_ctrl --> settle, hi (to ccia_capnet and ccia_clkgen)
 ```
 
 The input chopper turns the bridge's DC signal into a 200 kHz square wave that the input capacitors
@@ -25,67 +26,116 @@ capacitors close the loop, so the gain is Cin/Cfb.
 
 ## Results
 
-Every figure below is the worst over the three corners (tt: 1.8 V, 27 C; ss_cold: 1.62 V, -40 C;
-ff_hot: 1.98 V, 85 C) from the sign-off run of `make test` (`signoff run signoff/pocketbridgeamp.toml`)
-on main 9272d54. ccia_core is drawn, and every bench that holds it simulates its extracted netlist
-(Magic, capacitance only). The other blocks are simulated from their schematics, which is why signoff
-labels each row "met on the schematic".
+Every figure below is from the sign-off run of `make test` in a clean clone of main cae7ce9 (the CI
+run, `signoff run signoff/pocketbridgeamp.toml`), which ended SIGNOFF PASS. Where a row holds at every
+corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
+85 C). ccia_core is drawn, and every bench that holds it simulates its extracted netlist (Magic,
+capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The other
+blocks are simulated from their schematics, which is why signoff labels rows "met on the schematic".
+The view column says which of these a figure comes from.
 
-The five rows that the specification holds on the extracted core, beside the same benches on the
-schematic of ccia_core (`signoff sim signoff/pocketbridgeamp.toml BENCH --corner C --schematic`, same
-commit):
+| Row | Limit | Result | Corner | Bench | View |
+|---|---|---|---|---|---|
+| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 28.9 nV/rtHz | ff_hot | noise_hi | extracted core |
+| Gain, high range | 97.5 to 102.5 | 99.09 | ss_cold | gain_hi | extracted core, routed logic |
+| Gain, low range | 9.75 to 10.25 | 9.932 | ss_cold | gain_lo | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -78.6 dB | ss_cold | thd_hi | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.7 dB | ss_cold | thd_lo | extracted core, routed logic |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -24.8 uV to +29.6 uV | tt | offset | extracted core, routed logic |
+| Phase margin, low range, choppers held | at least 55 deg | 87.1 deg | ff_hot | stability | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 69.4 deg | ff_hot | stability | extracted core |
+| Power, whole IP with the 5 uA reference | at most 180 uW | 142.4 uW | tt | top | extracted core, routed logic |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.08 | ss_cold | top | extracted core, routed logic |
+| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic |
+| High-range gain, model against transistors | at most 0.5 % | 0.23 % | ss_cold | model | model, fitted to block runs |
+| Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.9 dB | ff_hot | model | model |
+| Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
+| Control logic, reset test | 0 unknown outputs | 0 | | logic | RTL in Icarus |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 8.79 ns and 0.145 ns | | flow | routed logic (OpenROAD) |
+| Violations after detailed routing | 0 | 0 | | flow | routed logic |
 
-| Row | Limit | Schematic | Extracted | Bench |
-|---|---|---|---|---|
-| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 30.2 nV/rtHz (ff_hot) | 28.9 nV/rtHz (ff_hot) | noise_hi |
-| Gain, high range | 97.5 to 102.5 | 99.07 (ss_cold) | 99.08 (ss_cold) | gain_hi |
-| Gain, low range | 9.75 to 10.25 | 9.933 (ss_cold) | 9.932 (ss_cold) | gain_lo |
-| Phase margin, low range, choppers held | at least 55 deg | 87.3 deg (ff_hot) | 87.1 deg (ff_hot) | stability |
-| Common-mode loop phase margin | at least 45 deg | 68.5 deg (ff_hot) | 69.4 deg (ff_hot) | stability |
-
-The other rows, with the extracted core:
+The stretch rows of 1 % gain error hold too (gain_hi 99.09 and gain_lo 9.932, both at ss_cold). The
+design's own rows:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -77.4 dB | ss_cold | thd_hi |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.7 dB | ss_cold | thd_lo |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -24.6 uV to +29.4 uV | tt | offset |
-| Power, whole IP with the 5 uA reference | at most 180 uW | 142.3 uW | tt | top |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.08 | ss_cold | top |
-| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 30 us | every corner | top |
-| Output ripple after power-up at full-scale input | at most 340 mVppd | 96.3 mVppd | tt | top |
+| Model's predicted high-range gain | 97.5 to 102.5 | 99.32 to 99.38 | every corner | model |
+| Output ripple after power-up at full-scale input | at most 340 mVppd | 96.4 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
 | Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
+| Clock edges from the release of rst_n to the fall of settle | 5.5 to 6.5 | 6.00 | every corner | ctrl |
+| settle after a range change | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 
-The stretch rows of 1 % gain error hold too (gain_hi 99.08, gain_lo 9.932, both at ss_cold). Over 200
-fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54) the residual offset
-has a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma span -25.8 uV to +25.9 uV
-(single samples from -26.5 uV to +28.3 uV). The model's rows and the control logic's rows are open; see signoff/pending.
+The model's gain figures at each corner (model bench of the same run):
+
+| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 |
+|---|---|---|---|---|---|---|
+| tt | 99.378 | 99.351 | 99.302 | 99.906 | 0.604 % | 7.3e5 |
+| ss_cold | 99.320 | 99.122 | 99.088 | 99.758 | 0.672 % | 1.5e6 |
+| ff_hot | 99.374 | 99.389 | 99.293 | 99.833 | 0.541 % | 1.8e5 |
+
+e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
+the transistor gain that the model is compared with, so row model_gain tests the capacitor ratio and
+the loop gain against the transistors. The column "block runs alone" uses 4 f_ch (R_leg + R_on) C_in
+instead, from AC block runs only, and agrees within 0.1 %. The model's HD3 from the core's open-loop
+curve (-90 dB in the high range at ff_hot) is far below the THD benches, so the THD of the
+transistors comes from the chopper edges and not from the core's compression. Planted faults, each
+caught in the same run: reset_trap (row reset_charge), gain_unit (rows gain_hi and model_gain_hi),
+ctrl_settle (row logic_bench) and, in signoff/ccia_core.toml, pair_gate (LVS).
+
+Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54, before the
+logic was in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma
+spanned -25.8 uV to +25.9 uV.
 
 The drawn core takes 37,445 um2 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`) and passes
-Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop (the stability bench) reads 87.1 deg of phase margin at
-ff_hot in that configuration, but the row stays pending, because signoff counts it as met on the
-schematic while the blocks around the core are not drawn.
+Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop (the stability bench) reads 87.1
+deg of phase margin at ff_hot in that configuration, but the row stays pending, because signoff counts
+it as met on the schematic while the blocks around the core are not drawn.
 
 ![ccia_core as drawn](doc/layout.png)
 
 doc/layout.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
-writes. doc/corners.md has the supply crossings.
+writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet.
+
+### Simulation time
+
+The CI run took 19 min 35 s on 8 cores. CPU seconds of single runs of `signoff sim` on the same tree, at tt on one
+core each: gain_hi 94, top 136, thd_hi 337, one offset sample 79 (39 CPU minutes for the 30 samples),
+the model bench 203 (198 to 209 over the corners in the CI run), and ctrl 14 (at ff_hot). The routed logic nearly triples the cost of every
+transient of the whole IP (doc/failures.md).
 
 ## Using it
 
 ```
-make bench RANGE=high CORNER=tt    # gain bench of one range at one corner (installs what it needs first)
-make test                          # the tests: pytest, signoff run, the pending list
+make charts DEV=nfet_01v8 L=0.5 CORNER=tt          # one gm/ID chart
+make size DEV=nfet_01v8 L=0.5 GM=100u GMID=15      # a device sized from it
+make bench RANGE=high CORNER=ss_cold               # gain bench of one range at one corner
+make layout extract                                # the drawn core and its extraction
+make model datasheet                               # the model at one corner, then the datasheet
+make test                                          # pytest, signoff run on every configuration, the pending list
 ```
 
-`make layout` writes build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it
-with signoff. `make crossings` and `make offset-mc` run the longer checks outside CI (doc/corners.md).
+`.ci/run` checks the tools, installs the Python packages and runs `make test` from a clean clone.
+doc/sizing.md explains the charts and the sizing call. `make layout` writes
+build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
 
-`make charts DEV=nfet_01v8 L=0.5 CORNER=tt` builds one gm/ID chart and `make size DEV=nfet_01v8 L=0.5
-GM=100u GMID=15` sizes a device from it; doc/sizing.md explains both.
+`make model` runs the model bench at one corner (CORNER=tt by default, about 3.5 CPU minutes) and
+prints the fitted parameters and predictions beside the transistor figures. `python3 -m
+pocketbridgeamp.model` evaluates the model's equations from typed-in or fitted parameters without
+simulating (`--list` names them, `--set cfb_ff=60` changes one, `--params FILE` reads the fitted.json
+that the model bench writes into its run folder).
+
+`make datasheet` runs the curve benches of doc/curves.toml at tt (about 11 CPU minutes) and writes
+doc/datasheet.md and its curves from the last sign-off runs in build/signoff, which must have been made
+on the same sources. `make datasheet-tables` rewrites only the tables.
+
+The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
+OpenROAD flow (about a minute) and `make ctrl-netlist` writes build/ctrl/ccia_ctrl.spice, the routed
+netlist as a subcircuit of kit cells, which every transient bench of the whole IP simulates. `make
+test` builds both first. `make crossings` and `make offset-mc` run the longer checks outside CI
+(doc/corners.md).
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which runs the
 benches at the corners and holds every figure to the specification. Only a run whose last line is
@@ -103,11 +153,14 @@ signoff/pending, which `make test` prints.
 | ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources |
 | ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
 | ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
+| ccia_ctrl | clk rst_n range settle hi vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd; range through a two-flop synchroniser, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a range change, hi one clock after settle rises |
 
 While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
 are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
 charge is trapped when settle falls. In the high range the nine switched feedback units are parked on
-vss. The output chopper is make-before-break: its NMOS half runs on p2b and p1b and its PMOS half on
+vss. settle falls on the sixth rising clock edge after rst_n rises, so every
+transient bench releases rst_n at 10 us and starts measuring at least 4 periods after settle falls (at 65 us
+or later), and fails when settle is high inside a window. The output chopper is make-before-break: its NMOS half runs on p2b and p1b and its PMOS half on
 p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
 
 ## Ports
@@ -131,11 +184,13 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | Path | Contents |
 |---|---|
 | ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_bias, ccia_clkgen and the top level pocketbridgeamp |
-| bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows |
-| pocketbridgeamp/ | the gm/ID sizing tool (gmid.py) and the bench measurements (measure.py, benches.py) |
+| bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows; bench/model holds the model bench's deck templates and bench/curves the datasheet's curve decks |
+| rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
+| flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
+| pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE) and the datasheet generator (datasheet.py) |
 | layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
 | signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
-| doc/ | design review, design failures, supply crossings, sizing, the layout picture |
+| doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 
 ## Layout
@@ -165,7 +220,7 @@ outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 
 
 ## Not built yet
 
-The Python model, the control logic ccia_ctrl with its bench and flow, and the datasheet are not built
-yet; signoff/pending lists them with every row they leave open. Until the control logic exists, the
-top level makes settle from rst_n and hi from range with kit inverters. ccia_bias, ccia_capnet,
-ccia_chopper and ccia_clkgen are not drawn: the specification draws the core alone.
+ccia_bias, ccia_capnet, ccia_chopper and ccia_clkgen are not drawn, because the specification draws the
+core alone, so the area of the whole IP is not known. For the same reason row core_pm_lo of
+signoff/ccia_core.toml stays in signoff/pending with a tool reason. The ripple-reduction loop and the
+third range are later work.

@@ -26,3 +26,19 @@ gm/ID.
 
 The stability bench at first found no operating point at ss_cold with 1.98 V. doc/failures.md has the
 cause, and the bench now sets more Newton iterations.
+
+## With the control logic
+
+The benches of the whole IP now simulate the routed ccia_ctrl, so gain_hi and thd_lo were run again
+at both crossings with `signoff sim ... --at vdd=V` on the tree of main cae7ce9, together with the
+logic's own bench ctrl. The other benches of the table hold no logic and were not run again.
+
+| Bench | Figure | ss_cold, 1.98 V | ff_hot, 1.62 V | Limit |
+|---|---|---|---|---|
+| gain_hi | gain | 99.25 | 99.27 | 97.5 to 102.5 |
+| thd_lo | THD at 1.6 Vppd, 2 kHz | -69.1 dB | -78.0 dB | at most -60 dB |
+| ctrl | clock edges from the release of rst_n to the fall of settle | 6.00 | 6.00 | 5.5 to 6.5 |
+| ctrl | settle after a range change | 4.00 periods | 4.00 periods | 3.9 to 4.1 periods |
+
+settle fell at 37.5 us in every run, on the sixth rising clock edge after the release, as at the three
+sign-off corners.

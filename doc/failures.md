@@ -71,4 +71,4 @@ false operating points with xp 0.15 V to 0.44 V off vcmi.
 
 **The routed logic raced in ngspice at the default reltol.** At 1e-3, or with gear integration, a flop of the range synchroniser took its data one edge early, so hi moved early and settle missed a restart. At reltol = 1e-4, which every bench of the project uses, the routed netlist matched the RTL at every corner except for one cell: dfstp_1, the flop with an asynchronous set, switched on the falling clock edge at ff_hot (right at 1e-5 or with trtol = 1, a 1 ns step limit did not help). The flow now leaves the set-type flops out (DONT_USE_CELLS), and synthesis builds settle's flop from a reset flop and an inverter. Row ctrl_release and ctrl_settle hold the routed netlist to the RTL's timing at every corner.
 
-**The logic tripled the CPU time of every transient bench.** The first routed netlist had 384 transistors, more than the analog blocks together, and the gain bench went from 35 to 95 CPU seconds at tt with the same number of time points (matrix load time 18 s to 53 s). A clock tree of clkbuf_2 instead of clkbuf_8 took it to 344 transistors. The nine flops are the bulk of what remains.
+**The logic tripled the CPU time of every transient bench.** The first routed netlist had 384 transistors, more than the analog blocks together, and the gain bench went from 35 to 95 CPU seconds at tt with the same number of time points (matrix load time 18 s to 53 s). A clock tree of clkbuf_2 instead of clkbuf_8 took it to 344 transistors. The nine flops are the bulk of what remains. At tt thd_hi now takes 337 CPU seconds and the 30 offset samples 39 CPU minutes, over the plan's 3 minutes for one bench and 20 minutes for the offset run. The whole CI run still took 19 min 35 s on 8 cores (main cae7ce9).
