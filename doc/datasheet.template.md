@@ -126,6 +126,10 @@ and uses no transient run at all.
 
 {{model}}
 
+The model's HD3, from the core's open-loop transfer curve, lies 10 dB to 40 dB below the THD rows of the
+electrical characteristics. The distortion of the transistors therefore comes from the chopper edges
+and not from the core's compression, and the model does not predict THD.
+
 ## Power
 
 Supply power of the whole IP with its 5 uA reference and the clock running, from the top bench of
@@ -159,9 +163,9 @@ ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
 
 Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
 figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
-through the bridge in each chopper phase, so the source resistance lowers the gain a little. At tt on
-the schematic the high range read 99.89 with 0 Ohm legs and 99.29 with 2.5 kOhm legs (design review,
-case R6).
+through the bridge in each chopper phase, so the source resistance lowers the gain a little: e_s in
+the model table, about 0.6 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
+bridge of other resistance moves the gain in proportion to its leg resistance.
 
 ### Clock
 
