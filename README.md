@@ -26,8 +26,9 @@ capacitors close the loop, so the gain is Cin/Cfb.
 
 ## Results
 
-Every figure below is from the sign-off run of `make test` in a clean clone of main cae7ce9 (the CI
-run, `signoff run signoff/pocketbridgeamp.toml`), which ended SIGNOFF PASS. Where a row holds at every
+Every figure below is from the sign-off run of `make test` in a clean clone of main 3560171 (the CI
+run, `signoff run signoff/pocketbridgeamp.toml`), which ended SIGNOFF PASS. The CI run on main cae7ce9,
+before the documents changed, gave the same spec/values.csv. Where a row holds at every
 corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
 85 C). ccia_core is drawn, and every bench that holds it simulates its extracted netlist (Magic,
 capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The other
@@ -97,14 +98,17 @@ it as met on the schematic while the blocks around the core are not drawn.
 ![ccia_core as drawn](doc/layout.png)
 
 doc/layout.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
-writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet.
+writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet, written by `make
+datasheet` in that clone from its sign-off run, with the curves of its own runs at tt.
 
 ### Simulation time
 
-The CI run took 19 min 35 s on 8 cores. CPU seconds of single runs of `signoff sim` on the same tree, at tt on one
-core each: gain_hi 94, top 136, thd_hi 337, one offset sample 79 (39 CPU minutes for the 30 samples),
-the model bench 203 (198 to 209 over the corners in the CI run), and ctrl 14 (at ff_hot). The routed logic nearly triples the cost of every
-transient of the whole IP (doc/failures.md).
+The CI run took 20 min 7 s on 8 cores (19 min 35 s on cae7ce9). Single runs of `signoff sim` on the
+tree of cae7ce9, at tt on one core each, took these CPU seconds: gain_hi 94, top 136, thd_hi 337, one
+offset sample 79 (39 CPU minutes for the 30 samples) and ctrl 14 (at ff_hot). The model bench took
+197 to 230 CPU seconds a corner in the two CI runs, within its budget of 300. `make datasheet` took
+10.6 CPU minutes (6 min 14 s with three simulations at a time). The routed logic nearly triples the
+cost of every transient of the whole IP (doc/failures.md).
 
 ## Using it
 
