@@ -17,6 +17,7 @@ import numpy as np
 
 from pocketbridgeamp import measure
 from pocketbridgeamp.benches import deck_parameters, need
+from pocketbridgeamp.benches import differential as differential_output
 from pocketbridgeamp.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -525,21 +526,6 @@ def tables(args):
 
 # Curves
 
-def outputs(folder):
-    """Time, outp - outn and settle as a share of vdd (None when the deck wrote only the outputs)."""
-    path = Path(folder) / "out.txt"
-    if not path.exists():
-        raise DatasheetError(f"{path}: no such file")
-    with open(path) as handle:
-        first = next((line for line in handle if line.strip()), "")
-    count = len(first.split()) // 2
-    if count not in (2, 4):
-        raise DatasheetError(f"{path}: expected outp, outn and optionally settle and vdd, found {count} vectors")
-    time, columns = measure.read_columns(path, count)
-    settle = columns[2] / np.maximum(columns[3], 1e-3) if count == 4 else None
-    return time, columns[0] - columns[1], settle
-
-
 def tone_gains(folder):
     """Complex gain at every tone of a freq bench, fitted over one period of f0 on the raw output."""
     params = deck_parameters(folder)
@@ -547,14 +533,8 @@ def tone_gains(folder):
     length = 1 / base
     if abs(length / period - round(length / period)) > 1e-6:
         raise DatasheetError(f"{folder}: 1/f0 is not a whole number of clock periods")
-    time, differential, settle = outputs(folder)
-    if settle is None:
-        raise DatasheetError(f"{folder}: out.txt holds no settle")
-    if start + length > time[-1] * (1 + 1e-9):
-        raise DatasheetError(f"{folder}: the run ends before the window does")
-    inside = (time >= start) & (time <= start + length)
-    if settle[inside].max() > 0.5:
-        raise DatasheetError(f"{folder}: settle is high inside the window")
+    time, differential, _, _, settle = differential_output(str(folder))
+    measure.settle_clear(time, settle, start, start + length, 0.5)
     source_time, (source,) = measure.read_columns(Path(folder) / "bridge.txt", 1)
 
     grid = start + np.arange(int(round(length / 5e-9))) * 5e-9
@@ -640,7 +620,7 @@ def step_curve(args, plt):
     folder = Path(args.run) / "spec" / "top" / TYPICAL
     params = deck_parameters(folder)
     period, flip, end, average = need(params, "period", "t_flip", "t_end", "average")
-    time, differential, settle = outputs(folder)
+    time, differential, _, _, settle = differential_output(str(folder))
     count = int(round(end / period))
     averages = measure.period_averages(time, differential, 0.0, period, count)
     start = flip - int(average) * period
@@ -650,9 +630,8 @@ def step_curve(args, plt):
     fig, (whole, zoom) = plt.subplots(1, 2, figsize=(8.0, 3.6), gridspec_kw={"width_ratios": [2, 1]})
     whole.plot(1e6 * time, differential, linewidth=0.4, label="outp - outn")
     whole.step(1e6 * period * np.arange(1, count + 1), averages, where="pre", label="clock-period averages")
-    if settle is not None:
-        whole.fill_between(1e6 * time, 0, 1, where=settle > 0.5, transform=whole.get_xaxis_transform(),
-                           color="gray", alpha=0.2, label="settle high")
+    whole.fill_between(1e6 * time, 0, 1, where=settle > 0.5, transform=whole.get_xaxis_transform(),
+                       color="gray", alpha=0.2, label="settle high")
     whole.axvline(1e6 * flip, color="gray", linestyle=":")
     whole.set_xlabel("Time (us)")
     whole.set_ylabel("Output (V)")

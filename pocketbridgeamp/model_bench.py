@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from pocketbridgeamp import measure, model
+from pocketbridgeamp import benches, measure, model
 from pocketbridgeamp.measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,12 +19,7 @@ TEMPLATES = ROOT / "bench" / "model"
 TOP = ROOT / "ip" / "pocketbridgeamp.spice"
 JOBS = 2
 
-# top-level timing, as in every transient of the whole IP
-PERIOD = 5e-6
-STEP = 10e-3
-T_FLIP = 95e-6
-T_END = 145e-6
-AVERAGE = 6
+# bridge leg of the benches
 LEG = 2500.0
 
 # block runs
@@ -50,24 +45,6 @@ def fill(template, values):
     if left:
         raise MeasureError(f"{template}: nothing fills {', '.join(sorted(set(left)))}")
     return text
-
-
-def kit_cells(netlists, library_path):
-    """The kit's standard cells that the netlists instantiate and do not define, copied out of the kit's library."""
-    used, defined = set(), set()
-    for path in netlists:
-        text = path.read_text()
-        used |= {name.lower() for name in re.findall(r"^x\S*\s.*?\s(sky130_fd_sc_\w+)\s*$", text, re.I | re.M)}
-        defined |= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.I | re.M)}
-    library = library_path.read_text()
-    names = sorted(used - defined)
-    parts = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name}\s.*?^\.ends", library, re.I | re.M | re.S)
-        if not match:
-            raise MeasureError(f"{library_path}: no subcircuit {name}")
-        parts.append(match.group(0))
-    return names, parts
 
 
 def simulate(folder):
@@ -182,14 +159,6 @@ def harmonic_db(time, value, start, cycles, tone, order, points=1024):
     return 20 * math.log10(max(spectrum[order * cycles], 1e-30) / fundamental), 2 * fundamental / len(grid)
 
 
-def gain_run(folder, vdd):
-    time, (outp, outn, settle) = measure.read_columns(folder / "out.txt", 3)
-    first = T_FLIP - AVERAGE * PERIOD
-    measure.settle_clear(time, settle, first, T_END, vdd / 2)
-    gain = measure.step_gain(time, outp - outn, PERIOD, (first, AVERAGE), (T_END - AVERAGE * PERIOD, AVERAGE), STEP)
-    return gain, measure.settle_fall(time, settle, vdd / 2)
-
-
 # The bench
 
 def environment():
@@ -202,13 +171,7 @@ def environment():
 
 def prepare(work, env):
     """Write every deck of the bench; returns deck name -> run folder."""
-    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / \
-        "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    names, parts = kit_cells([TOP, pathlib.Path(env["SIGNOFF_NETLIST"])], library)
-    kit = work / "kit_cells.spice"
-    kit.write_text(f"* written by pocketbridgeamp/model_bench.py: {', '.join(names) or 'no cells'} from {library}\n"
-                   + "\n".join(parts) + "\n")
-    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "KIT_CELLS": kit, "TOP": TOP}
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "TOP": TOP}
     decks = {
         "blocks_ac": fill("blocks_ac.sp", common),
         "gain_bridge": fill("gain.sp", {**common, "LEG": f"{LEG:g}"}),
@@ -257,7 +220,6 @@ def run_all(work, env):
 
 def fit(folders, logs, env):
     """Fitted parameters, transistor figures and checks, from the finished runs."""
-    vdd = float(env["SIGNOFF_VDD"])
     figures = {}
 
     # operating points
@@ -286,11 +248,13 @@ def fit(folders, logs, env):
     figures["vout_open_vpk"] = amplitude
 
     # closed-loop gains of the whole IP
-    gain_bridge, settle_fall = gain_run(folders["gain_bridge"], vdd)
-    gain_short, _ = gain_run(folders["gain_short"], vdd)
+    # the gain bench's own measure, with its check that settle is low in both windows
+    bridge = benches.figures_gain(str(folders["gain_bridge"]))
+    gain_bridge = bridge["gain"]
+    gain_short = benches.figures_gain(str(folders["gain_short"]))["gain"]
     figures["gain_hi_transistors"] = gain_bridge
     figures["gain_hi_short_transistors"] = gain_short
-    figures["settle_fall_us"] = 1e6 * settle_fall
+    figures["settle_fall_us"] = bridge["settle_us"]
 
     parameters = {name: value for name, (value, _) in model.PARAMETERS.items()}
     parameters.update({

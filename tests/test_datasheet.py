@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from pocketbridgeamp import datasheet
+from pocketbridgeamp.measure import MeasureError
 from pocketbridgeamp.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -256,7 +257,7 @@ def test_tone_gains_of_a_known_response(tmp_path):
 
 
 def test_tone_gains_fail_while_settle_is_high(tmp_path):
-    with pytest.raises(DatasheetError, match="settle"):
+    with pytest.raises(MeasureError, match="settle is high"):
         datasheet.tone_gains(tone_run(tmp_path, 70e-6))
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pocketbridgeamp import model_bench
+from pocketbridgeamp import benches, model_bench
 from pocketbridgeamp.measure import MeasureError
 
 OMEGA = 2 * math.pi * 10e3
@@ -85,47 +85,14 @@ def test_fill_leaves_no_placeholder():
         model_bench.fill("noise.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"})
 
 
-def test_kit_cells_are_copied_from_the_library(tmp_path):
-    netlist = tmp_path / "top.spice"
-    netlist.write_text(".subckt top a y vdd vss\nXinv a vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n.ends top\n")
-    library = tmp_path / "lib.spice"
-    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A X\n.ends\n"
-                       ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB n w=1 l=1\n.ends\n")
-    names, parts = model_bench.kit_cells([netlist], library)
-    assert names == ["sky130_fd_sc_hd__inv_1"]
-    assert parts[0].startswith(".subckt sky130_fd_sc_hd__inv_1") and "buf_1" not in parts[0]
-    # a cell that the sign-off netlist already defines is not copied again
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    assert model_bench.kit_cells([netlist, cells], library) == ([], [])
-    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A X\n.ends\n")
-    with pytest.raises(MeasureError):
-        model_bench.kit_cells([netlist], library)
-
-
-def write_gain_run(folder, settle_fall):
-    time = np.arange(0, 145e-6 + 1e-12, 10e-9)
-    swing = np.where(time < 95e-6, 0.25, -0.25) + 0.02 * np.sign(np.sin(2 * math.pi * time / 5e-6))
-    settle = np.where(time < settle_fall, 1.8, 0.0)
-    np.savetxt(folder / "out.txt", np.column_stack([time, 0.9 + swing, time, 0.9 - swing, time, settle]))
-
-
-def test_gain_run(tmp_path):
-    write_gain_run(tmp_path, 10e-6)
-    gain, fall = model_bench.gain_run(tmp_path, 1.8)
-    assert gain == pytest.approx(100, rel=1e-3)
-    assert fall == pytest.approx(10e-6, abs=2e-8)
-
-
-def test_gain_run_fails_when_settle_covers_a_window(tmp_path):
-    write_gain_run(tmp_path, 70e-6)
-    with pytest.raises(MeasureError, match="settle is high"):
-        model_bench.gain_run(tmp_path, 1.8)
-
-
-def test_gain_run_without_output_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        model_bench.gain_run(tmp_path, 1.8)
+def test_gain_deck_holds_what_the_gain_measure_reads(tmp_path):
+    # The model's gain runs are measured by the gain bench's own figures_gain.
+    deck = model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500"})
+    (tmp_path / "run.sp").write_text(deck)
+    values = benches.deck_parameters(str(tmp_path))
+    assert benches.need(values, "period", "step", "t_flip", "t_end", "average") == pytest.approx(
+        [5e-6, 10e-3, 95e-6, 145e-6, 6])
+    assert "wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)" in deck
 
 
 def test_chopper_resistance_from_the_drops(tmp_path):

@@ -1,9 +1,8 @@
 model gain: DC gain of the whole IP from a bridge step, high range, choppers running
 .include @HEADER@
 .include @NETLIST@
-.include @KIT_CELLS@
 .include @TOP@
-.param period=5u step=10m t_release=10u t_flip=95u t_end=145u leg=@LEG@
+.param period=5u step=10m t_release=10u t_flip=95u t_end=145u average=6 leg=@LEG@
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -26,8 +25,8 @@ Cln outn 0 2p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.settle)
+save v(outp) v(outn) v(xdut.settle) v(vdd)
 tran 20n 145u 0 50n
-wrdata out.txt v(outp) v(outn) v(xdut.settle)
+wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 .endc
 .end
