@@ -19,9 +19,12 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# main job: the gain bench of one range at one corner
+# main job: the gain bench of one range (high, mid or low) at one corner
+GAIN_BENCH := $(or $(if $(filter high,$(RANGE)),gain_hi),$(if $(filter mid,$(RANGE)),gain_mid),$(if $(filter low,$(RANGE)),gain_lo))
+
 bench: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
-	signoff sim $(CONFIG) gain_$(if $(filter low,$(RANGE)),lo,hi) --corner $(CORNER)
+	@test -n "$(GAIN_BENCH)" || { echo "RANGE is high, mid or low, not '$(RANGE)'" >&2; exit 1; }
+	signoff sim $(CONFIG) $(GAIN_BENCH) --corner $(CORNER)
 
 pytest: $(STAMP) charts-all
 	$(PYTHON) -m pytest -q tests
@@ -59,7 +62,7 @@ layout-picture: $(LAYOUT)
 	$${PYTHON_EXE:-python3} layout/plot.py
 
 # supply crossings outside CI, ss_cold at the high supply and ff_hot at the low one
-CROSSING_BENCHES := ota_op noise_hi gain_hi thd_lo stability
+CROSSING_BENCHES := ota_op noise_hi gain_hi gain_mid thd_lo thd_mid stability
 CROSSING_POINTS := ss_cold:1.98 ff_hot:1.62
 SIM_JOBS ?= 2
 

@@ -1,28 +1,63 @@
-ccia_ctrl from its routed netlist: settle after reset release and after a range change
+ccia_ctrl from its routed netlist: settle after reset release, mid toggled in the high range and three range changes
 
+* high range through reset, mid toggled at 41.3u and 51.3u, then high to low at 61.3u, low to mid at
+* 96.3u and mid to high at 131.3u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 Rclk clk_src clk 1k
 Vrst rst_n 0 pwl(0 0 10u 0 10.002u {vdd})
-Vrange range 0 pwl(0 {vdd} 61.3u {vdd} 61.302u 0)
-Xctrl clk rst_n range settle hi vdd vss ccia_ctrl
+Vrange range 0 pwl(0 {vdd} 61.3u {vdd} 61.302u 0 131.3u 0 131.302u {vdd})
+Vmid mid 0 pwl(0 0 41.3u 0 41.302u {vdd} 51.3u {vdd} 51.302u 0 96.3u 0 96.302u {vdd})
+Xctrl clk rst_n range mid settle hi lo vdd vss ccia_ctrl
 Csettle settle 0 20f
-Chi hi 0 20f
+Chi hi 0 50f
+Clo lo 0 50f
 
-.tran 20n 100u 0 50n
+.tran 20n 170u 0 50n
 
 * rising clk edges from the release of rst_n to the fall of settle (a count, read to 0.5 of an edge)
 .meas tran release_fall when v(settle)={vdd/2} fall=1
 .meas tran release_edges param='(release_fall - 10u) / 5u + 0.5'
 
-* the range change
-.meas tran change_rise when v(settle)={vdd/2} rise=1 td=40u
-.meas tran change_fall when v(settle)={vdd/2} fall=1 td=40u
-.meas tran hi_fall when v(hi)={vdd/2} fall=1 td=40u
+* mid toggled in the high range, up to the edge before the next restart
+.meas tran toggle_settle_max max v(settle) from=40u to=70u
+.meas tran mid_toggle_settle param='toggle_settle_max / vdd'
+
+* high to low
+.meas tran change_rise when v(settle)={vdd/2} rise=1 td=60u
+.meas tran change_fall when v(settle)={vdd/2} fall=1 td=60u
+.meas tran hi_fall when v(hi)={vdd/2} fall=1 td=60u
+.meas tran lo_rise when v(lo)={vdd/2} rise=1 td=60u
 .meas tran settle_periods param='(change_fall - change_rise) / 5u'
 .meas tran hi_delay_periods param='(hi_fall - change_rise) / 5u'
+.meas tran lo_delay_periods param='(lo_rise - change_rise) / 5u'
 .meas tran hi_before find v(hi) at=60u
-.meas tran hi_after find v(hi) at=99u
+.meas tran hi_after find v(hi) at=95u
 .meas tran hi_swing param='(hi_before - hi_after) / vdd'
+.meas tran lo_before find v(lo) at=60u
+.meas tran lo_after find v(lo) at=95u
+.meas tran lo_swing param='(lo_after - lo_before) / vdd'
+
+* low to mid: lo falls and hi stays low
+.meas tran mid_in_rise when v(settle)={vdd/2} rise=1 td=95u
+.meas tran mid_in_fall when v(settle)={vdd/2} fall=1 td=95u
+.meas tran mid_in_lo_fall when v(lo)={vdd/2} fall=1 td=95u
+.meas tran mid_in_periods param='(mid_in_fall - mid_in_rise) / 5u'
+.meas tran mid_in_lo_delay_periods param='(mid_in_lo_fall - mid_in_rise) / 5u'
+.meas tran mid_in_lo_after find v(lo) at=130u
+.meas tran mid_in_lo_swing param='(lo_after - mid_in_lo_after) / vdd'
+.meas tran mid_in_hi_max max v(hi) from=95u to=130u
+.meas tran mid_in_hi_peak param='mid_in_hi_max / vdd'
+
+* mid to high: hi rises and lo stays low
+.meas tran mid_out_rise when v(settle)={vdd/2} rise=1 td=130u
+.meas tran mid_out_fall when v(settle)={vdd/2} fall=1 td=130u
+.meas tran mid_out_hi_rise when v(hi)={vdd/2} rise=1 td=130u
+.meas tran mid_out_periods param='(mid_out_fall - mid_out_rise) / 5u'
+.meas tran mid_out_hi_delay_periods param='(mid_out_hi_rise - mid_out_rise) / 5u'
+.meas tran mid_out_hi_after find v(hi) at=169u
+.meas tran mid_out_hi_swing param='(mid_out_hi_after - hi_after) / vdd'
+.meas tran mid_out_lo_max max v(lo) from=130u to=170u
+.meas tran mid_out_lo_peak param='mid_out_lo_max / vdd'
 .end

@@ -12,13 +12,14 @@ Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
 Vhigh hi 0 {vdd}
+Vlow lo 0 0
 
 Vbcm bcm 0 {vdd/2}
 Rbp bcm inp 2.5k
 Rbn bcm inn 2.5k
 
 Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
+Xcap ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
 
 * amplifier and common-mode loop wired as in ccia_core
 * The two halves are placed here rather than through ccia_core, because the extracted core is

@@ -3,11 +3,12 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
-Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
+Xcap ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
 
 * settle low, high range, plates held at vdd/2
 Vsettle settle 0 0
 Vhi hi 0 {vdd}
+Vlo lo 0 0
 Vap ap 0 {vdd/2}
 Van an 0 {vdd/2}
 Vfp fp 0 {vdd/2}

@@ -183,7 +183,8 @@ Review of the plan for the drawn core, the model and the logic
      - The analog configuration of the core runs the stability bench itself, whose loops have the
        real ccia_bias, ccia_capnet and ccia_chopper around the extracted core. It prints
        xp_vcmi_mv.
-     - row core_pm_lo of ``signoff/ccia_core.toml`` (pending with a tool reason, see signoff/pending)
+     - row core_pm_lo of ``signoff/ccia_core.toml`` (pending until ccia_bias, ccia_capnet and
+       ccia_chopper are drawn, see signoff/pending)
    * - T5
      - Neither planted circuit fault moved a figure of the model.
      - minor
@@ -207,3 +208,37 @@ The extracted core (``make extract`` on main 9272d54) has no capacitance from an
 p2b to xp or xn: Magic reports coupling only within its halo, and the clock wires run in the left
 channel more than 40 um from the input wires. xp and xn see 15.51 and 15.49 fF to tail, 0.80 and
 0.82 fF to vss, and 5.27 fF each to their own folding node.
+
+Review of the plan for the mid range
+------------------------------------
+
+The mid range and the ripple-reduction loop were reviewed together. Cases M1 to M3 and M5 concern the
+loop and are kept with it. These two concern the mid range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - CI would pass 30 minutes. gain_mid at three corners, thd_mid at three corners and six more
+       flops in ccia_ctrl would take CI from 155 to about 216 CPU minutes, and the flops alone add
+       about 30 % to every transient of the whole IP.
+     - serious
+     - thd_mid runs at ss_cold only, the worst THD corner of both other ranges. ccia_ctrl adds two
+       flops for mid and one for lo. The flow leaves the ports unbuffered and the clock tree without
+       dummy loads, and the transients of the whole IP use KLU. gain_hi at tt took 96 CPU seconds
+       with the first 11-flop netlist and takes 76 now (Design failures, Control logic).
+     - the CI run's wall and CPU time in the README (Simulation time)
+   * - minor
+     - A change of mid while range is 1 restarted settle and blanked the output for 30 us, although
+       the gain does not change.
+     - minor
+     - ccia_ctrl decodes the selected range from the synchronised range and mid, and compares that
+       with hi and lo, so a change of mid in the high range restarts nothing.
+     - the testbench's case of mid toggled while range is 1 (row logic_bench), and row
+       ctrl_mid_quiet on the routed netlist at every corner

@@ -31,9 +31,12 @@ export CORE_AREA = 5 5 35 35
 export PLACE_DENSITY = 0.5
 export PDN_TCL = $(CTRL_FLOW)/pdn.tcl
 
-# Nine flops need no clock tree of clkbuf_8s. Every transistor here is simulated in every
-# transient bench of the amplifier, so we keep the tree small.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+# Every transistor here is simulated in every transient bench of the amplifier, so we keep the
+# block small. Eleven flops need no clock tree of clkbuf_8s and no dummy loads to balance it.
+# The ports get no buffers either: the inputs are static pins, and each output flop drives about
+# 50 fF of switch gates at 200 kHz.
+export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -repair_clock_nets
+export DONT_BUFFER_PORTS = 1
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1

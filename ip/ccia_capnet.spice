@@ -1,5 +1,5 @@
 * ccia_capnet: written by ip/gen_capnet.py, edit the script and rerun it
-.subckt ccia_capnet ap an xp xn fp fn hi settle vcmi vrb vdd vss
+.subckt ccia_capnet ap an xp xn fp fn hi lo settle vcmi vrb vdd vss
 
 * Every unit is its own instance so that each draws its own mismatch.
 * The bottom plate (c1, metal3) faces the choppers and the range
@@ -107,28 +107,35 @@ XCinp97 xp ap sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCinp98 xp ap sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCinp99 xp ap sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
-* feedback capacitors, p side
+* fixed feedback capacitor, p side
 XCfbp0 xp fp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp0 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp1 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp2 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp3 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp4 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp5 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp6 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp7 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswp8 xp sp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
-* range switches, p side
-* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
-XMlonp sp hib fp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
-XMlopp sp hi fp vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
-* In the high range the switched units are parked on vss, not vcm: the
-* off lvt gates to fp leak up to a microamp at ff_hot, which pulled the
-* vcm divider and with it the output common mode to the rail.
+* range groups, p side
+* Each gate keeps 1.2 kOhm for nine units, so every group settles its
+* charge with the same time constant. Open groups are parked on vss, not
+* vcm: the off lvt gates to fp leak up to a microamp at ff_hot, which
+* pulled the vcm divider and with it the output common mode to the rail.
+XCswap0 xp sap sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswap1 xp sap sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+* make size SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsanp sap hib fp vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsapp sap hi fp vdd sky130_fd_pr__pfet_01v8_lvt W=5.25 L=0.35 ad=1.522 as=1.522 pd=11.08 ps=11.08 nf=1
 * make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
-XMhip sp hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMparkap sap hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XCswbp0 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp1 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp2 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp3 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp4 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp5 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbp6 xp sbp sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+* make size SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsbnp sbp lo fp vss sky130_fd_pr__nfet_01v8_lvt W=12.5 L=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsbpp sbp lob fp vdd sky130_fd_pr__pfet_01v8_lvt W=19 L=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 nf=1
+* make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
+XMparkbp sbp lob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * reset and Rb, p side
 * The reset switch is a standard nfet_01v8. At vcmi it still has 1.4 V
@@ -242,25 +249,31 @@ XCinn97 xn an sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCinn98 xn an sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 XCinn99 xn an sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
-* feedback capacitors, n side
+* fixed feedback capacitor, n side
 XCfbn0 xn fn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn0 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn1 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn2 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn3 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn4 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn5 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn6 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn7 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
-XCswn8 xn sn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
 
-* range switches, n side
-* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
-XMlonn sn hib fn vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* make size SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
-XMlopn sn hi fn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+* range groups, n side
+XCswan0 xn san sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswan1 xn san sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+* make size SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsann san hib fn vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsapn san hi fn vdd sky130_fd_pr__pfet_01v8_lvt W=5.25 L=0.35 ad=1.522 as=1.522 pd=11.08 ps=11.08 nf=1
 * make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
-XMhin sn hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMparkan san hi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XCswbn0 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn1 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn2 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn3 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn4 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn5 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+XCswbn6 xn sbn sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715
+* make size SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsbnn sbn lo fn vss sky130_fd_pr__nfet_01v8_lvt W=12.5 L=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 nf=1
+* make size SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5
+XMsbpn sbn lob fn vdd sky130_fd_pr__pfet_01v8_lvt W=19 L=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 nf=1
+* make size SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold
+XMparkbn sbn lob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * reset and Rb, n side
 * make size SWITCH=nfet_std L=0.15 RON=400k VCH=0.15:0.8 CORNER=ss_cold
@@ -268,11 +281,15 @@ XMrstn xn settle vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 * make size DEV=nfet_01v8 L=4 ID=12p GMID=26.48 CORNER=tt
 XMrbn xn vrb vcmi vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* complement of hi
+* complements of hi and lo
 * make size DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt
-XMinvp hib hi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMinvhibp hib hi vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * make size DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt
-XMinvn hib hi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMinvhibn hib hi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* make size DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt
+XMinvlobp lob lo vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* make size DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt
+XMinvlobn lob lo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * estimated wire loads, plus the metal3 bottom plates on ap/an
 Cwxp xp vss 20f

@@ -4,7 +4,9 @@ import pathlib
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.715 l=3.715"
 INPUT_UNITS = 100
-SWITCHED_UNITS = 9
+# Cfb is 1 unit in the high range, 1 + 2 in the mid range and 1 + 2 + 7 in the low range.
+GROUP_UNITS = {"a": 2, "b": 7}
+GATE_WIDTHS = {"a": (3.5, 5.25), "b": (12.5, 19)}
 
 
 def fet(name, drain, gate, source, body, model, width, length, call):
@@ -19,23 +21,33 @@ def capacitors(prefix, top, bottom, count):
     return [f"XC{prefix}{index} {top} {bottom} {UNIT}" for index in range(count)]
 
 
-def side(tag, x, a, f, s):
+def range_group(tag, group, x, f, units, close, close_b, call):
+    """Units that join Cfb when `close` is high; open, their plates are parked on vss."""
+    node = f"s{group}{tag}"
+    wn, wp = GATE_WIDTHS[group]
+    lines = capacitors(f"sw{group}{tag}", x, node, units)
+    lines += fet(f"XMs{group}n{tag}", node, close, f, "vss", "nfet_01v8_lvt", wn, 0.15, call)
+    lines += fet(f"XMs{group}p{tag}", node, close_b, f, "vdd", "pfet_01v8_lvt", wp, 0.35, call)
+    lines += fet(f"XMpark{group}{tag}", node, close_b, "vss", "vss", "nfet_01v8", 1, 0.15,
+                 "SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold")
+    return lines
+
+
+def side(tag, x, a, f):
     lines = [f"* input capacitors, {tag} side"]
     lines += capacitors(f"in{tag}", x, a, INPUT_UNITS)
-    lines += ["", f"* feedback capacitors, {tag} side"]
+    lines += ["", f"* fixed feedback capacitor, {tag} side"]
     lines += capacitors(f"fb{tag}", x, f, 1)
-    lines += capacitors(f"sw{tag}", x, s, SWITCHED_UNITS)
-    lines += ["", f"* range switches, {tag} side"]
-    lines += fet(f"XMlon{tag}", s, "hib", f, "vss", "nfet_01v8_lvt", 16, 0.15,
-                 "SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
-    lines += fet(f"XMlop{tag}", s, "hi", f, "vdd", "pfet_01v8_lvt", 24, 0.35,
-                 "SWITCH=tg_lvt L=0.15 RON=1.2k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
+    lines += ["", f"* range groups, {tag} side"]
     if tag == "p":
-        lines += ["* In the high range the switched units are parked on vss, not vcm: the",
-                  "* off lvt gates to fp leak up to a microamp at ff_hot, which pulled the",
-                  "* vcm divider and with it the output common mode to the rail."]
-    lines += fet(f"XMhi{tag}", s, "hi", "vss", "vss", "nfet_01v8", 1, 0.15,
-                 "SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold")
+        lines += ["* Each gate keeps 1.2 kOhm for nine units, so every group settles its",
+                  "* charge with the same time constant. Open groups are parked on vss, not",
+                  "* vcm: the off lvt gates to fp leak up to a microamp at ff_hot, which",
+                  "* pulled the vcm divider and with it the output common mode to the rail."]
+    lines += range_group(tag, "a", x, f, GROUP_UNITS["a"], "hib", "hi",
+                         "SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
+    lines += range_group(tag, "b", x, f, GROUP_UNITS["b"], "lo", "lob",
+                         "SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
     lines += ["", f"* reset and Rb, {tag} side"]
     if tag == "p":
         lines += ["* The reset switch is a standard nfet_01v8. At vcmi it still has 1.4 V",
@@ -49,21 +61,25 @@ def side(tag, x, a, f, s):
     return lines
 
 
+def inverter(out, into):
+    return (fet(f"XMinv{out}p", out, into, "vdd", "vdd", "pfet_01v8", 1, 0.15,
+                "DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt")
+            + fet(f"XMinv{out}n", out, into, "vss", "vss", "nfet_01v8", 0.42, 0.15,
+                  "DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt"))
+
+
 def netlist():
     lines = ["* ccia_capnet: written by ip/gen_capnet.py, edit the script and rerun it",
-             ".subckt ccia_capnet ap an xp xn fp fn hi settle vcmi vrb vdd vss",
+             ".subckt ccia_capnet ap an xp xn fp fn hi lo settle vcmi vrb vdd vss",
              "",
              "* Every unit is its own instance so that each draws its own mismatch.",
              "* The bottom plate (c1, metal3) faces the choppers and the range",
              "* switches, the top plate (c0, capm) faces xp/xn.",
              ""]
-    lines += side("p", "xp", "ap", "fp", "sp") + [""]
-    lines += side("n", "xn", "an", "fn", "sn") + [""]
-    lines += ["* complement of hi"]
-    lines += fet("XMinvp", "hib", "hi", "vdd", "vdd", "pfet_01v8", 1, 0.15,
-                 "DEV=pfet_01v8 L=0.15 ID=10u GMID=7.2 CORNER=tt")
-    lines += fet("XMinvn", "hib", "hi", "vss", "vss", "nfet_01v8", 0.42, 0.15,
-                 "DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt")
+    lines += side("p", "xp", "ap", "fp") + [""]
+    lines += side("n", "xn", "an", "fn") + [""]
+    lines += ["* complements of hi and lo"]
+    lines += inverter("hib", "hi") + inverter("lob", "lo")
     lines += ["",
               "* estimated wire loads, plus the metal3 bottom plates on ap/an",
               "Cwxp xp vss 20f", "Cwxn xn vss 20f",

@@ -75,8 +75,14 @@ def figures_offset(run_dir):
     time, diff, _, _, settle = differential(run_dir)
     count = int(average)
     settle_us = check_settle(time, settle, end - count * period, end)
-    output = measure.period_averages(time, diff, end - count * period, period, count).mean()
-    return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output, "settle_us": settle_us}
+    start = end - count * period
+    output = measure.period_averages(time, diff, start, period, count).mean()
+
+    # mismatch ripple: the chopper-frequency tone, and the raw swing with the edge glitches
+    window = (time >= start) & (time <= end)
+    return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output, "settle_us": settle_us,
+            "tone_mvpp": 1e3 * measure.tone_pp(time, diff, start, period, count),
+            "ripple_raw_mvpp": 1e3 * float(diff[window].max() - diff[window].min())}
 
 
 def figures_thd(run_dir):

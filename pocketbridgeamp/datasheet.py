@@ -39,13 +39,15 @@ class DatasheetError(Exception):
 
 ELECTRICAL = [
     ("gain_hi", "Gain, high range", "DC, bridge step, range = 1"),
-    ("gain_lo", "Gain, low range", "DC, bridge step, range = 0"),
+    ("gain_mid", "Gain, mid range", "DC, bridge step, range = 0, mid = 1"),
+    ("gain_lo", "Gain, low range", "DC, bridge step, range = 0, mid = 0"),
     ("function", "Gain of the whole IP from power-up", "high range, from the supply ramp"),
     ("noise_hi", "Input-referred noise density", "high range, 5 kOhm bridge included, estimate from .noise"),
     ("thd_hi", "THD, high range", "1.6 Vppd output, 2 kHz"),
+    ("thd_mid", "THD, mid range", "1.6 Vppd output, 2 kHz"),
     ("thd_lo", "THD, low range", "1.6 Vppd output, 2 kHz"),
     ("offset_hi", "Residual input offset", "high range, no trim, clock duty 50.2 %"),
-    ("reset_charge", "Output ripple", "full-scale bridge after power-up, peak to peak"),
+    ("reset_charge", "Output ripple, chopper-edge glitches", "full-scale bridge after power-up, no mismatch, peak to peak"),
     ("pm_lo", "Phase margin, low range", "choppers held"),
     ("pm_cm", "Phase margin, common-mode loop", "choppers held"),
     ("startup", "Start-up time", "outputs within 1 % of full scale"),
@@ -58,8 +60,10 @@ MODEL_REQUIRED = ["cin_ff", "cfb_ff", "cp_ff", "a0", "e_s_pct", "gain_hi_model",
 MODEL_FIGURES = [
     ("cin_ff", "C_in, one side", "fF"),
     ("cfb_ff", "C_fb, high range, one side", "fF"),
+    ("cfb_mid_ff", "C_fb, mid range, one side", "fF"),
     ("cfb_lo_ff", "C_fb, low range, one side", "fF"),
     ("cp_ff", "C_p, high range, one side", "fF"),
+    ("cp_mid_ff", "C_p, mid range, one side", "fF"),
     ("cp_lo_ff", "C_p, low range, one side", "fF"),
     ("a0", "A_0 of ccia_core", "V/V"),
     ("gbw_mhz", "GBW of ccia_core", "MHz"),
@@ -73,6 +77,8 @@ MODEL_FIGURES = [
     ("r_on_ohm", "R_on of one CHin gate at the bridge common mode", "Ohm"),
     ("gain_hi_blocks", "G, high range, from block runs alone", "V/V"),
     ("gain_agree_blocks_pct", "block runs alone against transistors", "%"),
+    ("gain_mid_model", "G, mid range, model", "V/V"),
+    ("gain_mid_transistors", "G, mid range, transistors", "V/V"),
     ("gain_lo_model", "G, low range, model", "V/V"),
     ("offset_duty_uv", "duty-cycle offset at 50.2 %, per 1 mV chopped", "uV"),
     ("ripple_mvpp", "ripple, per 1 mV chopped", "mVpp"),
@@ -89,7 +95,8 @@ PINS = [
     ("outp", "output", "differential output, positive side, common mode vdd/2"),
     ("outn", "output", "differential output, negative side"),
     ("clk", "input", "200 kHz chopper clock, duty 50 % within 0.2 %"),
-    ("range", "input", "1 selects gain 100 (high range), 0 gain 10 (low range)"),
+    ("range", "input", "static; 1 selects gain 100 (high range)"),
+    ("mid", "input", "static, read while range is 0; 1 selects gain 100/3 (mid range), 0 gain 10 (low range)"),
     ("rst_n", "input", "active-low reset; outputs are held shorted while low and for the settle time after"),
     ("ibias", "input", "5 uA reference current, sunk by the IP"),
 ]
@@ -176,6 +183,13 @@ def characterise(name, spec, values, corners):
     missing = [corner for corner in wanted if corner not in found]
     if missing:
         raise DatasheetError(f"row {name}: no value at {', '.join(missing)}")
+    if TYPICAL not in wanted and len(found) == 1:
+        # a row held at one worst corner only: its value goes under the bound that the row limits
+        (where, value), = found.items()
+        key = "max" if "max" in spec and "min" not in spec else "min" if "min" in spec and "max" not in spec else None
+        if key is None:
+            raise DatasheetError(f"row {name}: one value at {where} and a limit on both sides")
+        return {key: (value, where), "samples": False}
     if TYPICAL not in found:
         raise DatasheetError(f"row {name}: no value at {TYPICAL}")
     result = {"typ": (found[TYPICAL], TYPICAL), "samples": False}
@@ -448,6 +462,20 @@ def ripple_table(values, corners):
     return table(["Corner", "Output ripple (mVppd)"], rows)
 
 
+def mismatch_ripple_table(run_dir, rows):
+    """The 200 kHz tone and the raw peak to peak of the output over the offset row's mismatch samples."""
+    spec = rows["offset_hi"]
+    folders = sorted((Path(run_dir) / "spec" / "offset").glob(f"{TYPICAL}_sample_*"))
+    if len(folders) != spec["samples"]:
+        raise DatasheetError(f"{run_dir}: {len(folders)} offset samples at {TYPICAL}, the row asks for {spec['samples']}")
+    figures = [printed_figures(folder / "post.log") for folder in folders]
+    body = []
+    for name, label in (("tone_mvpp", "200 kHz tone"), ("ripple_raw_mvpp", "Raw peak to peak")):
+        found = [pick(sample, name, folder / "post.log") for sample, folder in zip(figures, folders)]
+        body.append([label, number(sum(found) / len(found)), number(max(found))])
+    return table(["Output ripple, bridge balanced", "Mean (mVppd)", "Largest (mVppd)"], body)
+
+
 def core_area(core_run):
     report = Path(core_run) / "report.json"
     if not report.exists():
@@ -510,6 +538,8 @@ def tables(args):
         "model": model_section(run_dir, corners, rows),
         "power": power_table(run_dir, corners),
         "ripple": ripple_table(values, corners),
+        "ripple_mismatch": mismatch_ripple_table(run_dir, rows),
+        "offset_samples": rows["offset_hi"]["samples"],
         "area": f"{core_area(args.core_run):,.0f}",
         "core_commit": args.commit or signoff_commit(args.core_run),
         "top_netlist": labels["top"],
@@ -700,7 +730,7 @@ CURVES = {
     "offset_histogram": offset_curve,
 }
 FIGURES = list(CURVES)
-BLOCKS_NOTE = ("The curve benches wire the blocks as the top level does but drive settle and hi "
+BLOCKS_NOTE = ("The curve benches wire the blocks as the top level does but drive settle, hi and lo "
                "themselves, leaving out the control logic, which has no part in the signal path once "
                "settle has fallen.")
 

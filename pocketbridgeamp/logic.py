@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/ccia_ctrl.sv", "tb/ccia_ctrl_tb.sv"]
 FIGURES = ["failures", "unknown_outputs"]
 
-# The bench runs about 3,000 clock periods in well under a second; a run this long has hung.
+# The bench runs about 4,500 clock periods in well under a second; a run this long has hung.
 TIMEOUT_S = 300
 
 

@@ -53,6 +53,26 @@ def period_averages(time, value, start, period, count):
     return np.diff(at_edges) / period
 
 
+def tone_pp(time, value, start, period, count, points=400):
+    """Peak to peak of the sinusoid at 1/period in `value`, over `count` whole periods from `start`.
+
+    The Fourier integral runs on the simulator's points joined with a uniform grid, with linear
+    interpolation between them, so the narrow glitches at the chopper edges are weighed by their area.
+    A triangle of peak to peak A reads 8 A / pi^2, a square wave 4 A / pi.
+    """
+    if count < 1 or period <= 0 or points < 8:
+        raise MeasureError("need at least one positive period")
+    end = start + count * period
+    if start < time[0] - 1e-15 or end > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:.6g} s to {end:.6g} s lies outside the run ({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > start) & (time < end)
+    grid = np.union1d(start + period * np.arange(count * points + 1) / points, time[inside])
+    samples = np.interp(grid, time, value)
+    phasor = samples * np.exp(-2j * math.pi * (grid - start) / period)
+    integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
+    return float(4 * abs(integral) / (count * period))
+
+
 def step_gain(time, differential, period, high_window, low_window, step):
     """Gain from a bridge step: mean output over each window (start, periods) divided by the input step."""
     if step == 0:

@@ -17,8 +17,10 @@ PARAMETERS = {
     "cin_ff": (2988.0, "input capacitance, one side"),
     "cfb_ff": (29.88, "feedback capacitance, high range, one side"),
     "cfb_lo_ff": (298.8, "feedback capacitance, low range, one side"),
+    "cfb_mid_ff": (89.63, "feedback capacitance, mid range, one side"),
     "cp_ff": (766.5, "everything else on xp, high range (parked units and amplifier input included)"),
     "cp_lo_ff": (497.6, "everything else on xp, low range"),
+    "cp_mid_ff": (706.7, "everything else on xp, mid range (parked units and amplifier input included)"),
     "a0": (7.26e5, "open-loop DC gain of ccia_core, differential"),
     "gbw_mhz": (6.08, "gain-bandwidth product of ccia_core, |A(f)| f above its dominant pole"),
     "e_s_pct": (0.605, "gain lost to the bridge charging Cin after each chopper edge, 2.5 kOhm legs"),
@@ -138,17 +140,21 @@ def predict(values):
     if missing:
         raise ModelError(f"no value for {', '.join(missing)}")
     p = {name: float(values[name]) for name in PARAMETERS}
-    cin, cfb, cfb_lo = 1e-15 * p["cin_ff"], 1e-15 * p["cfb_ff"], 1e-15 * p["cfb_lo_ff"]
-    cp, cp_lo = 1e-15 * p["cp_ff"], 1e-15 * p["cp_lo_ff"]
+    cin = 1e-15 * p["cin_ff"]
+    cfb, cfb_lo, cfb_mid = 1e-15 * p["cfb_ff"], 1e-15 * p["cfb_lo_ff"], 1e-15 * p["cfb_mid_ff"]
+    cp, cp_lo, cp_mid = 1e-15 * p["cp_ff"], 1e-15 * p["cp_lo_ff"], 1e-15 * p["cp_mid_ff"]
     gbw, f_chop, tone = 1e6 * p["gbw_mhz"], 1e3 * p["f_chop_khz"], 1e3 * p["tone_khz"]
+    # e_s is fitted in the high range and used in every range, because the bridge loss depends on the
+    # legs and Cin, which the ranges share.
     e_s = p["e_s_pct"] / 100
     # CHin's own gates delay Cin's charge as the legs do, in every run. With the legs' own estimate
     # this gives a gain from block runs alone, gain_hi_blocks, beside the one with the fitted e_s.
     e_on = settling_loss_estimate(p["r_on_ohm"], cin, f_chop)
-    if min(cin, cfb, cfb_lo, p["a0"], gbw, f_chop) <= 0 or min(cp, cp_lo) < 0:
+    if min(cin, cfb, cfb_lo, cfb_mid, p["a0"], gbw, f_chop) <= 0 or min(cp, cp_lo, cp_mid) < 0:
         raise ModelError("capacitances, gain, bandwidth and clock must be positive")
     beta_hi = feedback_factor(cin, cfb, cp)
     beta_lo = feedback_factor(cin, cfb_lo, cp_lo)
+    beta_mid = feedback_factor(cin, cfb_mid, cp_mid)
     ctot = cin + cfb + cp
     gain_lo = closed_loop_gain(cin, cfb_lo, cp_lo, p["a0"], e_s)
     vos = 1e-3 * p["vos_chopped_mv"]
@@ -157,9 +163,11 @@ def predict(values):
         "gain_ideal_hi": cin / cfb,
         "beta_hi": beta_hi,
         "beta_lo": beta_lo,
+        "beta_mid": beta_mid,
         "loop_gain_hi": loop_gain(p["a0"], beta_hi),
         "gain_hi_model": closed_loop_gain(cin, cfb, cp, p["a0"], e_s),
         "gain_lo_model": gain_lo,
+        "gain_mid_model": closed_loop_gain(cin, cfb_mid, cp_mid, p["a0"], e_s),
         "e_s_estimate_pct": 100 * settling_loss_estimate(p["r_leg_ohm"], cin, f_chop),
         "e_on_pct": 100 * e_on,
         "gain_hi_blocks": closed_loop_gain(

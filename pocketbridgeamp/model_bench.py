@@ -22,6 +22,11 @@ JOBS = 2
 # bridge leg of the benches
 LEG = 2500.0
 
+# range pins and bridge step of the gain runs
+# The mid range gets three times the step, so its output swings as far as the high range's.
+HIGH = {"RANGE_LEVEL": 1, "MID_LEVEL": 0, "STEP": "10m"}
+MID = {"RANGE_LEVEL": 0, "MID_LEVEL": 1, "STEP": "30m"}
+
 # block runs
 F_CAPS = 10e3
 F_GBW = 100e3
@@ -122,16 +127,17 @@ def capacitances(drives, omega):
 
 
 def caps_at(folder, frequency):
-    """Differential current and voltages of both held instances at one frequency, for each drive."""
-    high, low = [], []
+    """Differential current and voltages of the held instances (high, low, mid) at one frequency, for each drive."""
+    high, low, mid = [], [], []
     for drive in ("bridge", "feedback", "input"):
-        axis, columns = complex_columns(folder / f"caps_{drive}.txt", 8)
+        axis, columns = complex_columns(folder / f"caps_{drive}.txt", 12)
         k = int(np.argmin(np.abs(axis - frequency)))
         if abs(axis[k] / frequency - 1) > 1e-6:
             raise MeasureError(f"caps_{drive}.txt holds no point at {frequency:g} Hz")
         high.append([column[k] for column in columns[:4]])
-        low.append([column[k] for column in columns[4:]])
-    return high, low
+        low.append([column[k] for column in columns[4:8]])
+        mid.append([column[k] for column in columns[8:]])
+    return high, low, mid
 
 
 def chopper_resistance(folder, frequency, leg):
@@ -174,8 +180,9 @@ def prepare(work, env):
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "TOP": TOP}
     decks = {
         "blocks_ac": fill("blocks_ac.sp", common),
-        "gain_bridge": fill("gain.sp", {**common, "LEG": f"{LEG:g}"}),
-        "gain_short": fill("gain.sp", {**common, "LEG": "1m"}),
+        "gain_bridge": fill("gain.sp", {**common, **HIGH, "LEG": f"{LEG:g}"}),
+        "gain_short": fill("gain.sp", {**common, **HIGH, "LEG": "1m"}),
+        "gain_mid": fill("gain.sp", {**common, **MID, "LEG": f"{LEG:g}"}),
         "noise_hi": fill("noise.sp", {**common, "RANGE_LEVEL": 1}),
         "noise_lo": fill("noise.sp", {**common, "RANGE_LEVEL": 0}),
     }
@@ -235,10 +242,12 @@ def fit(folders, logs, env):
     figures["beta_hi_loop"] = measure.value_at(frequency, beta, F_CAPS)
 
     # capacitors, one side
-    high, low = caps_at(folders["blocks_ac"], F_CAPS)
+    high, low, mid = caps_at(folders["blocks_ac"], F_CAPS)
     cin, cfb, cp = capacitances(high, 2 * math.pi * F_CAPS)
     cin_lo, cfb_lo, cp_lo = capacitances(low, 2 * math.pi * F_CAPS)
+    cin_mid, cfb_mid, cp_mid = capacitances(mid, 2 * math.pi * F_CAPS)
     figures["cin_lo_ff"] = 1e15 * cin_lo
+    figures["cin_mid_ff"] = 1e15 * cin_mid
 
     # open-loop third harmonic at the full-scale output
     time, (output, _) = measure.read_columns(folders["openloop"] / "openloop.txt", 2)
@@ -255,11 +264,12 @@ def fit(folders, logs, env):
     figures["gain_hi_transistors"] = gain_bridge
     figures["gain_hi_short_transistors"] = gain_short
     figures["settle_fall_us"] = bridge["settle_us"]
+    figures["gain_mid_transistors"] = benches.figures_gain(str(folders["gain_mid"]))["gain"]
 
     parameters = {name: value for name, (value, _) in model.PARAMETERS.items()}
     parameters.update({
-        "cin_ff": 1e15 * cin, "cfb_ff": 1e15 * cfb, "cfb_lo_ff": 1e15 * cfb_lo,
-        "cp_ff": 1e15 * cp, "cp_lo_ff": 1e15 * cp_lo,
+        "cin_ff": 1e15 * cin, "cfb_ff": 1e15 * cfb, "cfb_lo_ff": 1e15 * cfb_lo, "cfb_mid_ff": 1e15 * cfb_mid,
+        "cp_ff": 1e15 * cp, "cp_lo_ff": 1e15 * cp_lo, "cp_mid_ff": 1e15 * cp_mid,
         "a0": a0, "gbw_mhz": 1e-6 * gbw,
         "e_s_pct": 100 * model.settling_loss(gain_bridge, gain_short),
         "vn_hi_nv": echoed(logs["noise_hi"], "vn_nv", "noise_hi"),
@@ -271,10 +281,11 @@ def fit(folders, logs, env):
     return parameters, figures
 
 
-FITTED = ("cin_ff", "cfb_ff", "cfb_lo_ff", "cp_ff", "cp_lo_ff", "a0", "gbw_mhz", "e_s_pct", "r_on_ohm",
-          "vn_hi_nv", "vn_lo_nv", "k3_per_v2")
+FITTED = ("cin_ff", "cfb_ff", "cfb_lo_ff", "cfb_mid_ff", "cp_ff", "cp_lo_ff", "cp_mid_ff", "a0", "gbw_mhz",
+          "e_s_pct", "r_on_ohm", "vn_hi_nv", "vn_lo_nv", "k3_per_v2")
 BESIDE = (("gain_hi_model", "gain_hi_transistors", "high-range gain, 2.5 kOhm legs"),
           ("gain_hi_blocks", "gain_hi_transistors", "the same from block runs alone, 4 f (R + Ron) Cin"),
+          ("gain_mid_model", "gain_mid_transistors", "mid-range gain, 2.5 kOhm legs"),
           ("beta_hi", "beta_hi_loop", "feedback factor, high range"),
           ("t_hi_3f", "t_hi_6k", "loop gain at 6 kHz, high range"),
           ("e_s_estimate_pct", "e_s_pct", "bridge settling loss (estimate 4 f R Cin against the runs)"))

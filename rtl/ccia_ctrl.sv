@@ -1,41 +1,57 @@
-// Control logic of the amplifier: makes settle and hi from rst_n and range.
+// Control logic of the amplifier: makes settle, hi and lo from rst_n and the range pins.
 //
-// We hold settle high while rst_n is low and for SETTLE_PERIODS clock periods after the last
-// restart, which is the release of the synchronised reset or a change of the synchronised range.
-// range passes through two synchroniser flops and one more stage (range_seen) that detects the
-// change, and hi is the stage after that, so hi always moves one period after settle has risen.
-// The range stages have no reset, because hi follows range during reset as well.
+// We synchronise range and mid in two flops each, decode the selected range from them and compare
+// it straight with the hi and lo registers, so that any difference restarts settle for
+// SETTLE_PERIODS clock periods, as the release of the synchronised reset does. hi and lo load the
+// decoded range on the edge after a restart, where settle is high and the counter still holds its
+// reload value, and the comparison is ignored on that edge. A second change or the end of a
+// one-period pulse on that edge therefore goes straight into hi and lo, which still have three
+// periods of settle after them as after a single change. During reset every edge is a load edge,
+// so hi and lo follow the pins.
 //
-// Each row is one rising edge of clk, judged on the register values just before it:
+// | Range | range | mid | hi | lo |
+// |-------|-------|-----|----|----|
+// | high  | 1     | x   | 1  | 0  |
+// | mid   | 0     | 1   | 0  | 0  |
+// | low   | 0     | 0   | 0  | 1  |
 //
-// | Before the edge                          | settle after      | count after | hi after   |
-// |------------------------------------------|-------------------|-------------|------------|
-// | rst_n low (asynchronous, no edge needed) | 1                 | 3           | unchanged  |
-// | released = 0                             | 1                 | 3           | range_seen |
-// | range_sync != range_seen                 | 1                 | 3           | range_seen |
-// | otherwise, count > 0                     | unchanged         | count - 1   | range_seen |
-// | otherwise, count = 0                     | 0                 | 0           | range_seen |
+// Each row is one rising edge of clk, judged on the register values just before it, where
+// selected is the range decoded from range_sync and mid_sync:
 //
-// A restart edge is one of the second or third rows, and settle falls on the fourth edge after
+// | Before the edge                              | settle after | count after | hi, lo after |
+// |----------------------------------------------|--------------|-------------|--------------|
+// | rst_n low (asynchronous, no edge needed)     | 1            | 3           | unchanged    |
+// | released = 0                                 | 1            | 3           | selected     |
+// | settle = 1 and count = 3 (load edge)         | 1            | 2           | selected     |
+// | selected != {hi, lo}                         | 1            | 3           | unchanged    |
+// | otherwise, count > 0                         | unchanged    | count - 1   | unchanged    |
+// | otherwise, count = 0                         | 0            | 0           | unchanged    |
+//
+// A restart edge is one of the second or fourth rows, and settle falls on the fourth edge after
 // the last of them. rst_n rising before edge 1 makes released = 1 after edge 2, so edges 1 and 2
-// restart and settle falls on edge 6 after the release. A change of range moves range_sync on
-// edge 2 after it is sampled, restarts on edge 3, moves hi on edge 4 and lets settle fall on edge 7.
-// hi is known after four edges with range known, whether rst_n is low or not.
+// restart, edge 3 is the last load edge and settle falls on edge 6 after the release. A pin change
+// sampled on edge 1 reaches its synchroniser output after edge 2, restarts on edge 3, moves hi and
+// lo on edge 4 and lets settle fall on edge 7. During reset hi and lo are known three edges after
+// the pins are.
 
 module ccia_ctrl (
     input  logic clk,
     input  logic rst_n,
     input  logic range,
+    input  logic mid,
     output logic settle,
-    output logic hi
+    output logic hi,
+    output logic lo
 );
 
   localparam int SETTLE_PERIODS = 4;
+  localparam logic [1:0] RELOAD = 2'(SETTLE_PERIODS - 1);
 
   logic release_meta, released;
-  logic range_meta, range_sync, range_seen;
+  logic range_meta, range_sync, mid_meta, mid_sync;
+  logic [1:0] selected;
   logic [1:0] count;
-  logic restart;
+  logic load, restart;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n)
@@ -47,24 +63,30 @@ module ccia_ctrl (
       released     <= release_meta;
     end
 
-  // range synchroniser, change detector and hi
+  // range synchronisers, without reset so that hi and lo follow the pins during reset
   always_ff @(posedge clk) begin
     range_meta <= range;
     range_sync <= range_meta;
-    range_seen <= range_sync;
-    hi         <= range_seen;
+    mid_meta   <= mid;
+    mid_sync   <= mid_meta;
   end
 
-  assign restart = !released || (range_sync != range_seen);
+  assign selected = {range_sync, !range_sync && !mid_sync};
+  assign load     = settle && (count == RELOAD);
+  assign restart  = !released || (!load && (selected != {hi, lo}));
+
+  // range outputs
+  always_ff @(posedge clk)
+    if (load) {hi, lo} <= selected;
 
   // settle counter
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       settle <= 1'b1;
-      count  <= 2'(SETTLE_PERIODS - 1);
+      count  <= RELOAD;
     end else if (restart) begin
       settle <= 1'b1;
-      count  <= 2'(SETTLE_PERIODS - 1);
+      count  <= RELOAD;
     end else if (count != 0) begin
       count <= count - 2'd1;
     end else begin

@@ -53,6 +53,12 @@ def test_offset_bounds_and_their_mean(config):
     assert entry["typ"][0] == pytest.approx(2.3966, abs=1e-3)
 
 
+def test_a_row_at_one_other_corner_sits_under_its_limit(config):
+    corners, rows = config
+    entry = datasheet.characterise("thd_mid", rows["thd_mid"], values("datasheet_values.csv"), corners)
+    assert entry == {"max": (-79.0646, "ss_cold"), "samples": False}
+
+
 def test_a_missing_row_fails(config):
     corners, rows = config
     with pytest.raises(DatasheetError, match="thd_lo"):
@@ -88,8 +94,8 @@ def test_a_wrong_unit_fails(config, tmp_path):
 # the electrical table
 
 def labels():
-    return {bench: "extracted core" for bench in ("gain_hi", "gain_lo", "top", "noise_hi", "thd_hi", "thd_lo",
-                                                   "offset", "stability")}
+    return {bench: "extracted core" for bench in ("gain_hi", "gain_mid", "gain_lo", "top", "noise_hi", "thd_hi",
+                                                   "thd_mid", "thd_lo", "offset", "stability")}
 
 
 def table_rows(text):
@@ -126,6 +132,7 @@ def test_table_cells_name_their_corners(config):
     gain = printed["Gain, high range"]
     assert gain[2:5] == ["99.08 (ss_cold)", "99.29", "99.29 (tt)"]
     assert printed["THD, low range"][4] == "-66.75 (ss_cold)"
+    assert printed["THD, mid range"][2:5] == ["", "", "-79.06 (ss_cold)"]
     assert printed["Supply power"][2:5] == ["", "142.3", ""]
     assert printed["Start-up time"][2:5] == ["30 (every corner)", "30", "30 (every corner)"]
 
@@ -288,20 +295,22 @@ def test_a_curve_run_older_than_its_deck_fails(tmp_path):
 
 # the whole tables step
 
-def fake_runs(tmp_path, values_case):
+def fake_runs(tmp_path, values_case, samples=30):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / values_case, run / "spec" / "values.csv")
-    for bench in ("gain_hi", "gain_lo", "top", "noise_hi", "thd_hi", "thd_lo", "stability"):
+    for bench in ("gain_hi", "gain_mid", "gain_lo", "top", "noise_hi", "thd_hi", "thd_mid", "thd_lo", "stability"):
         for corner in ("tt", "ss_cold", "ff_hot"):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* ccia_core, extracted by Magic\n")
             if bench == "top":
                 (folder / "post.log").write_text("gain = 99.3\npower_uw = 140.5\n")
-    folder = run / "spec" / "offset" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* ccia_core, extracted by Magic\n")
+    for sample in range(1, samples + 1):
+        folder = run / "spec" / "offset" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* ccia_core, extracted by Magic\n")
+        (folder / "post.log").write_text(f"vos_uv = 1.5\ntone_mvpp = {2 * sample}\nripple_raw_mvpp = {3 * sample}\n")
     core = tmp_path / "core"
     core.mkdir()
     (core / "report.json").write_text(json.dumps({"figures": {"ccia_core.area_um2": 37444.9}}))
@@ -329,7 +338,13 @@ def test_tables_step_writes_the_datasheet(tmp_path):
     assert "*caption of bridge_step*" in text
     assert "37,445 um2" in text and "| ff_hot | 140.5 |" in text
     assert "not filled yet" in text
+    assert "| 200 kHz tone | 31 | 60 |" in text and "| Raw peak to peak | 46.5 | 90 |" in text
     assert "{{" not in text
+
+
+def test_tables_step_fails_on_missing_offset_samples(tmp_path, capsys):
+    assert datasheet.main(fake_runs(tmp_path, "datasheet_values.csv", samples=29)) == 1
+    assert "29 offset samples" in capsys.readouterr().err
 
 
 def test_tables_step_fails_on_a_missing_row(tmp_path, capsys):

@@ -204,3 +204,66 @@ def test_noise_shares_refuse_bad_files(tmp_path):
     with pytest.raises(MeasureError):
         benches.noise_shares(str(parts))
 
+
+
+def triangle(time, period, peak_to_peak):
+    phase = (time / period) % 1.0
+    return peak_to_peak * (2 * np.abs(2 * phase - 1) - 1) / 2
+
+
+def test_tone_of_a_triangle_and_a_square():
+    period = 5e-6
+    time = np.linspace(0, 12 * period, 24001)
+    assert measure.tone_pp(time, triangle(time, period, 0.1), 2 * period, period, 8) == pytest.approx(
+        8 * 0.1 / math.pi ** 2, rel=1e-3)
+    square = 0.02 * np.sign(np.sin(2 * math.pi * time / period))
+    assert measure.tone_pp(time, square, 2 * period, period, 8) == pytest.approx(4 * 0.04 / math.pi, rel=2e-3)
+
+
+def test_tone_ignores_offset_and_other_frequencies():
+    period = 5e-6
+    time = np.linspace(0, 12 * period, 24001)
+    other = 0.3 + 0.05 * np.sin(2 * math.pi * 2 * time / period) + 0.05 * np.sin(2 * math.pi * time / (8 * period))
+    assert measure.tone_pp(time, other, 2 * period, period, 8) < 1e-6
+
+
+def test_tone_on_sparse_uneven_points():
+    # the simulator's own points, uneven and sparse, still give the tone of a sine
+    period = 5e-6
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, 12 * period], rng.uniform(0, 12 * period, 3000))))
+    sine = 0.01 * np.sin(2 * math.pi * time / period + 0.4)
+    assert measure.tone_pp(time, sine, 2 * period, period, 8) == pytest.approx(0.02, rel=5e-3)
+
+
+def test_tone_outside_the_run_fails():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.tone_pp(time, time, 6e-6, 5e-6, 1)
+    with pytest.raises(MeasureError):
+        measure.tone_pp(time, time, 0, 5e-6, 0)
+
+
+def write_offset_run(path, tone_pp):
+    (path / "run.sp").write_text(".param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100\n")
+    time = np.arange(0, 115e-6 + 1e-12, 10e-9)
+    diff = 0.002 + triangle(time, 5e-6, tone_pp)
+    supply = np.full_like(time, 1.8)
+    settle = np.where(time < 37.5e-6, 1.8, 0.0)
+    rows = np.column_stack([time, 0.9 + diff / 2, time, 0.9 - diff / 2, time, settle, time, supply])
+    np.savetxt(path / "out.txt", rows)
+
+
+def test_offset_figures_with_the_ripple_tone(tmp_path):
+    write_offset_run(tmp_path, 0.05)
+    figures = benches.figures_offset(str(tmp_path))
+    assert figures["vos_uv"] == pytest.approx(20, rel=1e-3)
+    assert figures["tone_mvpp"] == pytest.approx(8 * 50 / math.pi ** 2, rel=2e-3)
+    assert figures["ripple_raw_mvpp"] == pytest.approx(50, rel=1e-3)
+
+
+def test_offset_fails_on_a_garbled_file(tmp_path):
+    write_offset_run(tmp_path, 0.05)
+    (tmp_path / "out.txt").write_text("0 0.9 0 0.9 0 1.8 0 x\n")
+    with pytest.raises(MeasureError):
+        benches.figures_offset(str(tmp_path))

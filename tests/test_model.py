@@ -91,7 +91,8 @@ def test_predictions_from_the_defaults():
     predictions = model.predict(defaults())
     assert 99 < predictions["gain_hi_model"] < 100
     assert 9.9 < predictions["gain_lo_model"] < 10
-    assert predictions["beta_lo"] > predictions["beta_hi"]
+    assert 33 < predictions["gain_mid_model"] < 100 / 3
+    assert predictions["beta_lo"] > predictions["beta_mid"] > predictions["beta_hi"]
     assert predictions["hd3_lo_db"] < predictions["hd3_hi_db"]
 
 
@@ -107,6 +108,26 @@ def test_two_feedback_units_halve_the_gain():
     values["cfb_ff"] *= 2
     assert model.predict(values)["gain_hi_model"] == pytest.approx(model.predict(defaults())["gain_hi_model"] / 2,
                                                                    rel=1e-3)
+
+
+def test_mid_range_by_hand():
+    values = defaults()
+    values.update(cin_ff=3000, cfb_mid_ff=90, cp_mid_ff=0, a0=1e12, e_s_pct=0.6)
+    predictions = model.predict(values)
+    assert predictions["beta_mid"] == pytest.approx(90 / 3090)
+    assert predictions["gain_mid_model"] == pytest.approx(100 / 3 * (1 - 0.006), rel=1e-9)
+    # the bridge takes the same share of the gain in both ranges
+    lossless = model.predict({**values, "e_s_pct": 0})
+    for name in ("gain_hi_model", "gain_mid_model"):
+        assert predictions[name] / lossless[name] == pytest.approx(1 - 0.006)
+
+
+@pytest.mark.parametrize("name, value", [("cfb_mid_ff", 0), ("cfb_mid_ff", -90), ("cp_mid_ff", -1)])
+def test_mid_range_capacitors_must_be_physical(name, value):
+    values = defaults()
+    values[name] = value
+    with pytest.raises(ModelError):
+        model.predict(values)
 
 
 def test_parameters_from_json_and_csv():
@@ -127,6 +148,9 @@ def test_command_line(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
     assert float(printed["gain_ideal_hi"]) == pytest.approx(100)
     assert model.main(["--set", "cfb_ff=sixty"]) == 1
+    assert model.main(["--set", "cfb_mid_ff=29.88", "--set", "cp_mid_ff=766.5"]) == 0
+    mid = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert float(mid["gain_mid_model"]) == pytest.approx(float(mid["gain_hi_model"]), rel=1e-5)
     assert model.main(["--set", "cfb=30"]) == 1
     assert math.isfinite(float(printed["dr_db"]))
 

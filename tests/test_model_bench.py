@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from pocketbridgeamp import benches, model_bench
+from pocketbridgeamp import benches, model, model_bench
 from pocketbridgeamp.measure import MeasureError
 
 OMEGA = 2 * math.pi * 10e3
@@ -38,6 +38,48 @@ def test_capacitances_refuse_a_negative_result():
               drive(3e-12, -30e-15, 770e-15, 0, 3e-4j, 1e-5, 1.0)]
     with pytest.raises(MeasureError):
         model_bench.capacitances(drives, OMEGA)
+
+
+def write_caps(folder, instances):
+    """caps_bridge/feedback/input.txt as blocks_ac writes them, from (Cin, Cfb, Cp, G) of each held instance."""
+    frequency = np.array([8e3, 9e3, 10e3, 11e3, 12e3])
+    omega = 2 * math.pi * frequency
+    voltages = {"bridge": (1.0, 1e-4, 1e-9j), "feedback": (2e-5, 1.0 - 0.01j, 1e-9j), "input": (3e-4j, 1e-5, 1.0)}
+    for name, (va, vf, vx) in voltages.items():
+        columns = []
+        for cin, cfb, cp, conductance in instances:
+            current = 1j * omega * (cin * (va - vx) + cfb * (vf - vx) - cp * vx) - conductance * vx
+            for value in (current, va, vf, vx):
+                value = np.broadcast_to(value, frequency.shape)
+                columns += [frequency, np.real(value), frequency, np.imag(value)]
+        np.savetxt(folder / f"caps_{name}.txt", np.column_stack(columns))
+
+
+def test_caps_of_the_three_held_instances(tmp_path):
+    high = (3e-12, 30e-15, 770e-15, 4e-10)
+    low = (3e-12, 300e-15, 500e-15, 4e-10)
+    mid = (3e-12, 90e-15, 710e-15, 4e-10)
+    write_caps(tmp_path, [high, low, mid])
+    drives = model_bench.caps_at(tmp_path, 10e3)
+    assert len(drives) == 3
+    for found, expected in zip(drives, (high, low, mid)):
+        assert model_bench.capacitances(found, OMEGA) == pytest.approx(expected[:3], rel=1e-6)
+
+
+def test_caps_refuse_the_two_range_files(tmp_path):
+    write_caps(tmp_path, [(3e-12, 30e-15, 770e-15, 0), (3e-12, 300e-15, 500e-15, 0)])
+    with pytest.raises(MeasureError, match="expected 48 fields"):
+        model_bench.caps_at(tmp_path, 10e3)
+
+
+def test_blocks_deck_writes_what_caps_at_reads():
+    deck = model_bench.fill("blocks_ac.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"}).splitlines()
+    for drive in ("bridge", "feedback", "input"):
+        written = [line.split()[2:] for line in deck if line.startswith(f"wrdata caps_{drive}.txt ")]
+        assert len(written) == 1 and len(written[0]) == 2 * 12
+    # the mid range has both range gates off, and its xp/xn count in the operating-point check
+    assert any(line.startswith("Xcap4 ap4 an4 xp4 xn4 fp4 fn4 off off ") for line in deck)
+    assert "foreach node xp1 xn1 xp2 xn2 xp3 xn3 xp4 xn4" in deck
 
 
 def test_core_gain_of_one_pole():
@@ -85,14 +127,28 @@ def test_fill_leaves_no_placeholder():
         model_bench.fill("noise.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"})
 
 
-def test_gain_deck_holds_what_the_gain_measure_reads(tmp_path):
+@pytest.mark.parametrize("levels, step, pins", [(model_bench.HIGH, 10e-3, [1, 0]), (model_bench.MID, 30e-3, [0, 1])])
+def test_gain_deck_holds_what_the_gain_measure_reads(tmp_path, levels, step, pins):
     # The model's gain runs are measured by the gain bench's own figures_gain.
-    deck = model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500"})
+    deck = model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500",
+                                        **levels})
     (tmp_path / "run.sp").write_text(deck)
     values = benches.deck_parameters(str(tmp_path))
     assert benches.need(values, "period", "step", "t_flip", "t_end", "average") == pytest.approx(
-        [5e-6, 10e-3, 95e-6, 145e-6, 6])
+        [5e-6, step, 95e-6, 145e-6, 6])
+    assert benches.need(values, "range_level", "mid_level") == pins
     assert "wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)" in deck
+    with pytest.raises(MeasureError, match="MID_LEVEL"):
+        model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500",
+                                     "RANGE_LEVEL": 1, "STEP": "10m"})
+
+
+def test_mid_gain_run_swings_as_far_as_the_high_one(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
+    _, folders = model_bench.prepare(tmp_path, env)
+    high, mid = (benches.deck_parameters(str(folders[name])) for name in ("gain_bridge", "gain_mid"))
+    assert mid["step"] * 100 / 3 == pytest.approx(high["step"] * 100)
+    assert mid["leg"] == high["leg"] == 2500
 
 
 def test_chopper_resistance_from_the_drops(tmp_path):
@@ -108,3 +164,17 @@ def test_chopper_resistance_from_the_drops(tmp_path):
     np.savetxt(tmp_path / "chopper.txt", rows)
     with pytest.raises(MeasureError):
         model_bench.chopper_resistance(tmp_path, 10e3, 2500)
+
+
+def test_report_puts_the_mid_range_beside_its_run(capsys):
+    parameters = {name: value for name, (value, _) in model.PARAMETERS.items()}
+    predictions = model.predict(parameters)
+    figures = {"gain_hi_transistors": 99.3, "gain_mid_transistors": 33.12, "beta_hi_loop": 0.0079, "t_hi_6k": 8.0}
+    model_bench.report(parameters, predictions, figures, {"gain_mid": 82.5}, "tt")
+    printed = capsys.readouterr().out
+    beside = [line.split() for line in printed.splitlines() if "mid-range gain" in line]
+    assert len(beside) == 1
+    assert float(beside[0][-2]) == pytest.approx(predictions["gain_mid_model"], rel=1e-4)
+    assert float(beside[0][-1]) == pytest.approx(33.12)
+    for name in ("cfb_mid_ff", "cp_mid_ff", "gain_mid_model", "gain_mid_transistors"):
+        assert f"\n{name} = " in printed

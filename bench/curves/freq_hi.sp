@@ -1,6 +1,8 @@
 freq_hi: closed-loop gain at eleven tones from 2 kHz to 90 kHz, high range, choppers running
-* The blocks of pocketbridgeamp as its top level wires them, but with settle and hi from the bench:
+* The blocks of pocketbridgeamp as its top level wires them, but with settle, hi and lo from the bench:
 * the control logic's standard cells triple the run time and play no part once settle has fallen.
+* KLU, as in the sign-off transients of the whole IP
+.option klu
 .param period=5u f0=2k amplitude=1m t_window=30u range_level=1
 
 Vdd vdd 0 {vdd}
@@ -34,11 +36,12 @@ Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk clk_src clk 1k
 Vsettle settle 0 PWL(0 {vdd} {2*period} {vdd} {2*period+2n} 0)
 Vhi hi 0 {vdd*range_level}
+Vlo lo 0 {vdd*(1-range_level)}
 
 Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
 Xclock clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd 0 ccia_clkgen
 Xchin inp inn ap an pi1 pi1b pi2 pi2b vdd 0 ccia_chopper
-Xcapnet ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
+Xcapnet ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
 Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
 Xchfb outn outp fp fn pi1 pi1b pi2 pi2b vdd 0 ccia_chopper
 Clp outp 0 2p

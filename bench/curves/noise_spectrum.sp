@@ -11,6 +11,7 @@ Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
 Vhigh hi 0 {vdd}
+Vlow lo 0 0
 
 * bridge: the signal source sits in the inp leg, 2.5 kOhm each leg
 Vbcm bcm 0 {vdd/2}
@@ -19,7 +20,7 @@ Rbp bp inp 2.5k
 Rbn bcm inn 2.5k
 
 Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap ap an xp xn fp fn hi settle vcmi vrb vdd 0 ccia_capnet
+Xcap ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
 Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
 Xchfb outn outp fp fn p1 p1b p2 p2b vdd 0 ccia_chopper
 Clp outp 0 2p

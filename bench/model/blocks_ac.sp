@@ -14,15 +14,15 @@ Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
-Vlow lo 0 0
-Vhigh hi 0 {vdd}
+Von on 0 {vdd}
+Voff off 0 0
 Vbcm bcm 0 {vdd/2}
 
 * high range, differential loop opened between the outputs and the feedback chopper
 Rbp1 bcm inp1 2.5k
 Rbn1 bcm inn1 2.5k
 Xchin1 inp1 inn1 ap1 an1 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap1 ap1 an1 xp1 xn1 fp1 fn1 hi settle vcmi vrb vdd 0 ccia_capnet
+Xcap1 ap1 an1 xp1 xn1 fp1 fn1 on off settle vcmi vrb vdd 0 ccia_capnet
 Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm1 cm1 vdd 0 ccia_core
 Xchfb1 outn1b outp1b fp1 fn1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp1 outp1 outp1b 1g
@@ -36,13 +36,13 @@ Crn1 outn1 0 0.03p
 Vinjp1 injp1 0 AC 0.5
 Vinjn1 injn1 0 AC -0.5
 
-* high and low range, same break, xp/xn held or driven through 1 F; Rb still sets their DC
+* high, low and mid range, same break, xp/xn held or driven through 1 F; Rb still sets their DC
 Vsp2 bp2 bcm DC 0 AC 0
 Vsn2 bcm bn2 DC 0 AC 0
 Rbp2 bp2 inp2 2.5k
 Rbn2 bn2 inn2 2.5k
 Xchin2 inp2 inn2 ap2 an2 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap2 ap2 an2 xp2 xn2 fp2 fn2 hi settle vcmi vrb vdd 0 ccia_capnet
+Xcap2 ap2 an2 xp2 xn2 fp2 fn2 on off settle vcmi vrb vdd 0 ccia_capnet
 Vxp2 xp2 xhp2 DC 0 AC 0
 Vxn2 xn2 xhn2 DC 0 AC 0
 Chp2 xhp2 0 1
@@ -63,7 +63,7 @@ Vsn3 bcm bn3 DC 0 AC 0
 Rbp3 bp3 inp3 2.5k
 Rbn3 bn3 inn3 2.5k
 Xchin3 inp3 inn3 ap3 an3 p1 p1b p2 p2b vdd 0 ccia_chopper
-Xcap3 ap3 an3 xp3 xn3 fp3 fn3 lo settle vcmi vrb vdd 0 ccia_capnet
+Xcap3 ap3 an3 xp3 xn3 fp3 fn3 off on settle vcmi vrb vdd 0 ccia_capnet
 Vxp3 xp3 xhp3 DC 0 AC 0
 Vxn3 xn3 xhn3 DC 0 AC 0
 Chp3 xhp3 0 1
@@ -79,11 +79,32 @@ Cln3 outn3 0 2p
 Vinjp3 injp3 0 AC 0
 Vinjn3 injn3 0 AC 0
 
+Vsp4 bp4 bcm DC 0 AC 0
+Vsn4 bcm bn4 DC 0 AC 0
+Rbp4 bp4 inp4 2.5k
+Rbn4 bn4 inn4 2.5k
+Xchin4 inp4 inn4 ap4 an4 p1 p1b p2 p2b vdd 0 ccia_chopper
+Xcap4 ap4 an4 xp4 xn4 fp4 fn4 off off settle vcmi vrb vdd 0 ccia_capnet
+Vxp4 xp4 xhp4 DC 0 AC 0
+Vxn4 xn4 xhn4 DC 0 AC 0
+Chp4 xhp4 0 1
+Chn4 xhn4 0 1
+Xcore4 xp4 xn4 outp4 outn4 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm4 cm4 vdd 0 ccia_core
+Xchfb4 outn4b outp4b fp4 fn4 p1 p1b p2 p2b vdd 0 ccia_chopper
+Lbp4 outp4 outp4b 1g
+Lbn4 outn4 outn4b 1g
+Cip4 outp4b injp4 1
+Cin4 outn4b injn4 1
+Clp4 outp4 0 2p
+Cln4 outn4 0 2p
+Vinjp4 injp4 0 AC 0
+Vinjn4 injn4 0 AC 0
+
 .control
 set num_threads=1
 op
 let xp_error = 0
-foreach node xp1 xn1 xp2 xn2 xp3 xn3
+foreach node xp1 xn1 xp2 xn2 xp3 xn3 xp4 xn4
   let error = 1000*abs(v($node)-v(vcmi))
   if error > xp_error
     let xp_error = error
@@ -107,6 +128,8 @@ alter @vsp2[acmag] = 0.5
 alter @vsn2[acmag] = 0.5
 alter @vsp3[acmag] = 0.5
 alter @vsn3[acmag] = 0.5
+alter @vsp4[acmag] = 0.5
+alter @vsn4[acmag] = 0.5
 ac lin 5 8k 12k
 let ixh = i(vxp2)-i(vxn2)
 let ixl = i(vxp3)-i(vxn3)
@@ -116,7 +139,11 @@ let vfh = v(fp2)-v(fn2)
 let vfl = v(fp3)-v(fn3)
 let vxh = v(xp2)-v(xn2)
 let vxl = v(xp3)-v(xn3)
-wrdata caps_bridge.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+let ixm = i(vxp4)-i(vxn4)
+let vam = v(ap4)-v(an4)
+let vfm = v(fp4)-v(fn4)
+let vxm = v(xp4)-v(xn4)
+wrdata caps_bridge.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl) real(ixm) imag(ixm) real(vam) imag(vam) real(vfm) imag(vfm) real(vxm) imag(vxm)
 * the input chopper's on-resistance from the drops across it and across the 2.5 kOhm legs
 let legs = v(bp2)-v(bn2)-v(inp2)+v(inn2)
 let chopper = v(inp2)-v(inn2)-v(ap2)+v(an2)
@@ -127,10 +154,14 @@ alter @vsp2[acmag] = 0
 alter @vsn2[acmag] = 0
 alter @vsp3[acmag] = 0
 alter @vsn3[acmag] = 0
+alter @vsp4[acmag] = 0
+alter @vsn4[acmag] = 0
 alter @vinjp2[acmag] = 0.5
 alter @vinjn2[acmag] = -0.5
 alter @vinjp3[acmag] = 0.5
 alter @vinjn3[acmag] = -0.5
+alter @vinjp4[acmag] = 0.5
+alter @vinjn4[acmag] = -0.5
 ac lin 5 8k 12k
 let ixh = i(vxp2)-i(vxn2)
 let ixl = i(vxp3)-i(vxn3)
@@ -140,17 +171,25 @@ let vfh = v(fp2)-v(fn2)
 let vfl = v(fp3)-v(fn3)
 let vxh = v(xp2)-v(xn2)
 let vxl = v(xp3)-v(xn3)
-wrdata caps_feedback.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+let ixm = i(vxp4)-i(vxn4)
+let vam = v(ap4)-v(an4)
+let vfm = v(fp4)-v(fn4)
+let vxm = v(xp4)-v(xn4)
+wrdata caps_feedback.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl) real(ixm) imag(ixm) real(vam) imag(vam) real(vfm) imag(vfm) real(vxm) imag(vxm)
 
 * input drive
 alter @vinjp2[acmag] = 0
 alter @vinjn2[acmag] = 0
 alter @vinjp3[acmag] = 0
 alter @vinjn3[acmag] = 0
+alter @vinjp4[acmag] = 0
+alter @vinjn4[acmag] = 0
 alter @vxp2[acmag] = 0.5
 alter @vxn2[acmag] = -0.5
 alter @vxp3[acmag] = 0.5
 alter @vxn3[acmag] = -0.5
+alter @vxp4[acmag] = 0.5
+alter @vxn4[acmag] = -0.5
 ac lin 5 8k 12k
 let ixh = i(vxp2)-i(vxn2)
 let ixl = i(vxp3)-i(vxn3)
@@ -160,6 +199,10 @@ let vfh = v(fp2)-v(fn2)
 let vfl = v(fp3)-v(fn3)
 let vxh = v(xp2)-v(xn2)
 let vxl = v(xp3)-v(xn3)
-wrdata caps_input.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl)
+let ixm = i(vxp4)-i(vxn4)
+let vam = v(ap4)-v(an4)
+let vfm = v(fp4)-v(fn4)
+let vxm = v(xp4)-v(xn4)
+wrdata caps_input.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vfh) real(vxh) imag(vxh) real(ixl) imag(ixl) real(val) imag(val) real(vfl) imag(vfl) real(vxl) imag(vxl) real(ixm) imag(ixm) real(vam) imag(vam) real(vfm) imag(vfm) real(vxm) imag(vxm)
 .endc
 .end

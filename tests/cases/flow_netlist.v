@@ -1,11 +1,15 @@
 /* made-up routed netlist in the form that write_verilog gives */
 module ccia_ctrl (clk,
     hi,
+    lo,
+    mid,
     range,
     rst_n,
     settle);
  input clk;
  output hi;
+ output lo;
+ input mid;
  input range;
  input rst_n;
  output settle;
@@ -33,5 +37,7 @@ module ccia_ctrl (clk,
  kit__conb_1 tie_cell (.HI(tie));
  kit__inv_1 _4_ (.A(tie),
     .Y(hi));
+ kit__inv_1 _6_ (.A(mid),
+    .Y(lo));
  assign settle = Net5;
 endmodule

@@ -1,8 +1,8 @@
 # pocketbridgeamp
 
 pocketbridgeamp is a capacitively coupled chopper instrumentation amplifier (CCIA) for the resistive
-bridge of a pressure-sensor chip, on SKY130. It has two gain ranges, 100 (40 dB) and 10 (20 dB), chops
-at 200 kHz and runs from 1.62 V to 1.98 V over -40 C to 85 C. Every analog block is a hand-written
+bridge of a pressure-sensor chip, on SKY130. It has three gain ranges, 100 (40 dB), 100/3 (30.5 dB)
+and 10 (20 dB), chops at 200 kHz and runs from 1.62 V to 1.98 V over -40 C to 85 C. Every analog block is a hand-written
 SPICE subcircuit of kit devices, sized with the project's gm/ID tool.
 
 ```
@@ -15,14 +15,21 @@ SPICE subcircuit of kit devices, sized with the project's gm/ID tool.
                         +-----------------<| CHfb |<------------------+
  clk --> ccia_clkgen --> p1 p1b p2 p2b (CHout), pi1 pi1b pi2 pi2b (CHin, CHfb)
  ibias --> ccia_bias --> vbp vbn vbnc vbpc vcmi vcm vrb
- rst_n, range --> ccia_ctrl --> settle, hi (to ccia_capnet and ccia_clkgen)
+ rst_n, range, mid --> ccia_ctrl --> settle, hi, lo (to ccia_capnet and ccia_clkgen)
 ```
 
 The input chopper turns the bridge's DC signal into a 200 kHz square wave that the input capacitors
 carry to the amplifier's virtual ground. The output chopper sits at the cascode sources of the
 first stage, so the signal is back at baseband before the Miller integrator, and the amplifier's
 offset and 1/f noise end up at 200 kHz where the integrator averages them. The feedback chopper and
-capacitors close the loop, so the gain is Cin/Cfb.
+capacitors close the loop, so the gain is Cin/Cfb. Cin is 100 unit capacitors a side, and Cfb is one
+fixed unit plus two range groups:
+
+| Range | range | mid | hi | lo | Cfb units | Gain |
+|---|---|---|---|---|---|---|
+| high | 1 | any | 1 | 0 | 1 | 100 |
+| mid | 0 | 1 | 0 | 0 | 1 + 2 | 100/3 |
+| low | 0 | 0 | 0 | 1 | 1 + 2 + 7 | 10 |
 
 ## Results
 
@@ -115,7 +122,7 @@ cost of every transient of the whole IP (doc/failures.md).
 ```
 make charts DEV=nfet_01v8 L=0.5 CORNER=tt          # one gm/ID chart
 make size DEV=nfet_01v8 L=0.5 GM=100u GMID=15      # a device sized from it
-make bench RANGE=high CORNER=ss_cold               # gain bench of one range at one corner
+make bench RANGE=mid CORNER=ss_cold                # gain bench of one range (high, mid or low) at one corner
 make layout extract                                # the drawn core and its extraction
 make model datasheet                               # the model at one corner, then the datasheet
 make test                                          # pytest, signoff run on every configuration, the pending list
@@ -151,18 +158,21 @@ signoff/pending, which `make test` prints.
 | Block | Ports | What it does |
 |---|---|---|
 | ccia_chopper | a b c d p1 p1b p2 p2b vdd vss | four low-Vt transmission gates, a-c and b-d on p1, a-d and b-c on p2; used as CHin and CHfb |
-| ccia_capnet | ap an xp xn fp fn hi settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus 9 switched units, NMOS pseudo-resistors and reset switches to vcmi |
+| ccia_capnet | ap an xp xn fp fn hi lo settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus a group of 2 units closed while hi is low and a group of 7 closed while lo is high, NMOS pseudo-resistors and reset switches to vcmi |
 | ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop |
 | ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors |
 | ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources |
 | ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
 | ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
-| ccia_ctrl | clk rst_n range settle hi vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd; range through a two-flop synchroniser, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a range change, hi one clock after settle rises |
+| ccia_ctrl | clk rst_n range mid settle hi lo vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (11 flops); range and mid through two-flop synchronisers and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises |
 
 While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
 are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
-charge is trapped when settle falls. In the high range the nine switched feedback units are parked on
-vss. settle falls on the sixth rising clock edge after rst_n rises, so every
+charge is trapped when settle falls. A range group that is open is parked on vss, and each group's
+transmission gate is sized for the same RC product, so the feedback charge settles as fast in every
+range. A change of mid while range is high does not change the selected range and restarts nothing.
+range and mid are synchronised apart, so a change of both can be caught one period apart and pass
+through another range for one period, while settle is already high. settle falls on the sixth rising clock edge after rst_n rises, so every
 transient bench releases rst_n at 10 us and starts measuring at least 4 periods after settle falls (at 65 us
 or later), and fails when settle is high inside a window. The output chopper is make-before-break: its NMOS half runs on p2b and p1b and its PMOS half on
 p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
@@ -175,7 +185,8 @@ p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
 | inp, inn | input | bridge outputs, common mode near vdd/2, 5 kOhm bridge |
 | outp, outn | output | differential output, 1.6 Vppd full scale, common mode vdd/2, up to 2 pF on each side |
 | clk | input | 200 kHz chopper clock, 50 % duty within 0.2 % |
-| range | input | static; 1 selects gain 100, 0 gain 10 |
+| range | input | static; 1 selects the high range (gain 100) |
+| mid | input | static, read while range is 0; 1 selects the mid range (gain 100/3), 0 the low range (gain 10) |
 | rst_n | input | active-low reset; while low the amplifier inputs are held at vcmi |
 | ibias | input | 5 uA reference current, sunk by the IP |
 
@@ -225,6 +236,6 @@ outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 
 ## Not built yet
 
 ccia_bias, ccia_capnet, ccia_chopper and ccia_clkgen are not drawn, because the specification draws the
-core alone, so the area of the whole IP is not known. For the same reason row core_pm_lo of
-signoff/ccia_core.toml stays in signoff/pending with a tool reason. The ripple-reduction loop and the
-third range are later work.
+core alone, so the area of the whole IP is not known. Row core_pm_lo of signoff/ccia_core.toml closes
+the drawn core with three of these blocks, so it stays in signoff/pending until they are drawn. The
+ripple-reduction loop is later work.

@@ -8,7 +8,7 @@ out of the signal band.
 
 ## Features
 
-- Two gain ranges selected by a pin: 100 (40 dB) and 10 (20 dB).
+- Three gain ranges selected by two pins: 100 (40 dB), 100/3 (30.5 dB) and 10 (20 dB).
 - Chopping at 200 kHz from an external clock, with the non-overlapping phases made inside.
 - Amplifies DC: the bridge connects directly to the input chopper, with no trim of offset or gain.
 - Differential output of 1.6 Vppd at full scale around vdd/2, for loads up to 2 pF a side.
@@ -27,12 +27,21 @@ out of the signal band.
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
  clk ----------> ccia_clkgen --> phases of CHin, CHfb and CHout
- rst_n, range -> ccia_ctrl ----> settle, hi
+ rst_n, range,  ccia_ctrl ----> settle, hi, lo
+ mid ---------> 
  ibias --------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
 ```
 
-Cin is 100 capacitor units a side. Cfb is 1 unit in the high range and 10 units in the low range, and
-the range switches are driven by hi. While settle is high the amplifier inputs xp and xn are held at
+Cin is 100 capacitor units a side. Cfb is 1 unit in the high range, 3 units in the mid range and 10
+units in the low range. A group of 2 units joins the fixed unit while hi is low, and a group of 7 more
+while lo is high:
+
+| Range | range | mid | hi | lo | Cfb units | Gain |
+|---|---|---|---|---|---|---|
+| high | 1 | any | 1 | 0 | 1 | 100 |
+| mid | 0 | 1 | 0 | 0 | 3 | 100/3 |
+| low | 0 | 0 | 0 | 1 | 10 | 10 |
+ While settle is high the amplifier inputs xp and xn are held at
 vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and inp to inn.
 
 ## Pins
@@ -140,12 +149,22 @@ The specification states power at tt only, where the row above holds it.
 
 ## Output ripple
 
-The output carries a ripple at 200 kHz and its harmonics: the chopped residue of the amplifier's
-offset and the glitches of the chopper edges. It is read from the top bench of the sign-off run
-({{top_netlist}}) as the peak-to-peak differential output over the last clock periods before the bridge
-step, with a full-scale bridge since power-up.
+The output carries two kinds of ripple. The chopper edges leave narrow glitches, which grow with the
+signal and carry almost no 200 kHz tone. They are read from the top bench of the sign-off run
+({{top_netlist}}) as the peak-to-peak differential output over the last clock periods before the
+bridge step, with a full-scale bridge since power-up and no mismatch:
 
 {{ripple}}
+
+Mismatch makes the larger ripple. Every device ahead of the output chopper leaves its offset as a DC
+current that the chopper turns into a 200 kHz square wave into the Miller capacitors, so the output
+carries a triangle of about pi GBW V_chop / f_ch (the model's ripple row). It is read from the
+{{offset_samples}} mismatch samples of the offset bench in the same run, at tt with the bridge balanced,
+over the last 8 clock periods: the 200 kHz fundamental as peak to peak, and the raw peak to peak.
+
+{{ripple_mismatch}}
+
+The ripple-reduction loop of the next revision is meant to servo this tone away.
 
 ## Area
 
@@ -184,8 +203,9 @@ band, so such a filter also sets the noise bandwidth.
 
 ### Reset and range changes
 
-After rst_n rises, and after every change of range, the control block synchronises the pin with two
-flip-flops on clk and then holds settle high for 4 clock periods, about 6 periods (30 us) in all.
+After rst_n rises, and after every change of the selected range, the control block synchronises the
+pins with two flip-flops each on clk and then holds settle high for 4 clock periods, about 6 periods
+(30 us) in all. A change of mid while range is 1 leaves the high range selected and restarts nothing.
 While settle is high the outputs are shorted, inp is tied to inn through the closed input chopper, and
 the amplifier inputs are held at vcmi, so the input capacitors take the bridge voltage without trapping
 a differential charge. The new range takes effect one clock after settle rises. Discard the output

@@ -72,3 +72,17 @@ false operating points with xp 0.15 V to 0.44 V off vcmi.
 **The routed logic raced in ngspice at the default reltol.** At 1e-3, or with gear integration, a flop of the range synchroniser took its data one edge early, so hi moved early and settle missed a restart. At reltol = 1e-4, which every bench of the project uses, the routed netlist matched the RTL at every corner except for one cell: dfstp_1, the flop with an asynchronous set, switched on the falling clock edge at ff_hot (right at 1e-5 or with trtol = 1, a 1 ns step limit did not help). The flow now leaves the set-type flops out (DONT_USE_CELLS), and synthesis builds settle's flop from a reset flop and an inverter. Row ctrl_release and ctrl_settle hold the routed netlist to the RTL's timing at every corner.
 
 **The logic tripled the CPU time of every transient bench.** The first routed netlist had 384 transistors, more than the analog blocks together, and the gain bench went from 35 to 95 CPU seconds at tt with the same number of time points (matrix load time 18 s to 53 s). A clock tree of clkbuf_2 instead of clkbuf_8 took it to 344 transistors. The nine flops are the bulk of what remains. At tt thd_hi now takes 337 CPU seconds and the 30 offset samples 39 CPU minutes, over the plan's 3 minutes for one bench and 20 minutes for the offset run. The whole CI run still took 19 min 35 s on 8 cores (main cae7ce9).
+
+**The mid range made every transient of the whole IP 18 % slower.** ccia_ctrl grew from 9 to 11 flops
+for the mid range (its synchroniser and the lo register), and the first routed netlist had 478
+transistors against 344. Of the 134 more, 68 were the two flops that load hi and lo with an enable,
+48 were the six delay buffers that the flow puts on the ports, and 6 a dummy load that clock-tree
+synthesis added to balance its two leaves. gain_hi at tt took 86 CPU seconds in ngspice on one thread
+against 73 for the old netlist, run side by side on the same day, with the same number of time
+points; the matrix load time went from 48 s to 55 s. The ports are now left unbuffered
+(DONT_BUFFER_PORTS), because the inputs are static pins and each output flop can drive its switch
+gates at 200 kHz, and the clock tree has no dummy loads. With hi and lo loaded by their real 50 fF
+in the constraints the flow adds two buf_4, so the netlist has 444 transistors. The transient decks of
+the whole IP also use ngspice's KLU solver, which took 14 % off each of the three netlists in the same
+comparison (74 s for 478 transistors, 61 s for 344). gain_hi at tt now takes 76 CPU seconds through
+`signoff sim` and reads 99.304, as before.
