@@ -17,7 +17,9 @@ from pocketbridgeamp.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "bench" / "model"
 TOP = ROOT / "ip" / "pocketbridgeamp.spice"
-JOBS = 2
+# The block runs and the three transient runs of the whole IP start together, because the planted
+# fault gain_unit_model runs this bench at its corners one after another.
+JOBS = 4
 
 # bridge leg of the benches
 LEG = 2500.0

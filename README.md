@@ -33,9 +33,9 @@ fixed unit plus two range groups:
 
 ## Results
 
-Every figure below is from the sign-off run of `make test` in a clean clone of main 3560171 (the CI
-run, `signoff run signoff/pocketbridgeamp.toml`), which ended SIGNOFF PASS. The CI run on main cae7ce9,
-before the documents changed, gave the same spec/values.csv. Where a row holds at every
+Every figure below is from the sign-off run of `make signoff` in a clean clone of main d695333
+(`signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml), which ended SIGNOFF PASS
+for pocketbridgeamp and SIGNOFF OPEN for ccia_core on the one pending row. Where a row holds at every
 corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
 85 C). ccia_core is drawn, and every bench that holds it simulates its extracted netlist (Magic,
 capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The other
@@ -47,9 +47,9 @@ The view column says which of these a figure comes from.
 | Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 28.9 nV/rtHz | ff_hot | noise_hi | extracted core |
 | Gain, high range | 97.5 to 102.5 | 99.09 | ss_cold | gain_hi | extracted core, routed logic |
 | Gain, low range | 9.75 to 10.25 | 9.932 | ss_cold | gain_lo | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -78.6 dB | ss_cold | thd_hi | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.7 dB | ss_cold | thd_lo | extracted core, routed logic |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -24.8 uV to +29.6 uV | tt | offset | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -78.7 dB | ss_cold | thd_hi | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.8 dB | ss_cold | thd_lo | extracted core, routed logic |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -31.8 uV to +24.7 uV | tt | offset | extracted core, routed logic |
 | Phase margin, low range, choppers held | at least 55 deg | 87.1 deg | ff_hot | stability | extracted core |
 | Common-mode loop phase margin | at least 45 deg | 69.4 deg | ff_hot | stability | extracted core |
 | Power, whole IP with the 5 uA reference | at most 180 uW | 142.4 uW | tt | top | extracted core, routed logic |
@@ -59,48 +59,65 @@ The view column says which of these a figure comes from.
 | Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.9 dB | ff_hot | model | model |
 | Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
 | Control logic, reset test | 0 unknown outputs | 0 | | logic | RTL in Icarus |
-| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 8.79 ns and 0.145 ns | | flow | routed logic (OpenROAD) |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 9.15 ns and 0.150 ns | | flow | routed logic (OpenROAD) |
 | Violations after detailed routing | 0 | 0 | | flow | routed logic |
 
 The stretch rows of 1 % gain error hold too (gain_hi 99.09 and gain_lo 9.932, both at ss_cold). The
-design's own rows:
+mid range has rows of the design's own, as the specification leaves it to later work:
+
+| Row | Limit | Result | Corner | Bench | View |
+|---|---|---|---|---|---|
+| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.06 (33.12 at tt) | ss_cold | gain_mid | extracted core, routed logic |
+| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.06 | ss_cold | gain_mid | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.1 dB | ss_cold | thd_mid | extracted core, routed logic |
+
+thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, because three corners of
+this transient would cost about 17 CPU minutes of CI. The other rows of the design's own:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | Model's predicted high-range gain | 97.5 to 102.5 | 99.32 to 99.38 | every corner | model |
-| Output ripple after power-up at full-scale input | at most 340 mVppd | 96.4 mVppd | tt | top |
+| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 96.4 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
 | Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
 | Clock edges from the release of rst_n to the fall of settle | 5.5 to 6.5 | 6.00 | every corner | ctrl |
-| settle after a range change | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
+| settle after a change from the high to the low range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
+| settle after a change from the low to the mid range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
+| settle after a change from the mid to the high range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
+| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.0003 | ff_hot | ctrl |
 
 The model's gain figures at each corner (model bench of the same run):
 
-| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 |
-|---|---|---|---|---|---|---|
-| tt | 99.378 | 99.351 | 99.302 | 99.906 | 0.604 % | 7.3e5 |
-| ss_cold | 99.320 | 99.122 | 99.088 | 99.758 | 0.672 % | 1.5e6 |
-| ff_hot | 99.374 | 99.389 | 99.293 | 99.833 | 0.541 % | 1.8e5 |
+| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 99.378 | 99.351 | 99.304 | 99.908 | 0.605 % | 7.3e5 | 33.130 | 33.120 |
+| ss_cold | 99.315 | 99.122 | 99.091 | 99.766 | 0.676 % | 1.5e6 | 33.107 | 33.056 |
+| ff_hot | 99.380 | 99.395 | 99.300 | 99.839 | 0.540 % | 1.8e5 | 33.145 | 33.137 |
 
 e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
 the transistor gain that the model is compared with, so row model_gain tests the capacitor ratio and
 the loop gain against the transistors. The column "block runs alone" uses 4 f_ch (R_leg + R_on) C_in
-instead, from AC block runs only, and agrees within 0.1 %. The model's HD3 from the core's open-loop
-curve (-90 dB in the high range at ff_hot) is far below the THD benches, so the THD of the
-transistors comes from the chopper edges and not from the core's compression. Planted faults, each
-caught in the same run: reset_trap (row reset_charge), gain_unit (rows gain_hi and model_gain_hi),
-ctrl_settle (row logic_bench) and, in signoff/ccia_core.toml, pair_gate (LVS).
+instead, from AC block runs only, and agrees within 0.1 %. The mid range has its own Cfb and Cp,
+fitted from a held instance in the mid range, and uses the high range's e_s, because the bridge loss
+depends on the legs and Cin and not on the range. Its prediction is within 0.16 % of a transistor run
+of the mid range at every corner. The model's HD3 from the core's open-loop curve (-90 dB in the high
+range at ff_hot) is far below the THD benches, so the THD of the transistors comes from the chopper
+edges and not from the core's compression. Planted faults, each caught in the same run: reset_trap
+(row reset_charge), gain_unit (rows gain_hi and model_gain_hi), group_split (row gain_mid, with the
+range groups split 3 and 6), ctrl_settle (row logic_bench) and, in signoff/ccia_core.toml, pair_gate
+(LVS).
 
 Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54, before the
 logic was in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma
-spanned -25.8 uV to +25.9 uV.
+spanned -25.8 uV to +25.9 uV. The 30 samples of CI now draw other values, because the mid range added
+devices to the netlist and every device draws its own mismatch.
 
 The drawn core takes 37,445 um2 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`) and passes
 Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop (the stability bench) reads 87.1
-deg of phase margin at ff_hot in that configuration, but the row stays pending, because signoff counts
-it as met on the schematic while the blocks around the core are not drawn.
+deg of phase margin at ff_hot in that configuration, but the row stays pending, because the bench
+closes the core with ccia_bias, ccia_capnet and ccia_chopper, which are not drawn yet.
 
 ![ccia_core as drawn](doc/layout.png)
 
@@ -110,12 +127,22 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 ### Simulation time
 
-The CI run took 20 min 7 s on 8 cores (19 min 35 s on cae7ce9). Single runs of `signoff sim` on the
-tree of cae7ce9, at tt on one core each, took these CPU seconds: gain_hi 94, top 136, thd_hi 337, one
-offset sample 79 (39 CPU minutes for the 30 samples) and ctrl 14 (at ff_hot). The model bench took
-197 to 230 CPU seconds a corner in the two CI runs, within its budget of 300. `make datasheet` took
-10.6 CPU minutes (6 min 14 s with three simulations at a time). The routed logic nearly triples the
-cost of every transient of the whole IP (doc/failures.md).
+`make signoff` of the sign-off run above took 33 min 7 s on 8 cores and 165 CPU minutes, while four
+crossing runs of gain_mid and thd_mid (`signoff sim ... --at vdd=V`) shared the machine for its first 7
+minutes. The rows took 21.6 minutes and
+the planted faults 10.4 minutes. signoff starts the runs of the rows in the order of the rows, 8 at a
+time, and runs the faults side by side, each at its corners one after another. thd_mid, the last
+long run, therefore ran alone for the last 5 minutes of the rows, and the fault gain_unit_model ran
+the model bench three times in a row. Since that run, the mid range's rows stand in a file of their
+own, signoff/rows/mid_range.toml, which the configuration includes before the locked rows, so thd_mid
+starts at once, and the model bench starts its block run and its three transient runs of the whole IP
+together.
+
+Single runs of `signoff sim` at tt on one core each took these CPU seconds on the tree of d695333:
+gain_hi 76, gain_mid 83, ctrl 28 and the model bench 276 (thd_mid 350 at ss_cold). The routed logic
+is half of the transistors of every transient of the whole IP, and KLU takes 14 % off each of them
+(doc/failures.md). `make datasheet` took 9.4 CPU minutes in that clone (5 min 41 s with three
+simulations at a time), with its curve benches at tt, which leave the logic out.
 
 ## Using it
 
@@ -132,8 +159,9 @@ make test                                          # pytest, signoff run on ever
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
 build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
 
-`make model` runs the model bench at one corner (CORNER=tt by default, about 3.5 CPU minutes) and
-prints the fitted parameters and predictions beside the transistor figures. `python3 -m
+`make model` runs the model bench at one corner (CORNER=tt by default, about 4.6 CPU minutes) and
+prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
+gain gain_mid_model beside a transistor run of the mid range. `python3 -m
 pocketbridgeamp.model` evaluates the model's equations from typed-in or fitted parameters without
 simulating (`--list` names them, `--set cfb_ff=60` changes one, `--params FILE` reads the fitted.json
 that the model bench writes into its run folder).
@@ -204,7 +232,7 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE) and the datasheet generator (datasheet.py) |
 | layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
-| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
+| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, with the mid range's rows in rows/mid_range.toml, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
 | doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 

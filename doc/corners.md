@@ -42,3 +42,17 @@ logic's own bench ctrl. The other benches of the table hold no logic and were no
 
 settle fell at 37.5 us in every run, on the sixth rising clock edge after the release, as at the three
 sign-off corners.
+
+## Mid range
+
+`make crossings` now runs gain_mid and thd_mid as well. The two benches were run at both crossings with
+`signoff sim signoff/pocketbridgeamp.toml BENCH --corner CORNER --at vdd=V` on the tree of main
+d695333, the extracted core and the routed logic. The other benches of the list were not run again.
+
+| Bench | Figure | ss_cold, 1.98 V | ff_hot, 1.62 V | Limit |
+|---|---|---|---|---|
+| gain_mid | gain | 33.10 | 33.13 | 32.5 to 34.17 |
+| thd_mid | THD at 1.6 Vppd, 2 kHz | -83.2 dB | -92.9 dB | at most -60 dB |
+
+Both hold with margin. thd_mid is held at ss_cold with 1.62 V in CI, where it reads -79.1 dB, so the
+crossing at 1.98 V is not its worst case.

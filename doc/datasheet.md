@@ -9,7 +9,7 @@ out of the signal band.
 
 ## Features
 
-- Two gain ranges selected by a pin: 100 (40 dB) and 10 (20 dB).
+- Three gain ranges selected by two pins: 100 (40 dB), 100/3 (30.5 dB) and 10 (20 dB).
 - Chopping at 200 kHz from an external clock, with the non-overlapping phases made inside.
 - Amplifies DC: the bridge connects directly to the input chopper, with no trim of offset or gain.
 - Differential output of 1.6 Vppd at full scale around vdd/2, for loads up to 2 pF a side.
@@ -27,13 +27,21 @@ out of the signal band.
                         +--||----|  Miller stage; CMFB          |     |
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
- clk ----------> ccia_clkgen --> phases of CHin, CHfb and CHout
- rst_n, range -> ccia_ctrl ----> settle, hi
- ibias --------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
+ clk ---------------> ccia_clkgen --> phases of CHin, CHfb and CHout
+ rst_n, range, mid -> ccia_ctrl ----> settle, hi, lo
+ ibias -------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
 ```
 
-Cin is 100 capacitor units a side. Cfb is 1 unit in the high range and 10 units in the low range, and
-the range switches are driven by hi. While settle is high the amplifier inputs xp and xn are held at
+Cin is 100 capacitor units a side. Cfb is 1 unit in the high range, 3 units in the mid range and 10
+units in the low range. A group of 2 units joins the fixed unit while hi is low, and a group of 7 more
+while lo is high:
+
+| Range | range | mid | hi | lo | Cfb units | Gain |
+|---|---|---|---|---|---|---|
+| high | 1 | any | 1 | 0 | 1 | 100 |
+| mid | 0 | 1 | 0 | 0 | 3 | 100/3 |
+| low | 0 | 0 | 0 | 1 | 10 | 10 |
+ While settle is high the amplifier inputs xp and xn are held at
 vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and inp to inn.
 
 ## Pins
@@ -45,7 +53,8 @@ vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and in
 | outp | output | differential output, positive side, common mode vdd/2 |
 | outn | output | differential output, negative side |
 | clk | input | 200 kHz chopper clock, duty 50 % within 0.2 % |
-| range | input | 1 selects gain 100 (high range), 0 gain 10 (low range) |
+| range | input | static; 1 selects gain 100 (high range) |
+| mid | input | static, read while range is 0; 1 selects gain 100/3 (mid range), 0 gain 10 (low range) |
 | rst_n | input | active-low reset; outputs are held shorted while low and for the settle time after |
 | ibias | input | 5 uA reference current, sunk by the IP |
 | vdd | supply | 1.62 V to 1.98 V |
@@ -82,22 +91,24 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-3560171. The source column names the bench and its netlist: "extracted core" means that ccia_core was
+d695333. The source column names the bench and its netlist: "extracted core" means that ccia_core was
 simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
 schematics, and "schematic" means that the bench holds no ccia_core.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Gain, high range | DC, bridge step, range = 1 | 99.09 (ss_cold) | 99.3 | 99.3 (tt) | V/V | 97.5 to 102.5 | extracted core, gain_hi |
-| Gain, low range | DC, bridge step, range = 0 | 9.932 (ss_cold) | 9.941 | 9.945 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
-| Gain of the whole IP from power-up | high range, from the supply ramp | 99.08 (ss_cold) | 99.31 | 99.32 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
+| Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.06 (ss_cold) | 33.12 | 33.14 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, gain_mid |
+| Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.932 (ss_cold) | 9.941 | 9.945 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
+| Gain of the whole IP from power-up | high range, from the supply ramp | 99.08 (ss_cold) | 99.31 | 99.33 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
 | Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.64 (ss_cold) | 25.09 | 28.86 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
-| THD, high range | 1.6 Vppd output, 2 kHz | -86.3 (ff_hot) | -80.87 | -78.62 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
-| THD, low range | 1.6 Vppd output, 2 kHz | -76.91 (ff_hot) | -73.22 | -66.75 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
-| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -24.81 | 2.412 | 29.64 | uV | -50 to 50 | extracted core, offset |
-| Output ripple | full-scale bridge after power-up, peak to peak | 92.25 (ss_cold) | 96.39 | 96.39 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
+| THD, high range | 1.6 Vppd output, 2 kHz | -86.62 (ff_hot) | -80.93 | -78.74 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
+| THD, mid range | 1.6 Vppd output, 2 kHz, ss_cold only |  |  | -79.06 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
+| THD, low range | 1.6 Vppd output, 2 kHz | -76.93 (ff_hot) | -73.26 | -66.78 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
+| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -31.82 | -3.584 | 24.65 | uV | -50 to 50 | extracted core, offset |
+| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 92.35 (ss_cold) | 96.45 | 96.45 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
 | Phase margin, low range | choppers held | 87.13 (ff_hot) | 90.02 | 93.85 (ss_cold) | deg | at least 55 | extracted core, stability |
-| Phase margin, common-mode loop | choppers held | 69.44 (ff_hot) | 78.04 | 87.06 (ss_cold) | deg | at least 45 | extracted core, stability |
+| Phase margin, common-mode loop | choppers held | 69.44 (ff_hot) | 78.03 | 87.05 (ss_cold) | deg | at least 45 | extracted core, stability |
 | Start-up time | outputs within 1 % of full scale | 55 (ss_cold) | 60 | 60 (tt, ff_hot) | us | at most 200 | extracted core, top |
 | Supply power | whole IP with the 5 uA reference, tt only |  | 142.4 |  | uW | at most 180 | extracted core, top |
 
@@ -115,26 +126,26 @@ corner and commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
-*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 3560171; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 3560171. The high range falls 3 dB below its 2 kHz gain at 48 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle and hi themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.* The gain is fitted at each tone of one multi-tone run, over a whole
+*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit d695333; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit d695333. The high range falls 3 dB below its 2 kHz gain at 48 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.* The gain is fitted at each tone of one multi-tone run, over a whole
 period of the 2 kHz base tone, with the bridge voltage as the reference.
 
 ![Input-referred noise](noise_spectrum.png)
 
-*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 3560171.* With the choppers running, the band around 200 kHz is what reaches the
+*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit d695333.* With the choppers running, the band around 200 kHz is what reaches the
 output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
 the pseudo-resistors, which the running choppers move away from the signal.
 
 ![Output for a bridge step](bridge_step.png)
 
-*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit 3560171.* The right panel is the ripple at full scale just before the step.
+*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit d695333.* The right panel is the ripple at full scale just before the step.
 
 ![THD against output amplitude](thd_amplitude.png)
 
-*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 3560171; extracted core, bench thd_hi in the sign-off run, tt, commit 3560171. The curve benches wire the blocks as the top level does but drive settle and hi themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.*
+*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit d695333; extracted core, bench thd_hi in the sign-off run, tt, commit d695333. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.*
 
 ![Offset histogram](offset_histogram.png)
 
-*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit 3560171.*
+*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit d695333.*
 
 ## Model
 
@@ -169,26 +180,30 @@ Fitted parameters and predictions at each corner, from the model bench of the sa
 |---|---|---|---|---|---|
 | C_in, one side (cin_ff) | 2988 | 3497 | 2530 | fF |  |
 | C_fb, high range, one side (cfb_ff) | 29.88 | 34.97 | 25.3 | fF |  |
+| C_fb, mid range, one side (cfb_mid_ff) | 89.63 | 104.9 | 75.9 | fF |  |
 | C_fb, low range, one side (cfb_lo_ff) | 298.8 | 349.7 | 253 | fF |  |
-| C_p, high range, one side (cp_ff) | 766.5 | 844.7 | 706.5 | fF |  |
+| C_p, high range, one side (cp_ff) | 766.5 | 844.7 | 706.6 | fF |  |
+| C_p, mid range, one side (cp_mid_ff) | 706.7 | 774.8 | 656 | fF |  |
 | C_p, low range, one side (cp_lo_ff) | 497.6 | 530 | 478.9 | fF |  |
 | A_0 of ccia_core (a0) | 7.263e+05 | 1.527e+06 | 1.800e+05 | V/V |  |
 | GBW of ccia_core (gbw_mhz) | 6.085 | 6.677 | 5.901 | MHz |  |
-| e_s, 2.5 kOhm legs (e_s_pct) | 0.6045 | 0.6717 | 0.5409 | % |  |
+| e_s, 2.5 kOhm legs (e_s_pct) | 0.6048 | 0.6765 | 0.5398 | % |  |
 | v_n, high range, bridge included (vn_hi_nv) | 25.09 | 20.64 | 28.86 | nV/rtHz |  |
 | v_n, low range, bridge included (vn_lo_nv) | 25.09 | 20.64 | 28.85 | nV/rtHz |  |
-| k_3 of ccia_core (k3_per_v2) | 0.001077 | 0.0009474 | 0.001443 | 1/V2 |  |
-| G, high range, model (gain_hi_model) | 99.38 | 99.32 | 99.37 | V/V |  |
-| G, high range, transistors (gain_hi_transistors) | 99.3 | 99.09 | 99.29 | V/V |  |
-| model against transistors (gain_agree_pct) | 0.07631 | 0.2344 | 0.08149 | % | at most 0.5 |
+| k_3 of ccia_core (k3_per_v2) | 0.001073 | 0.0009482 | 0.001431 | 1/V2 |  |
+| G, high range, model (gain_hi_model) | 99.38 | 99.32 | 99.38 | V/V |  |
+| G, high range, transistors (gain_hi_transistors) | 99.3 | 99.09 | 99.3 | V/V |  |
+| model against transistors (gain_agree_pct) | 0.07441 | 0.2261 | 0.08098 | % | at most 0.5 |
 | R_on of one CHin gate at the bridge common mode (r_on_ohm) | 141.9 | 609.1 | 95.21 | Ohm |  |
 | G, high range, from block runs alone (gain_hi_blocks) | 99.35 | 99.12 | 99.39 | V/V |  |
-| block runs alone against transistors (gain_agree_blocks_pct) | 0.04917 | 0.03457 | 0.09719 | % |  |
-| G, low range, model (gain_lo_model) | 9.939 | 9.933 | 9.945 | V/V |  |
+| block runs alone against transistors (gain_agree_blocks_pct) | 0.04761 | 0.03101 | 0.09567 | % |  |
+| G, mid range, model (gain_mid_model) | 33.13 | 33.11 | 33.14 | V/V |  |
+| G, mid range, transistors (gain_mid_transistors) | 33.12 | 33.06 | 33.14 | V/V |  |
+| G, low range, model (gain_lo_model) | 9.939 | 9.932 | 9.945 | V/V |  |
 | duty-cycle offset at 50.2 %, per 1 mV chopped (offset_duty_uv) | 5.066 | 5.006 | 5.157 | uV |  |
 | ripple, per 1 mV chopped (ripple_mvpp) | 95.58 | 104.9 | 92.69 | mVpp |  |
-| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.41 | -95.42 | -90.46 | dB |  |
-| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.3 | -115.4 | -110.4 | dB |  |
+| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.44 | -95.41 | -90.54 | dB |  |
+| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.4 | -115.4 | -110.5 | dB |  |
 | DR, 10 Hz to 2 kHz, low range (dr_db) | 94.13 | 95.83 | 92.91 | dB | at least 88 |
 
 The model's HD3, from the core's open-loop transfer curve, lies 10 dB to 40 dB below the THD rows of the
@@ -209,21 +224,36 @@ The specification states power at tt only, where the row above holds it.
 
 ## Output ripple
 
-The output carries a ripple at 200 kHz and its harmonics: the chopped residue of the amplifier's
-offset and the glitches of the chopper edges. It is read from the top bench of the sign-off run
-(extracted core) as the peak-to-peak differential output over the last clock periods before the bridge
-step, with a full-scale bridge since power-up.
+The output carries two kinds of ripple. The chopper edges leave narrow glitches, which grow with the
+signal and carry almost no 200 kHz tone: without mismatch and with the bridge balanced, the offset
+bench reads a tone of 0.05 mVppd at tt (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt
+--samples 0` on main d695333). The glitches are read from the top bench of the sign-off run
+(extracted core) as the peak-to-peak differential output over the last clock periods before the
+bridge step, with a full-scale bridge since power-up and no mismatch:
 
 | Corner | Output ripple (mVppd) |
 |---|---|
-| tt | 96.39 |
-| ss_cold | 92.25 |
-| ff_hot | 94.38 |
+| tt | 96.45 |
+| ss_cold | 92.35 |
+| ff_hot | 94.52 |
+
+Mismatch makes the larger ripple. Every device ahead of the output chopper leaves its offset as a DC
+current that the chopper turns into a 200 kHz square wave into the Miller capacitors, so the output
+carries a triangle of about pi GBW V_chop / f_ch (the model's ripple row). It is read from the
+30 mismatch samples of the offset bench in the same run, at tt with the bridge balanced,
+over the last 8 clock periods: the 200 kHz fundamental as peak to peak, and the raw peak to peak.
+
+| Output ripple, bridge balanced | Mean (mVppd) | Largest (mVppd) |
+|---|---|---|
+| 200 kHz tone | 70.18 | 224.1 |
+| Raw peak to peak | 87.12 | 278.2 |
+
+The ripple-reduction loop of the next revision is meant to servo this tone away.
 
 ## Area
 
 ccia_core is drawn and takes 37,445 um2, from `signoff run signoff/ccia_core.toml` at commit
-3560171, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
+d695333, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
 ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout.png)
@@ -257,8 +287,9 @@ band, so such a filter also sets the noise bandwidth.
 
 ### Reset and range changes
 
-After rst_n rises, and after every change of range, the control block synchronises the pin with two
-flip-flops on clk and then holds settle high for 4 clock periods, about 6 periods (30 us) in all.
+After rst_n rises, and after every change of the selected range, the control block synchronises the
+pins with two flip-flops each on clk and then holds settle high for 4 clock periods, about 6 periods
+(30 us) in all. A change of mid while range is 1 leaves the high range selected and restarts nothing.
 While settle is high the outputs are shorted, inp is tied to inn through the closed input chopper, and
 the amplifier inputs are held at vcmi, so the input capacitors take the bridge voltage without trapping
 a differential charge. The new range takes effect one clock after settle rises. Discard the output

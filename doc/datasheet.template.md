@@ -26,10 +26,9 @@ out of the signal band.
                         +--||----|  Miller stage; CMFB          |     |
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
- clk ----------> ccia_clkgen --> phases of CHin, CHfb and CHout
- rst_n, range,  ccia_ctrl ----> settle, hi, lo
- mid ---------> 
- ibias --------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
+ clk ---------------> ccia_clkgen --> phases of CHin, CHfb and CHout
+ rst_n, range, mid -> ccia_ctrl ----> settle, hi, lo
+ ibias -------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
 ```
 
 Cin is 100 capacitor units a side. Cfb is 1 unit in the high range, 3 units in the mid range and 10
@@ -150,7 +149,9 @@ The specification states power at tt only, where the row above holds it.
 ## Output ripple
 
 The output carries two kinds of ripple. The chopper edges leave narrow glitches, which grow with the
-signal and carry almost no 200 kHz tone. They are read from the top bench of the sign-off run
+signal and carry almost no 200 kHz tone: without mismatch and with the bridge balanced, the offset
+bench reads a tone of 0.05 mVppd at tt (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt
+--samples 0` on main d695333). The glitches are read from the top bench of the sign-off run
 ({{top_netlist}}) as the peak-to-peak differential output over the last clock periods before the
 bridge step, with a full-scale bridge since power-up and no mismatch:
 

@@ -86,3 +86,11 @@ in the constraints the flow adds two buf_4, so the netlist has 444 transistors. 
 the whole IP also use ngspice's KLU solver, which took 14 % off each of the three netlists in the same
 comparison (74 s for 478 transistors, 61 s for 344). gain_hi at tt now takes 76 CPU seconds through
 `signoff sim` and reads 99.304, as before.
+
+**The first sign-off run with the mid range took 33 minutes.** The rows took 21.6 minutes and the planted
+faults 10.4. signoff starts the runs in the order of the rows, so thd_mid (about 7 minutes at ss_cold)
+started after every locked row and ran alone at the end. It runs the faults side by side but each
+fault's corners one after another, so gain_unit_model ran the model bench, then at 3.5 minutes a
+corner, three times in a row. The mid range's rows now stand in a file that the configuration includes
+before the locked rows, so thd_mid starts at once, and the model bench starts its block run and its
+three transient runs of the whole IP together instead of two at a time.
