@@ -29,11 +29,13 @@ bench: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 pytest: $(STAMP) charts-all
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
-	set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+# every configuration in signoff/, each its own run
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml %/corners.toml,$(wildcard signoff/*.toml))
+
+signoff: $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
+
+signoff-%: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
+	signoff run signoff/$*.toml
 
 # the model fitted at one corner, beside the transistor-level gain (about 4 CPU minutes)
 model: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
@@ -43,7 +45,10 @@ model: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+# The tests and the sign-off runs go side by side, and the pending list comes last.
+test:
+	$(MAKE) --no-print-directory -j3 pytest signoff
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

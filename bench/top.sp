@@ -2,7 +2,7 @@ top: whole IP from a supply ramp, high range, full-scale bridge from power-up, t
 .include ip/pocketbridgeamp.spice
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
-.param period=5u step=15m t_ramp=10u t_reset=20u t_flip=150u t_end=220u average=6 full_scale=1.6
+.param period=5u step=15m t_ramp=10u t_reset=20u t_flip=150u t_end=200u average=6 full_scale=1.6
 
 * supply ramp; the bias current follows it
 Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
@@ -27,7 +27,7 @@ Cln outn 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.settle) i(Vdd) v(vdd)
-tran 20n 220u 0 50n
+tran 20n 200u 0 50n
 wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 let supply_power = -v(vdd)*i(Vdd)
 wrdata power.txt supply_power

@@ -232,10 +232,10 @@ loop and are kept with it. These two concern the mid range.
      - thd_mid runs at ss_cold only, the worst THD corner of both other ranges. ccia_ctrl adds two
        flops for mid and one for lo. The flow leaves the ports unbuffered and the clock tree without
        dummy loads, and the transients of the whole IP use KLU. gain_hi at tt took 96 CPU seconds
-       with the first 11-flop netlist and takes 76 now (Design failures, Control logic). The mid
-       range's rows are read before the locked ones, so thd_mid starts first, and the model bench
-       starts its three transient runs together, because the planted fault gain_unit_model runs it
-       at its corners one after another.
+       with the first 11-flop netlist and takes 76 now (Design failures, Control logic). thd_mid
+       simulates the blocks with settle, hi and lo from the bench, because signoff starts it after
+       every locked row, and the model bench starts its three transient runs together, because the
+       planted fault gain_unit_model runs it at its corners one after another.
      - the CI run's wall and CPU time in the README (Simulation time)
    * - minor
      - A change of mid while range is 1 restarted settle and blanked the output for 30 us, although

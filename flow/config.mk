@@ -38,6 +38,9 @@ export PDN_TCL = $(CTRL_FLOW)/pdn.tcl
 export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -repair_clock_nets
 export DONT_BUFFER_PORTS = 1
 
+# ABC maps for area, not speed: the 5 us clock leaves over 9 ns of setup slack either way
+export ABC_AREA = 1
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

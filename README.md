@@ -71,8 +71,11 @@ mid range has rows of the design's own, as the specification leaves it to later 
 | Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.06 | ss_cold | gain_mid | extracted core, routed logic |
 | THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.1 dB | ss_cold | thd_mid | extracted core, routed logic |
 
-thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, because three corners of
-this transient would cost about 17 CPU minutes of CI. The other rows of the design's own:
+thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, to keep CI short. Since the
+run above it simulates the blocks with settle, hi and lo from the bench (Simulation time, below) and
+reads -78.9 dB at ss_cold (`signoff sim signoff/pocketbridgeamp.toml thd_mid --corner ss_cold` on the
+sources of the commit that made the change, 115 CPU seconds against 350 with the routed logic). The
+other rows of the design's own:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
@@ -129,14 +132,17 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 `make signoff` of the sign-off run above took 33 min 7 s on 8 cores and 165 CPU minutes, while four
 crossing runs of gain_mid and thd_mid (`signoff sim ... --at vdd=V`) shared the machine for its first 7
-minutes. The rows took 21.6 minutes and
-the planted faults 10.4 minutes. signoff starts the runs of the rows in the order of the rows, 8 at a
-time, and runs the faults side by side, each at its corners one after another. thd_mid, the last
-long run, therefore ran alone for the last 5 minutes of the rows, and the fault gain_unit_model ran
-the model bench three times in a row. Since that run, the mid range's rows stand in a file of their
-own, signoff/rows/mid_range.toml, which the configuration includes before the locked rows, so thd_mid
-starts at once, and the model bench starts its block run and its three transient runs of the whole IP
-together.
+minutes. The rows took 21.6 minutes and the planted faults 10.4 minutes. signoff starts the runs of
+the locked rows first, 8 at a time, and those of the design's own rows after them, and it runs the
+faults side by side, each at its corners one after another. thd_mid therefore started after 14
+minutes and ran alone for the last 5 minutes of the rows, and the fault gain_unit_model ran the model
+bench three times in a row. The CI run of main 9216b35 (`.ci/run` in a clean clone) took 33 min 35 s
+and 190 CPU minutes in the same way. Since then thd_mid simulates the blocks with settle, hi and lo
+from the bench, as the curve benches do, for a third of the CPU time, the model bench starts its
+block run and its three transient runs of the whole IP together, the routed logic is mapped for area
+(428 transistors), the top bench ends 50 us after its bridge step, as the gain benches do,
+instead of 70 us (it reads 99.287 at tt against 99.314 before), and `make test` runs pytest and both
+sign-off configurations side by side.
 
 Single runs of `signoff sim` at tt on one core each took these CPU seconds on the tree of d695333:
 gain_hi 76, gain_mid 83, ctrl 28 and the model bench 276 (thd_mid 350 at ss_cold). The routed logic
@@ -232,7 +238,7 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE) and the datasheet generator (datasheet.py) |
 | layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
-| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, with the mid range's rows in rows/mid_range.toml, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
+| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
 | doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 

@@ -54,5 +54,6 @@ d695333, the extracted core and the routed logic. The other benches of the list 
 | gain_mid | gain | 33.10 | 33.13 | 32.5 to 34.17 |
 | thd_mid | THD at 1.6 Vppd, 2 kHz | -83.2 dB | -92.9 dB | at most -60 dB |
 
-Both hold with margin. thd_mid is held at ss_cold with 1.62 V in CI, where it reads -79.1 dB, so the
-crossing at 1.98 V is not its worst case.
+Both hold with margin. thd_mid is held at ss_cold with 1.62 V in CI, where it read -79.1 dB in the
+sign-off run of d695333, so the crossing at 1.98 V is not its worst case. Both crossing runs of
+thd_mid held the routed logic, as the bench then did.

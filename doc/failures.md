@@ -87,10 +87,14 @@ the whole IP also use ngspice's KLU solver, which took 14 % off each of the thre
 comparison (74 s for 478 transistors, 61 s for 344). gain_hi at tt now takes 76 CPU seconds through
 `signoff sim` and reads 99.304, as before.
 
-**The first sign-off run with the mid range took 33 minutes.** The rows took 21.6 minutes and the planted
-faults 10.4. signoff starts the runs in the order of the rows, so thd_mid (about 7 minutes at ss_cold)
-started after every locked row and ran alone at the end. It runs the faults side by side but each
-fault's corners one after another, so gain_unit_model ran the model bench, then at 3.5 minutes a
-corner, three times in a row. The mid range's rows now stand in a file that the configuration includes
-before the locked rows, so thd_mid starts at once, and the model bench starts its block run and its
-three transient runs of the whole IP together instead of two at a time.
+**The first sign-off runs with the mid range took 33 minutes.** The rows took 21.6 minutes and the
+planted faults 10.4 in the first, and the CI run of main 9216b35 took 33 min 35 s. signoff starts the
+runs of the locked rows first and those of the design's own rows after them, so thd_mid (about 8 CPU
+minutes at ss_cold with the routed logic) started after 14 minutes and ran alone at the end. Including
+the mid range's rows before the locked ones did not change that order. signoff runs the faults side by
+side but each fault's corners one after another, so gain_unit_model ran the model bench, then at 3.5
+minutes a corner, three times in a row. thd_mid now simulates the blocks with settle, hi and lo from
+the bench, as the curve benches do, the model bench starts its block run and its three transient runs
+of the whole IP together, the routed logic is mapped for area, the top bench ends 50 us after its
+bridge step as the gain benches do, and `make test` runs pytest and both sign-off configurations side
+by side.
