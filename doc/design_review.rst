@@ -236,7 +236,8 @@ loop and are kept with it. These two concern the mid range.
        simulates the blocks with settle, hi and lo from the bench, because signoff starts it after
        every locked row, and the model bench starts its three transient runs together, because the
        planted fault gain_unit_model runs it at its corners one after another.
-     - the CI run's wall and CPU time in the README (Simulation time)
+     - the CI run of main e21991a, 23 min 26 s and 160 CPU minutes, with its table of runs in the
+       README (Simulation time)
    * - minor
      - A change of mid while range is 1 restarted settle and blanked the output for 30 us, although
        the gain does not change.

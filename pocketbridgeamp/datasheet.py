@@ -44,7 +44,7 @@ ELECTRICAL = [
     ("function", "Gain of the whole IP from power-up", "high range, from the supply ramp"),
     ("noise_hi", "Input-referred noise density", "high range, 5 kOhm bridge included, estimate from .noise"),
     ("thd_hi", "THD, high range", "1.6 Vppd output, 2 kHz"),
-    ("thd_mid", "THD, mid range", "1.6 Vppd output, 2 kHz"),
+    ("thd_mid", "THD, mid range", "1.6 Vppd output, 2 kHz, settle, hi and lo from the bench"),
     ("thd_lo", "THD, low range", "1.6 Vppd output, 2 kHz"),
     ("offset_hi", "Residual input offset", "high range, no trim, clock duty 50.2 %"),
     ("reset_charge", "Output ripple, chopper-edge glitches", "full-scale bridge after power-up, no mismatch, peak to peak"),

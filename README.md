@@ -33,9 +33,9 @@ fixed unit plus two range groups:
 
 ## Results
 
-Every figure below is from the sign-off run of `make signoff` in a clean clone of main d695333
-(`signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml), which ended SIGNOFF PASS
-for pocketbridgeamp and SIGNOFF OPEN for ccia_core on the one pending row. Where a row holds at every
+Every figure below is from the CI run of main e21991a (`.ci/run` in a clean clone, which runs `make
+test` and with it `signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml). It ended
+SIGNOFF PASS for pocketbridgeamp and SIGNOFF OPEN for ccia_core on its one pending row. Where a row holds at every
 corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
 85 C). ccia_core is drawn, and every bench that holds it simulates its extracted netlist (Magic,
 capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The other
@@ -53,13 +53,13 @@ The view column says which of these a figure comes from.
 | Phase margin, low range, choppers held | at least 55 deg | 87.1 deg | ff_hot | stability | extracted core |
 | Common-mode loop phase margin | at least 45 deg | 69.4 deg | ff_hot | stability | extracted core |
 | Power, whole IP with the 5 uA reference | at most 180 uW | 142.4 uW | tt | top | extracted core, routed logic |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.08 | ss_cold | top | extracted core, routed logic |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.07 | ss_cold | top | extracted core, routed logic |
 | Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic |
 | High-range gain, model against transistors | at most 0.5 % | 0.23 % | ss_cold | model | model, fitted to block runs |
 | Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.9 dB | ff_hot | model | model |
 | Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
 | Control logic, reset test | 0 unknown outputs | 0 | | logic | RTL in Icarus |
-| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 9.15 ns and 0.150 ns | | flow | routed logic (OpenROAD) |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 9.16 ns and 0.147 ns | | flow | routed logic (OpenROAD) |
 | Violations after detailed routing | 0 | 0 | | flow | routed logic |
 
 The stretch rows of 1 % gain error hold too (gain_hi 99.09 and gain_lo 9.932, both at ss_cold). The
@@ -69,18 +69,17 @@ mid range has rows of the design's own, as the specification leaves it to later 
 |---|---|---|---|---|---|
 | Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.06 (33.12 at tt) | ss_cold | gain_mid | extracted core, routed logic |
 | Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.06 | ss_cold | gain_mid | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.1 dB | ss_cold | thd_mid | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -78.9 dB | ss_cold | thd_mid | extracted core, settle, hi and lo from the bench |
 
-thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, to keep CI short. Since the
-run above it simulates the blocks with settle, hi and lo from the bench (Simulation time, below) and
-reads -78.9 dB at ss_cold (`signoff sim signoff/pocketbridgeamp.toml thd_mid --corner ss_cold` on the
-sources of the commit that made the change, 115 CPU seconds against 350 with the routed logic). The
-other rows of the design's own:
+thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, and simulates the blocks as
+the top level wires them with settle, hi and lo from the bench, as the curve benches do. Both keep CI
+short (Simulation time, below). With the routed logic the same bench read -79.1 dB in the sign-off run
+of main d695333. The other rows of the design's own:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
 | Model's predicted high-range gain | 97.5 to 102.5 | 99.32 to 99.38 | every corner | model |
-| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 96.4 mVppd | tt | top |
+| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 96.5 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
@@ -89,14 +88,14 @@ other rows of the design's own:
 | settle after a change from the high to the low range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the low to the mid range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the mid to the high range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
-| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.0003 | ff_hot | ctrl |
+| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.00006 | tt | ctrl |
 
 The model's gain figures at each corner (model bench of the same run):
 
 | Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors |
 |---|---|---|---|---|---|---|---|---|
 | tt | 99.378 | 99.351 | 99.304 | 99.908 | 0.605 % | 7.3e5 | 33.130 | 33.120 |
-| ss_cold | 99.315 | 99.122 | 99.091 | 99.766 | 0.676 % | 1.5e6 | 33.107 | 33.056 |
+| ss_cold | 99.315 | 99.122 | 99.091 | 99.766 | 0.677 % | 1.5e6 | 33.107 | 33.056 |
 | ff_hot | 99.380 | 99.395 | 99.300 | 99.839 | 0.540 % | 1.8e5 | 33.145 | 33.137 |
 
 e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
@@ -130,24 +129,43 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 ### Simulation time
 
-`make signoff` of the sign-off run above took 33 min 7 s on 8 cores and 165 CPU minutes, while four
-crossing runs of gain_mid and thd_mid (`signoff sim ... --at vdd=V`) shared the machine for its first 7
-minutes. The rows took 21.6 minutes and the planted faults 10.4 minutes. signoff starts the runs of
-the locked rows first, 8 at a time, and those of the design's own rows after them, and it runs the
-faults side by side, each at its corners one after another. thd_mid therefore started after 14
-minutes and ran alone for the last 5 minutes of the rows, and the fault gain_unit_model ran the model
-bench three times in a row. The CI run of main 9216b35 (`.ci/run` in a clean clone) took 33 min 35 s
-and 190 CPU minutes in the same way. Since then thd_mid simulates the blocks with settle, hi and lo
-from the bench, as the curve benches do, for a third of the CPU time, the model bench starts its
-block run and its three transient runs of the whole IP together, the routed logic is mapped for area
-(428 transistors), the top bench ends 50 us after its bridge step, as the gain benches do,
-instead of 70 us (it reads 99.287 at tt against 99.314 before), and `make test` runs pytest and both
-sign-off configurations side by side.
+The CI run above took 23 min 26 s on 8 cores and 160 CPU minutes: about a minute for the charts, the
+layout and the flow, 16.2 minutes for the rows of pocketbridgeamp.toml, with pytest and
+signoff/ccia_core.toml beside them, and 6.3 minutes for its planted faults. The CPU seconds of its
+ngspice runs, read from the processes while it ran:
 
-Single runs of `signoff sim` at tt on one core each took these CPU seconds on the tree of d695333:
-gain_hi 76, gain_mid 83, ctrl 28 and the model bench 276 (thd_mid 350 at ss_cold). The routed logic
-is half of the transistors of every transient of the whole IP, and KLU takes 14 % off each of them
-(doc/failures.md). `make datasheet` took 9.4 CPU minutes in that clone (5 min 41 s with three
+| Runs | Corners | Samples | Count | CPU s each | CPU s in all |
+|---|---|---|---|---|---|
+| offset | tt | 30 | 30 | 60 to 104 | 2311 |
+| thd_hi, thd_lo | 3 each | | 6 | 337 to 433 | 2253 |
+| model (seven runs a corner) | 3 | | 21 | 1 to 118 | 1130 |
+| top | 3 | | 3 | 132 to 172 | 452 |
+| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 83 to 112 | 905 |
+| thd_mid | ss_cold | | 1 | 123 | 123 |
+| clkgen, ctrl | 3 each | | 6 | 28 to 50 | 236 |
+| noise_hi, stability (both configurations), ota_op, rb, switch_ron | 3 each | | 18 | under 13 | 57 |
+| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 85 to 95 | 534 |
+| fault gain_unit_model (model) | 3 | | 21 | 1 to 97 | 888 |
+| fault reset_trap (top) | 3 | | 3 | 107 to 149 | 374 |
+| charts and pytest | | | 30 | 3 to 12 | 148 |
+| all | | | | | 9411 |
+
+signoff starts the runs of the locked rows first, 8 at a time, and those of the design's own rows after
+them, and it runs the faults side by side, each at its corners one after another. The first two runs
+with the mid range took 33 minutes: `make signoff` of main d695333 took 33 min 7 s (while four crossing
+runs shared the machine for its first 7 minutes) and the CI run of main 9216b35 33 min 35 s and 190 CPU
+minutes. thd_mid, with the routed logic about 460 CPU seconds at ss_cold, started after 14 minutes and
+ran alone at the end of the rows, the fault gain_unit_model ran the model bench three times in a row,
+and reset_trap the top bench. Since then thd_mid simulates the blocks with settle, hi and lo from the
+bench, the model bench starts its block run and its three transient runs of the whole IP together, the
+routed logic is mapped for area (428 transistors), the top bench ends 50 us after its bridge step, as
+the gain benches do, instead of 70 us (function reads 99.287 at tt against 99.314 before), and `make
+test` runs pytest and both sign-off configurations side by side.
+
+The routed logic is about two thirds of the CPU time of every transient of the whole IP: the gain_hi
+deck at tt took 28 CPU seconds in ngspice with settle, hi and lo from ideal sources against 93 with
+the logic, run side by side on one day. KLU takes 14 % off each of these runs (doc/failures.md).
+`make datasheet` took 10.4 CPU minutes in the clone of e21991a after its CI run (6 min 10 s with three
 simulations at a time), with its curve benches at tt, which leave the logic out.
 
 ## Using it

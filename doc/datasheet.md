@@ -91,7 +91,7 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-d695333. The source column names the bench and its netlist: "extracted core" means that ccia_core was
+e21991a. The source column names the bench and its netlist: "extracted core" means that ccia_core was
 simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
 schematics, and "schematic" means that the bench holds no ccia_core.
 
@@ -100,13 +100,13 @@ schematics, and "schematic" means that the bench holds no ccia_core.
 | Gain, high range | DC, bridge step, range = 1 | 99.09 (ss_cold) | 99.3 | 99.3 (tt) | V/V | 97.5 to 102.5 | extracted core, gain_hi |
 | Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.06 (ss_cold) | 33.12 | 33.14 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, gain_mid |
 | Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.932 (ss_cold) | 9.941 | 9.945 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
-| Gain of the whole IP from power-up | high range, from the supply ramp | 99.08 (ss_cold) | 99.31 | 99.33 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
+| Gain of the whole IP from power-up | high range, from the supply ramp | 99.07 (ss_cold) | 99.29 | 99.29 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
 | Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.64 (ss_cold) | 25.09 | 28.86 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
-| THD, high range | 1.6 Vppd output, 2 kHz | -86.62 (ff_hot) | -80.93 | -78.74 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
-| THD, mid range | 1.6 Vppd output, 2 kHz, ss_cold only |  |  | -79.06 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
-| THD, low range | 1.6 Vppd output, 2 kHz | -76.93 (ff_hot) | -73.26 | -66.78 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
-| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -31.82 | -3.584 | 24.65 | uV | -50 to 50 | extracted core, offset |
-| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 92.35 (ss_cold) | 96.45 | 96.45 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
+| THD, high range | 1.6 Vppd output, 2 kHz | -86.63 (ff_hot) | -80.92 | -78.68 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
+| THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi and lo from the bench, ss_cold only |  |  | -78.91 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
+| THD, low range | 1.6 Vppd output, 2 kHz | -76.94 (ff_hot) | -73.26 | -66.78 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
+| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -31.83 | -3.584 | 24.66 | uV | -50 to 50 | extracted core, offset |
+| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 92.36 (ss_cold) | 96.46 | 96.46 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
 | Phase margin, low range | choppers held | 87.13 (ff_hot) | 90.02 | 93.85 (ss_cold) | deg | at least 55 | extracted core, stability |
 | Phase margin, common-mode loop | choppers held | 69.44 (ff_hot) | 78.03 | 87.05 (ss_cold) | deg | at least 45 | extracted core, stability |
 | Start-up time | outputs within 1 % of full scale | 55 (ss_cold) | 60 | 60 (tt, ff_hot) | us | at most 200 | extracted core, top |
@@ -126,26 +126,26 @@ corner and commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
-*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit d695333; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit d695333. The high range falls 3 dB below its 2 kHz gain at 48 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.* The gain is fitted at each tone of one multi-tone run, over a whole
+*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit e21991a; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit e21991a. The high range falls 3 dB below its 2 kHz gain at 48 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.* The gain is fitted at each tone of one multi-tone run, over a whole
 period of the 2 kHz base tone, with the bridge voltage as the reference.
 
 ![Input-referred noise](noise_spectrum.png)
 
-*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit d695333.* With the choppers running, the band around 200 kHz is what reaches the
+*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit e21991a.* With the choppers running, the band around 200 kHz is what reaches the
 output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
 the pseudo-resistors, which the running choppers move away from the signal.
 
 ![Output for a bridge step](bridge_step.png)
 
-*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit d695333.* The right panel is the ripple at full scale just before the step.
+*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit e21991a.* The right panel is the ripple at full scale just before the step.
 
 ![THD against output amplitude](thd_amplitude.png)
 
-*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit d695333; extracted core, bench thd_hi in the sign-off run, tt, commit d695333. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.*
+*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit e21991a; extracted core, bench thd_hi in the sign-off run, tt, commit e21991a. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.*
 
 ![Offset histogram](offset_histogram.png)
 
-*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit d695333.*
+*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit e21991a.*
 
 ## Model
 
@@ -187,16 +187,16 @@ Fitted parameters and predictions at each corner, from the model bench of the sa
 | C_p, low range, one side (cp_lo_ff) | 497.6 | 530 | 478.9 | fF |  |
 | A_0 of ccia_core (a0) | 7.263e+05 | 1.527e+06 | 1.800e+05 | V/V |  |
 | GBW of ccia_core (gbw_mhz) | 6.085 | 6.677 | 5.901 | MHz |  |
-| e_s, 2.5 kOhm legs (e_s_pct) | 0.6048 | 0.6765 | 0.5398 | % |  |
+| e_s, 2.5 kOhm legs (e_s_pct) | 0.6047 | 0.6766 | 0.5399 | % |  |
 | v_n, high range, bridge included (vn_hi_nv) | 25.09 | 20.64 | 28.86 | nV/rtHz |  |
 | v_n, low range, bridge included (vn_lo_nv) | 25.09 | 20.64 | 28.85 | nV/rtHz |  |
 | k_3 of ccia_core (k3_per_v2) | 0.001073 | 0.0009482 | 0.001431 | 1/V2 |  |
 | G, high range, model (gain_hi_model) | 99.38 | 99.32 | 99.38 | V/V |  |
 | G, high range, transistors (gain_hi_transistors) | 99.3 | 99.09 | 99.3 | V/V |  |
-| model against transistors (gain_agree_pct) | 0.07441 | 0.2261 | 0.08098 | % | at most 0.5 |
+| model against transistors (gain_agree_pct) | 0.07451 | 0.2262 | 0.08097 | % | at most 0.5 |
 | R_on of one CHin gate at the bridge common mode (r_on_ohm) | 141.9 | 609.1 | 95.21 | Ohm |  |
 | G, high range, from block runs alone (gain_hi_blocks) | 99.35 | 99.12 | 99.39 | V/V |  |
-| block runs alone against transistors (gain_agree_blocks_pct) | 0.04761 | 0.03101 | 0.09567 | % |  |
+| block runs alone against transistors (gain_agree_blocks_pct) | 0.04759 | 0.03127 | 0.09567 | % |  |
 | G, mid range, model (gain_mid_model) | 33.13 | 33.11 | 33.14 | V/V |  |
 | G, mid range, transistors (gain_mid_transistors) | 33.12 | 33.06 | 33.14 | V/V |  |
 | G, low range, model (gain_lo_model) | 9.939 | 9.932 | 9.945 | V/V |  |
@@ -233,8 +233,8 @@ bridge step, with a full-scale bridge since power-up and no mismatch:
 
 | Corner | Output ripple (mVppd) |
 |---|---|
-| tt | 96.45 |
-| ss_cold | 92.35 |
+| tt | 96.46 |
+| ss_cold | 92.36 |
 | ff_hot | 94.52 |
 
 Mismatch makes the larger ripple. Every device ahead of the output chopper leaves its offset as a DC
@@ -253,7 +253,7 @@ The ripple-reduction loop of the next revision is meant to servo this tone away.
 ## Area
 
 ccia_core is drawn and takes 37,445 um2, from `signoff run signoff/ccia_core.toml` at commit
-d695333, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
+e21991a, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
 ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout.png)

@@ -97,4 +97,4 @@ minutes a corner, three times in a row. thd_mid now simulates the blocks with se
 the bench, as the curve benches do, the model bench starts its block run and its three transient runs
 of the whole IP together, the routed logic is mapped for area, the top bench ends 50 us after its
 bridge step as the gain benches do, and `make test` runs pytest and both sign-off configurations side
-by side.
+by side. The CI run of main e21991a then took 23 min 26 s.
