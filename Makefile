@@ -37,7 +37,7 @@ signoff: $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
 signoff-%: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff run signoff/$*.toml
 
-# the model fitted at one corner, beside the transistor-level gain (about 4 CPU minutes)
+# the model fitted at one corner, beside the transistor-level gains (about 4.6 CPU minutes at tt)
 model: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 	@cat build/sim/model_$(CORNER)/spec/model/$(CORNER)/command.log

@@ -82,7 +82,8 @@ against 73 for the old netlist, run side by side on the same day, with the same 
 points; the matrix load time went from 48 s to 55 s. The ports are now left unbuffered
 (DONT_BUFFER_PORTS), because the inputs are static pins and each output flop can drive its switch
 gates at 200 kHz, and the clock tree has no dummy loads. With hi and lo loaded by their real 50 fF
-in the constraints the flow adds two buf_4, so the netlist has 444 transistors. The transient decks of
+in the constraints the flow adds two buf_4, so the netlist has 444 transistors (428 once mapped for
+area, below). The transient decks of
 the whole IP also use ngspice's KLU solver, which took 14 % off each of the three netlists in the same
 comparison (74 s for 478 transistors, 61 s for 344). gain_hi at tt now takes 76 CPU seconds through
 `signoff sim` and reads 99.304, as before.
