@@ -10,8 +10,8 @@ LAYOUT := build/gds/ccia_core.gds
 include sizing/charts.mk
 include flow/flow.mk
 
-.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc model \
-  datasheet datasheet-tables
+.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc ripple-off \
+  model datasheet datasheet-tables
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -86,6 +86,12 @@ offset-mc: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	@mkdir -p build/offset-mc
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(SIM_JOBS) --out build/offset-mc/run \
 	  > build/offset-mc/offset_tt.txt 2>&1; status=$$?; cat build/offset-mc/offset_tt.txt; exit $$status
+
+# the 30 offset samples with the ripple-reduction loop held at zero (rrl = 0), outside CI
+ripple-off: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
+	@mkdir -p build/ripple-off
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --at rrl_level=0 -j $(SIM_JOBS) --out build/ripple-off/run \
+	  > build/ripple-off/offset_tt.txt 2>&1; status=$$?; cat build/ripple-off/offset_tt.txt; exit $$status
 
 # The datasheet: curve runs at tt (about 11 CPU minutes), then its curves and tables from the last
 # sign-off runs of signoff/pocketbridgeamp.toml and signoff/ccia_core.toml.

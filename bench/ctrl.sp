@@ -1,7 +1,7 @@
-ccia_ctrl from its routed netlist: settle after reset release, mid toggled in the high range and three range changes
+ccia_ctrl from its routed netlist: settle and freeze after reset release, mid toggled in the high range, three range changes and clear
 
-* high range through reset, mid toggled at 41.3u and 51.3u, then high to low at 61.3u, low to mid at
-* 96.3u and mid to high at 131.3u
+* high range through reset, rrl low from 20.3u to 30.3u, mid toggled at 41.3u and 51.3u, then high to
+* low at 61.3u, low to mid at 96.3u and mid to high at 131.3u
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} 2.5u 2n 2n 2.498u 5u)
@@ -9,10 +9,13 @@ Rclk clk_src clk 1k
 Vrst rst_n 0 pwl(0 0 10u 0 10.002u {vdd})
 Vrange range 0 pwl(0 {vdd} 61.3u {vdd} 61.302u 0 131.3u 0 131.302u {vdd})
 Vmid mid 0 pwl(0 0 41.3u 0 41.302u {vdd} 51.3u {vdd} 51.302u 0 96.3u 0 96.302u {vdd})
-Xctrl clk rst_n range mid settle hi lo vdd vss ccia_ctrl
+Vrrl rrl 0 pwl(0 {vdd} 20.3u {vdd} 20.302u 0 30.3u 0 30.302u {vdd})
+Xctrl clk rst_n range mid rrl settle hi lo freeze clear vdd vss ccia_ctrl
 Csettle settle 0 20f
 Chi hi 0 50f
 Clo lo 0 50f
+Cfreeze freeze 0 50f
+Cclear clear 0 50f
 
 .tran 20n 170u 0 50n
 
@@ -24,8 +27,14 @@ Clo lo 0 50f
 .meas tran toggle_settle_max max v(settle) from=40u to=70u
 .meas tran mid_toggle_settle param='toggle_settle_max / vdd'
 
+* Latency from a pin change to the restart, in periods. Each pin moves 1.3 us after a falling edge,
+* so the next falling edge samples it and settle rises 1.5 periods later, 2.24 periods after the pin.
+* A synchroniser that races through shows one period less.
+
 * high to low
+.meas tran change_pin when v(range)={vdd/2} fall=1 td=60u
 .meas tran change_rise when v(settle)={vdd/2} rise=1 td=60u
+.meas tran latency_change_periods param='(change_rise - change_pin) / 5u'
 .meas tran change_fall when v(settle)={vdd/2} fall=1 td=60u
 .meas tran hi_fall when v(hi)={vdd/2} fall=1 td=60u
 .meas tran lo_rise when v(lo)={vdd/2} rise=1 td=60u
@@ -40,7 +49,9 @@ Clo lo 0 50f
 .meas tran lo_swing param='(lo_after - lo_before) / vdd'
 
 * low to mid: lo falls and hi stays low
+.meas tran mid_in_pin when v(mid)={vdd/2} rise=1 td=95u
 .meas tran mid_in_rise when v(settle)={vdd/2} rise=1 td=95u
+.meas tran latency_mid_in_periods param='(mid_in_rise - mid_in_pin) / 5u'
 .meas tran mid_in_fall when v(settle)={vdd/2} fall=1 td=95u
 .meas tran mid_in_lo_fall when v(lo)={vdd/2} fall=1 td=95u
 .meas tran mid_in_periods param='(mid_in_fall - mid_in_rise) / 5u'
@@ -51,7 +62,9 @@ Clo lo 0 50f
 .meas tran mid_in_hi_peak param='mid_in_hi_max / vdd'
 
 * mid to high: hi rises and lo stays low
+.meas tran mid_out_pin when v(range)={vdd/2} rise=1 td=130u
 .meas tran mid_out_rise when v(settle)={vdd/2} rise=1 td=130u
+.meas tran latency_mid_out_periods param='(mid_out_rise - mid_out_pin) / 5u'
 .meas tran mid_out_fall when v(settle)={vdd/2} fall=1 td=130u
 .meas tran mid_out_hi_rise when v(hi)={vdd/2} rise=1 td=130u
 .meas tran mid_out_periods param='(mid_out_fall - mid_out_rise) / 5u'
@@ -60,4 +73,18 @@ Clo lo 0 50f
 .meas tran mid_out_hi_swing param='(mid_out_hi_after - hi_after) / vdd'
 .meas tran mid_out_lo_max max v(lo) from=130u to=170u
 .meas tran mid_out_lo_peak param='mid_out_lo_max / vdd'
+
+* freeze: two periods after settle falls, and rising with settle
+.meas tran freeze_release_fall when v(freeze)={vdd/2} fall=1
+.meas tran freeze_release_periods param='(freeze_release_fall - release_fall) / 5u'
+.meas tran freeze_change_rise when v(freeze)={vdd/2} rise=1 td=60u
+.meas tran freeze_change_fall when v(freeze)={vdd/2} fall=1 td=60u
+.meas tran freeze_change_periods param='(freeze_change_fall - change_fall) / 5u'
+.meas tran freeze_lead_ns param='(change_rise - freeze_change_rise) / 1n'
+
+* clear: held by rrl low after the release, low while running
+.meas tran clear_rrl_low find v(clear) at=25.3u
+.meas tran clear_during_rrl_low param='clear_rrl_low / vdd'
+.meas tran clear_running_max max v(clear) from=40u to=170u
+.meas tran clear_running param='clear_running_max / vdd'
 .end

@@ -2,7 +2,7 @@ offset: residual input offset, balanced bridge, high range, clock duty at its 50
 .include ip/pocketbridgeamp.spice
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
-.param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100
+.param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100 rrl_level=1
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -18,8 +18,10 @@ Rclk clk_src clk 1k
 Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
 Vrange range 0 {vdd}
 Vmid mid 0 0
+* the ripple-reduction loop runs; make ripple-off sets rrl_level to 0
+Vrrl rrl 0 {vdd*rrl_level}
 
-Xdut inp inn outp outn clk range mid rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -14,6 +14,8 @@ Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
+* ripple-reduction loop held frozen and cleared, so its loading and Gm4's noise count and no inner loop closes
+Vhold hold 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
 
@@ -25,7 +27,8 @@ Rbn bcm inn 2.5k
 * low range, differential loop opened between the outputs and the feedback chopper
 Xchin1 inp inn ap1 an1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Xcap1 ap1 an1 xp1 xn1 fp1 fn1 off on settle vcmi vrb vdd 0 ccia_capnet
-Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm1 cm1 vdd 0 ccia_core
+Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp1 vrn1 cm1 cm1 vdd 0 ccia_core
+Xrrl1 outp1 outn1 vrp1 vrn1 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb1 outn1b outp1b fp1 fn1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp1 outp1 outp1b 1g
 Lbn1 outn1 outn1b 1g
@@ -42,7 +45,8 @@ Vinjn injn 0 AC -0.5
 * high range, same break
 Xchin2 inp inn ap2 an2 p1 p1b p2 p2b vdd 0 ccia_chopper
 Xcap2 ap2 an2 xp2 xn2 fp2 fn2 on off settle vcmi vrb vdd 0 ccia_capnet
-Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm2 cm2 vdd 0 ccia_core
+Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp2 vrn2 cm2 cm2 vdd 0 ccia_core
+Xrrl2 outp2 outn2 vrp2 vrn2 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb2 outn2b outp2b fp2 fn2 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp2 outp2 outp2b 1g
 Lbn2 outn2 outn2b 1g
@@ -56,7 +60,8 @@ Crn2 outn2 0 0.03p
 * low range, common-mode loop opened between the error amplifier and the top sources
 Xchin3 inp inn ap3 an3 p1 p1b p2 p2b vdd 0 ccia_chopper
 Xcap3 ap3 an3 xp3 xn3 fp3 fn3 off on settle vcmi vrb vdd 0 ccia_capnet
-Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cmo3 cmi3 vdd 0 ccia_core
+Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp3 vrn3 cmo3 cmi3 vdd 0 ccia_core
+Xrrl3 outp3 outn3 vrp3 vrn3 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb3 outn3 outp3 fp3 fn3 p1 p1b p2 p2b vdd 0 ccia_chopper
 Clp3 outp3 0 2p
 Cln3 outn3 0 2p

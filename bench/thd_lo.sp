@@ -20,8 +20,9 @@ Rclk clk_src clk 1k
 Vrst rst_n 0 PWL(0 0 {2*period} 0 {2*period+2n} {vdd})
 Vrange range 0 {vdd*range_level}
 Vmid mid 0 0
+Vrrl rrl 0 {vdd}
 
-Xdut inp inn outp outn clk range mid rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -32,9 +32,9 @@ export PLACE_DENSITY = 0.5
 export PDN_TCL = $(CTRL_FLOW)/pdn.tcl
 
 # Every transistor here is simulated in every transient bench of the amplifier, so we keep the
-# block small. Eleven flops need no clock tree of clkbuf_8s and no dummy loads to balance it.
+# block small. Twelve flops need no clock tree of clkbuf_8s and no dummy loads to balance it.
 # The ports get no buffers of their own: the inputs are static pins, and repair sizes the drivers
-# of hi and lo for the 50 fF of switch gates that the constraints give them.
+# of hi, lo, freeze and clear for the 50 fF of switch gates that the constraints give them.
 export CTS_ARGS = -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load -repair_clock_nets
 export DONT_BUFFER_PORTS = 1
 

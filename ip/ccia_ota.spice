@@ -1,5 +1,5 @@
 * ccia_ota: folded cascode with split output chopper, Miller second stage
-.subckt ccia_ota xp xn outp outn p1 p1b p2 p2b vtop vbp vbn vbnc vbpc vdd vss
+.subckt ccia_ota xp xn outp outn p1 p1b p2 p2b vtop vbp vbn vbnc vbpc vrp vrn vdd vss
 
 * tail, 16 units of the bias PMOS
 * make size DEV=pfet_01v8 L=2 ID=32u GMID=15.5 CORNER=ss_cold
@@ -93,6 +93,26 @@ XMcb o1b vbnc nb vss sky130_fd_pr__nfet_01v8 W=108 L=4 ad=31.32 as=31.32 pd=216.
 XMta ta vtop vdd vdd sky130_fd_pr__pfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58
 * make size DEV=pfet_01v8 L=2 ID=6.75u GMID=15.5 CORNER=ss_cold
 XMtb tb vtop vdd vdd sky130_fd_pr__pfet_01v8 W=27 L=2 ad=7.83 as=7.83 pd=54.58 ps=54.58
+
+* Gm4, the ripple-reduction loop's injection pair on the top-source nodes
+* Each half has its own tail and the two sources are joined by a poly resistor, so gm4 is set
+* mostly by the resistor (about 2 % of the pair's gm) and the pair needs no DC drop for it. The
+* two sources above give back exactly the current that the tails take, so the top sources and
+* the common-mode loop see none of it.
+* make size DEV=nfet_01v8_lvt L=2 ID=1u GMID=20 CORNER=tt
+XMga ta vrp ga vss sky130_fd_pr__nfet_01v8_lvt W=4.65 L=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
+* make size DEV=nfet_01v8_lvt L=2 ID=1u GMID=20 CORNER=tt
+XMgb tb vrn gb vss sky130_fd_pr__nfet_01v8_lvt W=4.65 L=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
+XRg ga gb vss sky130_fd_pr__res_high_po W=0.5 L=560
+* make size DEV=nfet_01v8 L=16 ID=1u GMID=5.6 CORNER=tt
+XMgta ga vbn vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=16 ad=0.363 as=0.363 pd=3.08 ps=3.08
+* make size DEV=nfet_01v8 L=16 ID=1u GMID=5.6 CORNER=tt
+XMgtb gb vbn vss vss sky130_fd_pr__nfet_01v8 W=1.25 L=16 ad=0.363 as=0.363 pd=3.08 ps=3.08
+* The tails read 0.88 uA at their 0.46 V drain, so the sources are trimmed to that.
+* make size DEV=pfet_01v8 L=2 ID=0.725u GMID=13 CORNER=tt
+XMgsa ta vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.9 L=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* make size DEV=pfet_01v8 L=2 ID=0.725u GMID=13 CORNER=tt
+XMgsb tb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2.9 L=2 ad=0.841 as=0.841 pd=6.38 ps=6.38
 
 * output chopper, PMOS half: straight on p2, crossed on p1
 * make size SWITCH=pfet_lvt L=0.35 RON=8.443k VCH=1.2:1.62 CORNER=ss_cold

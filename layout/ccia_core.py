@@ -12,6 +12,10 @@ DEVICES = {
     "pair":      dict(w=12, l=1, rows=("AABBBBAA", "BBAAAABB")),  # 96 a side, a dummy at each row end
     "tail":      dict(w=8, l=2, pattern="A" * 16),                # 128
     "top":       dict(w=6.75, l=2, pattern="AABBBBAA"),           # 27 a side
+    "gm4_top":   dict(w=2.9, l=2, pattern="AB"),
+    "gm4_pair":  dict(w=2.325, l=2, pattern="ABBA"),              # 4.65 a side
+    "gm4_tail":  dict(w=1.25, l=16, pattern="AB"),
+    "gm4_r":     dict(w=0.5, l=560, legs=16),
     "pswitch":   dict(w=1, l=0.35),
     "pcascode":  dict(w=13.5, l=2, pattern="AAAABBBBBBBBAAAA"),   # 108 a side
     "load":      dict(w=10, l=2, pattern="AABBBBAA"),             # 40 a side
@@ -154,8 +158,6 @@ class Row:
         for segment_gates, strips in segments:
             width = len(segment_gates) * pitch + sd
             lay.rect("diff", cursor, y, cursor + width, y + w)
-            if lvt:
-                lay.rect("lvtn", cursor - 0.18, y - 0.18, cursor + width + 0.18, y + w + 0.18)
             for i, net in enumerate(strips):
                 cx = cursor + i * pitch + sd / 2
                 low, high = contact_column(lay, "licon", cx, y + 0.06, y + w - 0.06, 0.17, 0.17)
@@ -183,6 +185,8 @@ class Row:
         lay.rect("npc", pads[0][0] - 0.185, pad_y - 0.185, pads[-1][0] + 0.185, pad_y + 0.185)
         self.x0, self.x1 = x, cursor - 0.6
         lay.rect(implant, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, y + w + 0.125)
+        if lvt:
+            lay.rect("lvtn", self.x0 - 0.18, y - 0.18, self.x1 + 0.18, y + w + 0.18)
         for _, bus_y in self.buses():
             lay.hline("met2", bus_y, self.x0 - 0.3, self.x1 + 0.3)
         self.y0 = min([bus_y for _, bus_y in self.buses()] + [pad_y]) - 0.15
@@ -256,8 +260,12 @@ def common_row(pattern, gate, drain, source, drain_first=False):
     return [([gate(side) for side in pattern], strips)]
 
 
-def split_row(pattern, gate, drain, source):
-    """Fingers of the two sides in separate diffusions: pattern like "AABBBBAA"."""
+def split_row(pattern, gate, drain, source, mirror=False):
+    """Fingers of the two sides in separate diffusions: pattern like "AABBBBAA".
+
+    mirror turns the segments of the right half around, so that lone fingers like the A of "ABBA" face
+    each other and each side has as many fingers with the source on the left as on the right.
+    """
     segments, start = [], 0
     for k in range(1, len(pattern) + 1):
         if k == len(pattern) or pattern[k] != pattern[start]:
@@ -265,6 +273,9 @@ def split_row(pattern, gate, drain, source):
             strips = [source(side) if i % 2 == 0 else drain(side) for i in range(count + 1)]
             segments.append(([gate(side)] * count, strips))
             start = k
+    if mirror:
+        half = len(segments) - len(segments) // 2
+        segments[half:] = [(gates, strips[::-1]) for gates, strips in segments[half:]]
     return segments
 
 
@@ -386,38 +397,49 @@ def amplifier_rows():
         row_spec("p", "pair", dummies(common_row(fingers, pick("xp", "xn"), pick("fa", "fb"), "tail")), bottom=order)
         for fingers, order in zip(DEVICES["pair"]["rows"], (["tail", "xp", "xn", "tail"], ["tail", "xn", "xp", "tail"]))
     ]
-    upper_p = [
-        row_spec("p", "tail", common_row(pattern("tail"), pick("vbp", "vbp"), pick("tail", "tail"), "vdd")),
-        row_spec("p", "top", common_row(pattern("top"), pick("cmi", "cmi"), pick("ta", "tb"), "vdd")),
-        row_spec("p", "pswitch", [(["p2", "p1", "p2", "p1"], ["pa", "ta", "pb", "tb", "pa"])], lvt=True),
-        row_spec("p", "pcascode", split_row(pattern("pcascode"), pick("vbpc", "vbpc"), pick("o1a", "o1b"), pick("pa", "pb"))),
-        row_spec("p", "load", common_row(pattern("load"), pick("vbp", "vbp"), pick("outp", "outn"), "vdd")),
-        row_spec("p", "diode", [(["cr", "cmo", "cmo", "cr"], ["cr", "vdd", "cmo", "vdd", "cr"])]),
-    ]
-    upper_n = [
-        row_spec("n", "driver", common_row(pattern("driver"), pick("o1a", "o1b"), pick("outp", "outn"), "vss", drain_first=True)),
-        row_spec("n", "ncascode", split_row(pattern("ncascode"), pick("vbnc", "vbnc"), pick("o1a", "o1b"), pick("na", "nb"))),
-        row_spec("n", "nswitch", [(["p2b", "p1b", "p2b", "p1b"], ["na", "fa", "nb", "fb", "na"])]),
-        row_spec("n", "cmfb_pair", [(["vcm", "vsense", "vsense", "vcm"], ["cr", "ct", "cmo", "ct", "cr"])]),
-        row_spec("n", "cmfb_tail", [(["vbn"], ["ct", "vss"])]),
-    ]
+    tail = row_spec("p", "tail", common_row(pattern("tail"), pick("vbp", "vbp"), pick("tail", "tail"), "vdd"))
+    top = row_spec("p", "top", common_row(pattern("top"), pick("cmi", "cmi"), pick("ta", "tb"), "vdd"))
+    gm4_top = row_spec("p", "gm4_top", common_row(pattern("gm4_top"), pick("vbp", "vbp"), pick("ta", "tb"), "vdd",
+                                                  drain_first=True))
+    # Gm4 pair with its drains on the outer strips, so that ta and tb get the same junction area
+    gm4_pair = row_spec("n", "gm4_pair", split_row(pattern("gm4_pair"), pick("vrp", "vrn"), pick("ga", "gb"),
+                                                   pick("ta", "tb"), mirror=True), lvt=True)
+    gm4_tail = row_spec("n", "gm4_tail", common_row(pattern("gm4_tail"), pick("vbn", "vbn"), pick("ga", "gb"), "vss",
+                                                    drain_first=True))
+    pswitch = row_spec("p", "pswitch", [(["p2", "p1", "p2", "p1"], ["pa", "ta", "pb", "tb", "pa"])], lvt=True)
+    pcascode = row_spec("p", "pcascode", split_row(pattern("pcascode"), pick("vbpc", "vbpc"), pick("o1a", "o1b"), pick("pa", "pb")))
+    load = row_spec("p", "load", common_row(pattern("load"), pick("vbp", "vbp"), pick("outp", "outn"), "vdd"))
+    diode = row_spec("p", "diode", [(["cr", "cmo", "cmo", "cr"], ["cr", "vdd", "cmo", "vdd", "cr"])])
+    driver = row_spec("n", "driver", common_row(pattern("driver"), pick("o1a", "o1b"), pick("outp", "outn"), "vss", drain_first=True))
+    ncascode = row_spec("n", "ncascode", split_row(pattern("ncascode"), pick("vbnc", "vbnc"), pick("o1a", "o1b"), pick("na", "nb")))
+    nswitch = row_spec("n", "nswitch", [(["p2b", "p1b", "p2b", "p1b"], ["na", "fa", "nb", "fb", "na"])])
+    cmfb_pair = row_spec("n", "cmfb_pair", [(["vcm", "vsense", "vsense", "vcm"], ["cr", "ct", "cmo", "ct", "cr"])])
+    cmfb_tail = row_spec("n", "cmfb_tail", [(["vbn"], ["ct", "vss"])])
+
+    # tap rings from the top down, n-well rings tied to vdd and substrate rings to vss
+    upper = {
+        "tail": ("n", [tail]), "top": ("n", [top, gm4_top]), "gm4": ("p", [gm4_pair, gm4_tail]),
+        "pswitch": ("n", [pswitch]), "pcascode": ("n", [pcascode]), "load": ("n", [load]), "diode": ("n", [diode]),
+        "driver": ("p", [driver]), "ncascode": ("p", [ncascode]), "nswitch": ("p", [nswitch]),
+        "cmfb_pair": ("p", [cmfb_pair]), "cmfb_tail": ("p", [cmfb_tail]),
+    }
     sinks = [
         row_spec("n", "sink", common_row(fingers, pick("vbn", "vbn"), pick("fa", "fb"), "vss", drain_first=True))
         for fingers in DEVICES["sink"]["rows"]
     ]
-    return pair, upper_p, upper_n, sinks
+    return pair, upper, sinks
 
 
 LEFT = ["vss", "vdd", "tail", "fa", "fb", "na", "nb", "ta", "tb", "pa", "pb", "ct", "cr", "cmo", "cmi",
         "vcm", "vbp", "vbn", "vbnc", "vbpc", "p2b", "p1b", "p2", "p1"]
 RIGHT = ["o1a", "o1b", "outp", "outn", "vsense"]
-PORTS = ["xp", "xn", "outp", "outn", "p1", "p1b", "p2", "p2b", "vcm", "vbp", "vbn", "vbnc", "vbpc", "cmo", "cmi",
-         "vdd", "vss"]
+PORTS = ["xp", "xn", "outp", "outn", "p1", "p1b", "p2", "p2b", "vcm", "vbp", "vbn", "vbnc", "vbpc", "vrp", "vrn",
+         "cmo", "cmi", "vdd", "vss"]
 
 
 def build():
     lay = Layout("ccia_core")
-    pair, upper_p, upper_n, sinks = amplifier_rows()
+    pair, upper, sinks = amplifier_rows()
 
     # left channel
     x = -(0.3 + RING_GAP + RING) - 1.2
@@ -431,10 +453,19 @@ def build():
     pair_width = max(row_width(spec) for spec in pair)
     lay.track("xp", pair_width + 0.3 + RING_GAP + RING + 1.8)
     lay.track("xn", pair_width + 0.3 + RING_GAP + RING + 2.4)
-    upper_width = max(row_width(spec) for spec in upper_p + upper_n)
+    upper_width = max(row_width(spec) for _, specs in upper.values() for spec in specs)
     right = upper_width + 0.3 + RING_GAP + RING + 2.0
     for k, net in enumerate(RIGHT):
         lay.track(net, right + k * 1.0, 0.3, "met3")
+
+    # Gm4 gates end inside its own ring, away from the clock and input tracks, and its sources rise on met3
+    # to the resistor above the ring
+    gm4_pair, gm4_tail = upper["gm4"][1]
+    lay.track("vrp", row_width(gm4_pair) + 1.2)
+    lay.track("vrn", row_width(gm4_pair) + 1.8)
+    gm4_right = max(row_width(gm4_pair), row_width(gm4_tail)) + 0.3 + RING_GAP + RING
+    lay.track("ga", gm4_right + 1.0, 0.3, "met3")
+    lay.track("gb", gm4_right + 2.0, 0.3, "met3")
 
     ring, rows = place_group(lay, 0, pair, "n", "tail")
     shields = (lay.tracks["xp"]["x"] - 0.6, lay.tracks["xn"]["x"] + 0.6)
@@ -447,11 +478,12 @@ def build():
         lay.vline("met1", x, min(ys) - 0.3, 1.0)
 
     top = ring.y0 - ROW_GAP
-    for spec in upper_p:
-        top = place_group(lay, top, [spec], "n", "vdd")[0].y0 - ROW_GAP
-    for spec in upper_n:
-        top = place_group(lay, top, [spec], "p", "vss")[0].y0 - ROW_GAP
+    rings = {}
+    for name, (kind, specs) in upper.items():
+        rings[name] = place_group(lay, top, specs, kind, "vdd" if kind == "n" else "vss")[0]
+        top = rings[name].y0 - ROW_GAP
     rows_bottom = top
+    gm4_resistor(lay, rings)
 
     passives_bottom = passives(lay, right + len(RIGHT) * 1.0 + 3.0)
     place_group(lay, min(rows_bottom, passives_bottom - 3.0), sinks, "p", "vss")
@@ -466,6 +498,22 @@ def build():
 def row_width(spec):
     sd = strip_width(spec["l"], spec["segments"])
     return sum(len(g) * (sd + spec["l"]) + sd for g, _ in spec["segments"]) + 0.6 * (len(spec["segments"]) - 1)
+
+
+def gm4_resistor(lay, rings):
+    """XRg above the Gm4 ring and right of the rings beside it, both heads down near the ga and gb tracks."""
+    size = DEVICES["gm4_r"]
+    w, legs = size["w"], size["legs"]
+    leg = snap((size["l"] - (legs - 1) * (w + 0.6)) / legs)
+    base = rings["gm4"].y1 + 1.5 + 2.16
+    beside = [ring.x1 for ring in rings.values() if ring.y0 < base + leg + w + 2.0 and ring.y1 > base - 4.0]
+    x = snap(max(beside + [lay.tracks["gb"]["x"]]) + 2.5)
+    first, last = meander(lay, x, base, w, size["l"], legs)
+
+    # the gb stub passes below the ga head
+    for (hx, hy), net, shift in ((first, "ga", 0.4), (last, "gb", -0.4)):
+        lay.via1(hx, hy + shift)
+        lay.join(net, hx, hy + shift)
 
 
 def passives(lay, left):

@@ -59,6 +59,25 @@ def check_settle(time, settle, start, stop):
     return 1e6 * measure.settle_fall(time, settle, 0.5)
 
 
+# The ripple-reduction loop stays frozen for two periods after settle falls and then needs a few
+# more to null the tone, so a ripple window must not open sooner than this after the fall.
+RIPPLE_OPENING_PERIODS = 7
+
+
+def ripple_opening(settle_us, start, period):
+    """Periods from settle's fall to the window's start; fails when the ripple loop had too few."""
+    periods = (start - 1e-6 * settle_us) / period
+    if periods < RIPPLE_OPENING_PERIODS - 1e-6:
+        raise MeasureError(f"the window opens {periods:.2f} periods after settle falls, "
+                           f"before the {RIPPLE_OPENING_PERIODS} the ripple loop needs")
+    return periods
+
+
+def swing(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(value[inside].max() - value[inside].min())
+
+
 def figures_gain(run_dir):
     values = deck_parameters(run_dir)
     period, step, flip, end, average = need(values, "period", "step", "t_flip", "t_end", "average")
@@ -76,13 +95,29 @@ def figures_offset(run_dir):
     count = int(average)
     settle_us = check_settle(time, settle, end - count * period, end)
     start = end - count * period
+    window_periods = ripple_opening(settle_us, start, period)
     output = measure.period_averages(time, diff, start, period, count).mean()
 
     # mismatch ripple: the chopper-frequency tone, and the raw swing with the edge glitches
-    window = (time >= start) & (time <= end)
     return {"vos_uv": 1e6 * output / nominal, "vout_mv": 1e3 * output, "settle_us": settle_us,
             "tone_mvpp": 1e3 * measure.tone_pp(time, diff, start, period, count),
-            "ripple_raw_mvpp": 1e3 * float(diff[window].max() - diff[window].min())}
+            "ripple_raw_mvpp": 1e3 * swing(time, diff, start, end),
+            "window_periods": window_periods}
+
+
+def figures_ripple(run_dir):
+    values = deck_parameters(run_dir)
+    period, start, end = need(values, "period", "t_window", "t_end")
+    time, diff, _, _, settle = differential(run_dir)
+    count = round((end - start) / period)
+    if count < 1 or abs((end - start) / period - count) > 1e-6:
+        raise MeasureError(f"the window from {1e6 * start:.6g} us to {1e6 * end:.6g} us "
+                           "is not a whole number of clock periods")
+    settle_us = check_settle(time, settle, start, end)
+    window_periods = ripple_opening(settle_us, start, period)
+    return {"tone_mvpp": 1e3 * measure.tone_pp(time, diff, start, period, count),
+            "ripple_raw_mvpp": 1e3 * swing(time, diff, start, end),
+            "window_periods": window_periods, "settle_us": settle_us}
 
 
 def figures_thd(run_dir):
@@ -143,6 +178,44 @@ def figures_top(run_dir):
             "ripple_mvpp": 1e3 * ripple, "settle_us": settle_us}
 
 
+# The control logic raises settle a few clock edges after a range pin changes, and a rise
+# later than this is taken as a missed change.
+RESTART_PERIODS = 4
+
+
+def figures_restart(run_dir):
+    values = deck_parameters(run_dir)
+    period, mid, low, opening, count = need(values, "period", "t_mid", "t_low", "open_periods", "count")
+    time, diff, _, _, settle = differential(run_dir)
+    rises, falls = measure.crossings(time, settle, 0.5)
+    count = int(count)
+
+    tones = {}
+    restarts = {}
+    for name, change in (("mid", mid), ("low", low)):
+        rise = rises[rises > change]
+        if len(rise) == 0 or rise[0] > change + RESTART_PERIODS * period:
+            raise MeasureError(f"settle does not rise within {RESTART_PERIODS} periods "
+                               f"of the change to the {name} range at {1e6 * change:.6g} us")
+        fall = falls[falls > rise[0]]
+        if len(fall) == 0:
+            raise MeasureError(f"settle rises at {1e6 * rise[0]:.6g} us and never falls")
+
+        # window after the restart
+        start = fall[0] + opening * period
+        stop = start + count * period
+        if stop > time[-1] * (1 + 1e-9):
+            raise MeasureError(f"the {name} window ends at {1e6 * stop:.6g} us, "
+                               f"after the run ({1e6 * time[-1]:.6g} us)")
+        measure.settle_clear(time, settle, start, stop, 0.5)
+        tones[name] = 1e3 * measure.tone_pp(time, diff, start, period, count)
+        restarts[name] = 1e6 * fall[0]
+
+    return {"tone_mid_mvpp": tones["mid"], "tone_low_mvpp": tones["low"],
+            "tone_max_mvpp": measure.worst(list(tones.values()), "max"),
+            "restart_mid_us": restarts["mid"], "restart_low_us": restarts["low"]}
+
+
 NOISE_PARTS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
 
 
@@ -182,6 +255,8 @@ FIGURES = {
     "noise": figures_noise,
     "gain": figures_gain,
     "offset": figures_offset,
+    "ripple": figures_ripple,
+    "restart": figures_restart,
     "thd": figures_thd,
     "stability": figures_stability,
     "top": figures_top,

@@ -26,6 +26,7 @@ CORE_RUN = "build/signoff/ccia_core"
 CONFIG = "signoff/pocketbridgeamp.toml"
 CURVE_CONFIG = "doc/curves.toml"
 CURVE_RUNS = "build/datasheet"
+RIPPLE_OFF_RUN = "build/ripple-off/run"
 TEMPLATE = "doc/datasheet.template.md"
 OUTPUT = "doc/datasheet.md"
 TYPICAL = "tt"
@@ -44,15 +45,23 @@ ELECTRICAL = [
     ("function", "Gain of the whole IP from power-up", "high range, from the supply ramp"),
     ("noise_hi", "Input-referred noise density", "high range, 5 kOhm bridge included, estimate from .noise"),
     ("thd_hi", "THD, high range", "1.6 Vppd output, 2 kHz"),
-    ("thd_mid", "THD, mid range", "1.6 Vppd output, 2 kHz, settle, hi and lo from the bench"),
+    ("thd_mid", "THD, mid range", "1.6 Vppd output, 2 kHz, settle, hi, lo, freeze and clear from the bench"),
     ("thd_lo", "THD, low range", "1.6 Vppd output, 2 kHz"),
     ("offset_hi", "Residual input offset", "high range, no trim, clock duty 50.2 %"),
+    ("ripple_rrl", "Output ripple, 200 kHz tone, high range",
+     "balanced bridge, rrl = 1, window 7.5 periods after settle falls"),
+    ("ripple_rrl_lo", "Output ripple, 200 kHz tone, low range",
+     "balanced bridge, rrl = 1, window 20 periods after settle falls"),
+    ("rrl_restart", "Output ripple, 200 kHz tone after range changes",
+     "full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both"),
     ("reset_charge", "Output ripple, chopper-edge glitches", "full-scale bridge after power-up, no mismatch, peak to peak"),
     ("pm_lo", "Phase margin, low range", "choppers held"),
     ("pm_cm", "Phase margin, common-mode loop", "choppers held"),
     ("startup", "Start-up time", "outputs within 1 % of full scale"),
     ("power", "Supply power", "whole IP with the 5 uA reference"),
 ]
+
+SAMPLE_BOUNDS = {"3sigma": "3 sigma about it", "every": "the least and the greatest sample"}
 
 # Model figures: those the gain equation needs, then every one shown with its meaning and unit
 
@@ -81,7 +90,15 @@ MODEL_FIGURES = [
     ("gain_mid_transistors", "G, mid range, transistors", "V/V"),
     ("gain_lo_model", "G, low range, model", "V/V"),
     ("offset_duty_uv", "duty-cycle offset at 50.2 %, per 1 mV chopped", "uV"),
-    ("ripple_mvpp", "ripple, per 1 mV chopped", "mVpp"),
+    ("ripple_off_mvpp", "ripple with the loop held, per 1 mV chopped", "mVpp"),
+    ("gm4_us", "gm4 of the ripple loop's injection pair", "uS"),
+    ("csens_ff", "C_sens, one side", "fF"),
+    ("cint_ff", "C_int, one side", "fF"),
+    ("tau_rrl_hi_us", "ripple loop time constant, high range", "us"),
+    ("tau_rrl_lo_us", "ripple loop time constant, low range", "us"),
+    ("ripple_floor_mvpp", "residual tone, per 1 mV of integrator offset", "mVpp"),
+    ("ripple_on_hi_mvpp", "tone with the loop on, offset bench's window, high range", "mVpp"),
+    ("ripple_on_lo_mvpp", "tone with the loop on, ripple_lo's window, low range", "mVpp"),
     ("hd3_hi_db", "HD3 at 1.6 Vppd, high range", "dB"),
     ("hd3_lo_db", "HD3 at 1.6 Vppd, low range", "dB"),
     ("dr_db", "DR, 10 Hz to 2 kHz, low range", "dB"),
@@ -97,6 +114,7 @@ PINS = [
     ("clk", "input", "200 kHz chopper clock, duty 50 % within 0.2 %"),
     ("range", "input", "static; 1 selects gain 100 (high range)"),
     ("mid", "input", "static, read while range is 0; 1 selects gain 100/3 (mid range), 0 gain 10 (low range)"),
+    ("rrl", "input", "static; 1 runs the ripple-reduction loop, 0 holds its integrator at zero with Gm4 balanced"),
     ("rst_n", "input", "active-low reset; outputs are held shorted while low and for the settle time after"),
     ("ibias", "input", "5 uA reference current, sunk by the IP"),
 ]
@@ -165,12 +183,32 @@ def characterise(name, spec, values, corners):
         if unit != spec.get("unit", unit):
             raise DatasheetError(f"row {name} at {where}: unit {unit}, the specification says {spec['unit']}")
 
-    if "samples" in spec:
+    if "samples" in spec and "statistic" in spec:
+        if spec["statistic"] not in SAMPLE_BOUNDS:
+            raise DatasheetError(f"row {name}: the datasheet has no words for the statistic {spec['statistic']}")
         if len(entries) != 2 or entries[0][0] != entries[1][0] or f"{spec['samples']} samples" not in entries[0][0]:
             raise DatasheetError(f"row {name}: expected the two bounds of {spec['samples']} samples, found {entries}")
         low, high = sorted(value for _, value, _ in entries)
         where = entries[0][0].split(",")[0]
-        return {"min": (low, where), "typ": ((low + high) / 2, where), "max": (high, where), "samples": True}
+        return {"min": (low, where), "typ": ((low + high) / 2, where), "max": (high, where),
+                "samples": spec["statistic"]}
+
+    if "samples" in spec:
+        # a row that every sample must meet has one value a sample, at "tt sample 7"
+        found, places = {}, set()
+        for where, value, _ in entries:
+            match = re.fullmatch(r"(\S+) sample (\d+)", where)
+            if not match or match.group(2) in found:
+                raise DatasheetError(f"row {name}: unexpected sample '{where}'")
+            places.add(match.group(1))
+            found[match.group(2)] = value
+        if len(found) != spec["samples"] or len(places) != 1:
+            raise DatasheetError(f"row {name}: expected {spec['samples']} samples at one corner, "
+                                 f"found {len(found)} at {', '.join(sorted(places)) or 'none'}")
+        where, = places
+        numbers = list(found.values())
+        return {"min": (min(numbers), where), "typ": (sum(numbers) / len(numbers), where),
+                "max": (max(numbers), where), "samples": "every"}
 
     wanted = spec.get("corners", [corner["name"] for corner in corners])
     found = {}
@@ -225,6 +263,7 @@ def git(*args):
     return result.stdout
 
 
+@functools.lru_cache
 def tree_commit():
     """Short commit of the checkout, with +changes when the tree differs from it.
 
@@ -256,17 +295,17 @@ def signoff_commit(run_dir, root=ROOT):
     return tree_commit()
 
 
-def curve_commit(folder, inputs, root=ROOT):
-    """Commit of a curve run, which must be newer than every input of its bench."""
+def curve_commit(folder, inputs, root=ROOT, remedy="make datasheet"):
+    """Commit of a run outside the sign-off, which must be newer than every input of its bench."""
     log = Path(folder) / "run.log"
     if not log.exists():
-        raise DatasheetError(f"{log}: no such file; run make datasheet")
+        raise DatasheetError(f"{log}: no such file; run {remedy}")
     missing = [name for name in inputs if not (root / name).exists()]
     if missing:
         raise DatasheetError(f"{folder}: its inputs {', '.join(missing)} are missing")
     newer = [name for name in inputs if (root / name).stat().st_mtime > log.stat().st_mtime]
     if newer:
-        raise DatasheetError(f"{folder} is older than {', '.join(newer)}; run make datasheet")
+        raise DatasheetError(f"{folder} is older than {', '.join(newer)}; run {remedy}")
     return tree_commit()
 
 
@@ -370,8 +409,9 @@ def electrical_table(rows, values, corners, labels):
         spec = rows[name]
         entry = characterise(name, spec, values, corners)
         if entry["samples"]:
+            bounds = SAMPLE_BOUNDS[entry["samples"]]
             conditions += f", {spec['samples']} mismatch samples at {entry['typ'][1]}, typical is the mean, " \
-                          "min and max are 3 sigma about it"
+                          f"min and max are {bounds}"
         elif "corners" in spec:
             conditions += f", {', '.join(spec['corners'])} only"
         bench = spec["figure"].split(".")[0]
@@ -437,8 +477,9 @@ def model_section(run_dir, corners, rows):
     limits = {rows[row]["figure"].split(".")[1]: rows[row] for row in ("model_gain", "dr_lo") if row in rows}
     body = []
     for name, meaning, unit in MODEL_FIGURES:
-        if not all(name in figures[corner] for corner in names):
-            continue
+        missing = [corner for corner in names if name not in figures[corner]]
+        if missing:
+            raise DatasheetError(f"the model printed no {name} at {', '.join(missing)}")
         limit = limit_text(limits[name]) if name in limits else ""
         body.append([f"{meaning} ({name})", *(number(figures[corner][name]) for corner in names), unit, limit])
     netlist = bench_label(run_dir, "model")
@@ -462,18 +503,83 @@ def ripple_table(values, corners):
     return table(["Corner", "Output ripple (mVppd)"], rows)
 
 
-def mismatch_ripple_table(run_dir, rows):
-    """The 200 kHz tone and the raw peak to peak of the output over the offset row's mismatch samples."""
-    spec = rows["offset_hi"]
-    folders = sorted((Path(run_dir) / "spec" / "offset").glob(f"{TYPICAL}_sample_*"))
-    if len(folders) != spec["samples"]:
-        raise DatasheetError(f"{run_dir}: {len(folders)} offset samples at {TYPICAL}, the row asks for {spec['samples']}")
-    figures = [printed_figures(folder / "post.log") for folder in folders]
+# Ripple with and without the ripple-reduction loop
+
+RIPPLE_FIGURES = [("tone_mvpp", "200 kHz tone"), ("ripple_raw_mvpp", "Raw peak to peak")]
+
+
+def offset_folders(run_dir, wanted):
+    """Folders of the offset bench's mismatch samples at typical, by sample number.
+
+    A run with --at names its folders after the change as well (tt_rrl_level_0.0_sample_3).
+    """
+    folders = {}
+    for folder in (Path(run_dir) / "spec" / "offset").glob(f"{TYPICAL}_*sample_*"):
+        match = re.fullmatch(rf"{TYPICAL}(_.+)?_sample_(\d+)", folder.name)
+        if match and folder.is_dir():
+            folders[int(match.group(2))] = folder
+    if len(folders) != wanted:
+        raise DatasheetError(f"{run_dir}: {len(folders)} offset samples at {TYPICAL}, the row asks for {wanted}")
+    return dict(sorted(folders.items()))
+
+
+def ripple_samples(run_dir, wanted, level):
+    """Tone and raw peak to peak of each offset sample, by sample number, from a run with rrl_level = level."""
+    samples = {}
+    for sample, folder in offset_folders(run_dir, wanted).items():
+        post = folder / "post.log"
+        if not post.exists():
+            raise DatasheetError(f"{post}: no such file")
+        found = deck_parameters(folder).get("rrl_level")
+        if found is None:
+            raise DatasheetError(f"{folder}: its deck sets no rrl_level")
+        if found != level:
+            raise DatasheetError(f"{folder}: its deck ran with rrl_level = {number(found)}, this table needs {level}")
+        figures = printed_figures(post)
+        samples[sample] = {name: pick(figures, name, post) for name, _ in RIPPLE_FIGURES}
+    return samples
+
+
+def ripple_runs(args, rows):
+    """Offset samples of the sign-off run (rrl at 1) and of make ripple-off (rrl at 0), and the latter's commit."""
+    wanted = rows["ripple_rrl"]["samples"]
+    if not Path(args.ripple_off).is_dir():
+        raise DatasheetError(f"{args.ripple_off}: no such run; `make ripple-off` simulates the {wanted} offset "
+                             "samples with rrl at 0, which the ripple table and histogram compare with the sign-off run")
+    running = ripple_samples(args.run, wanted, 1)
+    held = ripple_samples(args.ripple_off, wanted, 0)
+    if list(running) != list(held):
+        raise DatasheetError(f"{args.ripple_off}: samples {list(held)}, the sign-off run has {list(running)}; "
+                             "both must draw the same mismatch")
+    for folder in offset_folders(args.ripple_off, wanted).values():
+        curve_commit(folder, bench_inputs(args.config, "offset", folder), remedy="make ripple-off")
+    return running, held, tree_commit()
+
+
+def spread(samples, name):
+    """Mean of one figure over the samples, and its worst (largest) value with the sample it comes from."""
+    values = {sample: figures[name] for sample, figures in samples.items()}
+    worst = max(values, key=values.get)
+    return sum(values.values()) / len(values), values[worst], worst
+
+
+def ripple_reduction_db(running, held):
+    """How far the loop lowers the tone: the worst sample with rrl at 0 against the worst with rrl at 1."""
+    _, loop, _ = spread(running, "tone_mvpp")
+    _, plain, _ = spread(held, "tone_mvpp")
+    if loop <= 0 or plain <= 0:
+        raise DatasheetError(f"worst tone {loop} mVppd with the loop and {plain} mVppd without, not both positive")
+    return 20 * math.log10(plain / loop)
+
+
+def ripple_loop_table(running, held, labels):
     body = []
-    for name, label in (("tone_mvpp", "200 kHz tone"), ("ripple_raw_mvpp", "Raw peak to peak")):
-        found = [pick(sample, name, folder / "post.log") for sample, folder in zip(figures, folders)]
-        body.append([label, number(sum(found) / len(found)), number(max(found))])
-    return table(["Output ripple, bridge balanced", "Mean (mVppd)", "Largest (mVppd)"], body)
+    for name, label in RIPPLE_FIGURES:
+        stats = [spread(samples, name) for samples in (running, held)]
+        body.append([f"{label}, mean", *(number(mean) for mean, _, _ in stats)])
+        body.append([f"{label}, worst", *(f"{number(worst)} (sample {sample})" for _, worst, sample in stats)])
+    header = ["Output ripple, balanced bridge, high range (mVppd)", f"rrl = 1, {labels[0]}", f"rrl = 0, {labels[1]}"]
+    return table(header, body)
 
 
 def core_area(core_run):
@@ -528,6 +634,8 @@ def tables(args):
     commit = args.commit or signoff_commit(run_dir)
     benches = {rows[name]["figure"].split(".")[0] for name, _, _ in ELECTRICAL if name in rows}
     labels = {bench: bench_label(run_dir, bench) for bench in sorted(benches)}
+    running, held, held_commit = ripple_runs(args, rows)
+    ripple_labels = [f"sign-off run, commit {commit}", f"make ripple-off, commit {held_commit}"]
 
     fields = {
         "commit": commit,
@@ -538,7 +646,8 @@ def tables(args):
         "model": model_section(run_dir, corners, rows),
         "power": power_table(run_dir, corners),
         "ripple": ripple_table(values, corners),
-        "ripple_mismatch": mismatch_ripple_table(run_dir, rows),
+        "ripple_loop": ripple_loop_table(running, held, ripple_labels),
+        "ripple_reduction": f"{ripple_reduction_db(running, held):.1f}",
         "offset_samples": rows["offset_hi"]["samples"],
         "area": f"{core_area(args.core_run):,.0f}",
         "core_commit": args.commit or signoff_commit(args.core_run),
@@ -611,7 +720,7 @@ def freq_curve(args, plt):
         frequency, gain = tone_gains(folder)
         magnitude.semilogx(frequency / 1e3, 20 * np.log10(np.abs(gain)), "o-", label=label)
         phase.semilogx(frequency / 1e3, np.degrees(np.angle(gain)), "o-", label=label)
-        sources.append((bench, folder, CURVE_CONFIG, False))
+        sources.append((bench, folder, CURVE_CONFIG, "curve"))
         corner = corner_frequency(frequency, gain)
         notes.append(f"the {label} falls 3 dB below its {frequency[0] / 1e3:g} kHz gain at {corner / 1e3:.0f} kHz"
                      if corner else f"the {label} stays within 3 dB up to {frequency[-1] / 1e3:g} kHz")
@@ -643,7 +752,7 @@ def noise_curve(args, plt):
     axis.legend()
     title = ("Input-referred noise, high range, estimate from .noise with the choppers held "
              "(ngspice has no periodic noise analysis)")
-    return fig, title, [("noise_spectrum", folder, CURVE_CONFIG, False)]
+    return fig, title, [("noise_spectrum", folder, CURVE_CONFIG, "curve")]
 
 
 def step_curve(args, plt):
@@ -673,7 +782,7 @@ def step_curve(args, plt):
     for axis in (whole, zoom):
         axis.grid(True, alpha=0.3)
     title = "Output from power-up with a full-scale bridge, then a bridge step, high range"
-    return fig, title, [("top", folder, CONFIG, True)]
+    return fig, title, [("top", folder, CONFIG, "signoff")]
 
 
 def thd_curve(args, plt):
@@ -695,17 +804,15 @@ def thd_curve(args, plt):
     axis.set_ylabel("THD (dB)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    sources = [("thd_sweep", folder, CURVE_CONFIG, False) for folder in folders] + [("thd_hi", reference, CONFIG, True)]
+    sources = [("thd_sweep", folder, CURVE_CONFIG, "curve") for folder in folders] + [("thd_hi", reference, CONFIG, "signoff")]
     title = "THD of a 2 kHz tone against output amplitude, high range"
     return fig, title, sources, BLOCKS_NOTE
 
 
 def offset_curve(args, plt):
     _, rows = load_config(args.config)
-    folders = sorted((Path(args.run) / "spec" / "offset").glob(f"{TYPICAL}_sample_*"))
     wanted = rows["offset_hi"]["samples"]
-    if len(folders) != wanted:
-        raise DatasheetError(f"{args.run}: {len(folders)} offset samples, the row asks for {wanted}")
+    folders = list(offset_folders(args.run, wanted).values())
     offsets = np.array([pick(printed_figures(folder / "post.log"), "vos_uv", folder) for folder in folders])
     mean, sigma = offsets.mean(), offsets.std(ddof=1)
     fig, axis = plt.subplots(figsize=(6.4, 4.0))
@@ -719,7 +826,36 @@ def offset_curve(args, plt):
     axis.set_title(f"mean {mean:+.1f} uV, sigma {sigma:.1f} uV (dotted: 3 sigma, dashed: limit)", fontsize=9)
     axis.grid(True, alpha=0.3)
     title = f"Residual input offset of {wanted} mismatch samples, high range, clock duty 50.2 %"
-    return fig, title, [("offset", folder, CONFIG, True) for folder in folders]
+    return fig, title, [("offset", folder, CONFIG, "signoff") for folder in folders]
+
+
+def ripple_curve(args, plt):
+    _, rows = load_config(args.config)
+    running, held, _ = ripple_runs(args, rows)
+    loop = np.array([figures["tone_mvpp"] for figures in running.values()])
+    plain = np.array([figures["tone_mvpp"] for figures in held.values()])
+    limit = rows["ripple_rrl"]["max"]
+    low = min(loop.min(), plain.min(), limit) / 1.5
+    high = max(loop.max(), plain.max(), limit) * 1.5
+    edges = np.geomspace(low, high, 31)
+
+    fig, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.hist(plain, bins=edges, color="tab:gray", edgecolor="black", label="rrl = 0, loop held")
+    axis.hist(loop, bins=edges, color="tab:blue", edgecolor="black", alpha=0.8, label="rrl = 1, loop running")
+    axis.axvline(limit, color="black", linestyle="--", label=f"ripple_rrl limit, {number(limit)} mVppd")
+    axis.set_xscale("log")
+    axis.set_xlabel("200 kHz tone of the differential output (mVppd)")
+    axis.set_ylabel("Samples")
+    axis.set_title(f"worst {loop.max():.3g} mVppd with the loop and {plain.max():.3g} mVppd without, "
+                   f"{ripple_reduction_db(running, held):.1f} dB", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    title = (f"200 kHz output tone of {len(loop)} mismatch samples, high range, balanced bridge, "
+             "ripple-reduction loop running and held")
+    wanted = rows["ripple_rrl"]["samples"]
+    sources = [("offset", folder, CONFIG, "signoff") for folder in offset_folders(args.run, wanted).values()]
+    sources += [("offset", folder, CONFIG, "ripple-off") for folder in offset_folders(args.ripple_off, wanted).values()]
+    return fig, title, sources
 
 
 CURVES = {
@@ -728,11 +864,12 @@ CURVES = {
     "bridge_step": step_curve,
     "thd_amplitude": thd_curve,
     "offset_histogram": offset_curve,
+    "ripple_histogram": ripple_curve,
 }
 FIGURES = list(CURVES)
-BLOCKS_NOTE = ("The curve benches wire the blocks as the top level does but drive settle, hi and lo "
-               "themselves, leaving out the control logic, which has no part in the signal path once "
-               "settle has fallen.")
+BLOCKS_NOTE = ("The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze "
+               "and clear themselves, leaving out the control logic, which has no part in the signal path "
+               "once settle has fallen and the loop's freeze has ended.")
 
 
 def read_toml(path, root=ROOT):
@@ -791,12 +928,19 @@ def corner_of(folder, corners):
 
 
 def provenance(sources, args, corners):
-    """One phrase for each distinct run behind a curve: netlist, bench, configuration, corner, commit."""
+    """One phrase for each distinct run behind a curve: netlist, bench, configuration, corner, commit.
+
+    A source names its run: "signoff" (the sign-off run), "curve" (make datasheet) or "ripple-off".
+    """
     phrases = []
-    for bench, folder, config, signoff in sources:
-        commit = (args.commit or signoff_commit(args.run)) if signoff else curve_commit(
-            folder, bench_inputs(config, bench, folder))
-        where = "the sign-off run" if signoff else f"signoff sim of {config}"
+    for bench, folder, config, run in sources:
+        if run == "signoff":
+            commit, where = args.commit or signoff_commit(args.run), "the sign-off run"
+        elif run == "ripple-off":
+            commit = curve_commit(folder, bench_inputs(config, bench, folder), remedy="make ripple-off")
+            where = f"signoff sim of {config} with rrl at 0 (make ripple-off)"
+        else:
+            commit, where = curve_commit(folder, bench_inputs(config, bench, folder)), f"signoff sim of {config}"
         phrase = f"{netlist_label(folder)}, bench {bench} in {where}, {corner_of(folder, corners)}, commit {commit}"
         if phrase not in phrases:
             phrases.append(phrase)
@@ -829,6 +973,9 @@ def check(args):
     same_setup(CURVE_CONFIG, args.config)
     for run in (args.run, args.core_run):
         print(f"{os.path.relpath(run, ROOT)}: commit {args.commit or signoff_commit(run)}")
+    _, rows = load_config(args.config)
+    *_, commit = ripple_runs(args, rows)
+    print(f"{os.path.relpath(args.ripple_off, ROOT)}: commit {commit}")
 
 
 def main(argv=None):
@@ -837,13 +984,14 @@ def main(argv=None):
     parser.add_argument("--run", default=SIGNOFF_RUN, help="sign-off run of pocketbridgeamp")
     parser.add_argument("--core-run", default=CORE_RUN, help="sign-off run of ccia_core, for the area")
     parser.add_argument("--runs", default=CURVE_RUNS, help="folder of the curve runs")
+    parser.add_argument("--ripple-off", default=RIPPLE_OFF_RUN, help="offset samples with rrl at 0, from make ripple-off")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--template", default=TEMPLATE)
     parser.add_argument("--out", default=OUTPUT)
     parser.add_argument("--doc", default="doc", help="folder of the curves")
     parser.add_argument("--commit", help="commit of the sign-off run, when its inputs differ from the tree")
     args = parser.parse_args(argv)
-    for name in ("run", "core_run", "runs", "template", "out", "doc"):
+    for name in ("run", "core_run", "runs", "ripple_off", "template", "out", "doc"):
         setattr(args, name, ROOT / getattr(args, name))
     try:
         {"check": check, "curves": curves, "tables": tables}[args.step](args)

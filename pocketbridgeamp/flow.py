@@ -19,7 +19,7 @@ CHECKS = ("setup", "hold")
 SOURCES = ["rtl/ccia_ctrl.sv", "flow/*"]
 
 KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PORTS = ["clk", "rst_n", "range", "mid", "settle", "hi", "lo"]
+PORTS = ["clk", "rst_n", "range", "mid", "rrl", "settle", "hi", "lo", "freeze", "clear"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

@@ -1,4 +1,4 @@
-"""Bench measurements: clock-period averages, gain from bridge steps, THD, loop-gain margins, settling."""
+"""Bench measurements: clock-period averages, gain from bridge steps, THD, loop-gain margins, settling, edges."""
 
 import argparse
 import math
@@ -168,15 +168,28 @@ def settle_clear(time, settle, start, stop, threshold):
                            f"{1e6 * start:.2f} us to {1e6 * stop:.2f} us")
 
 
+def crossings(time, value, threshold):
+    """Times of the rises and of the falls of `value` through `threshold`, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("need at least two points of time and value alike")
+    above = value > threshold
+    rising = np.nonzero(~above[:-1] & above[1:])[0]
+    falling = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    def at(indices):
+        fraction = (threshold - value[indices]) / (value[indices + 1] - value[indices])
+        return time[indices] + fraction * (time[indices + 1] - time[indices])
+
+    return at(rising), at(falling)
+
+
 def settle_fall(time, settle, threshold):
     """Time of settle's last fall through `threshold`; fails when settle never falls or ends high."""
-    time = np.asarray(time)
-    settle = np.asarray(settle)
     if settle[-1] > threshold:
         raise MeasureError("settle is still high at the end of the run")
-    high = np.nonzero(settle > threshold)[0]
-    if len(high) == 0:
+    _, falls = crossings(time, settle, threshold)
+    if len(falls) == 0:
         raise MeasureError("settle is never high: the run did not start in reset")
-    k = high[-1]
-    fraction = (settle[k] - threshold) / (settle[k] - settle[k + 1])
-    return float(time[k] + fraction * (time[k + 1] - time[k]))
+    return float(falls[-1])

@@ -29,6 +29,13 @@ PARAMETERS = {
     "f_chop_khz": (200.0, "chopper frequency"),
     "duty_pct": (50.2, "clock duty cycle"),
     "vos_chopped_mv": (1.0, "chopped offset at xp/xn (input pair and everything before CHout)"),
+    "gm4_us": (3.402, "transconductance of Gm4 into the Miller node, one side (read against c_miller_ff)"),
+    "csens_ff": (458.7, "sense capacitor of the ripple-reduction loop, one side"),
+    "cint_ff": (1593.1, "integrating capacitor of the ripple-reduction loop, one side, as its gain sees it"),
+    "c_miller_ff": (5821.7, "Miller capacitance of ccia_core, one side (two 38 x 38 um MIM units)"),
+    "vos_integrator_mv": (1.0, "input offset of the ripple-reduction loop's integrator (about its sigma)"),
+    "rrl_run_hi_us": (27.5, "loop's run when the offset bench's window opens (7.5 periods after settle, 2 frozen)"),
+    "rrl_run_lo_us": (100.0, "loop's run when the low-range ripple bench's window opens (22 periods after settle)"),
     "dvgs_n_mv": (1.0, "Vgs mismatch of the NMOS cascodes"),
     "dvgs_p_mv": (1.0, "Vgs mismatch of the PMOS cascodes"),
     "gf_gm1_n": (0.0112, "g_F / gm1 for the NMOS cascodes (14.2 uV/mV measured with Ctot/Cin of 1.27)"),
@@ -97,6 +104,59 @@ def chopper_ripple(gbw, vos_chopped, f_chop):
     return math.pi * gbw * vos_chopped / f_chop
 
 
+def triangle_tone(peak_to_peak):
+    """8 A / pi^2: peak to peak of a triangle's fundamental, which is what the ripple benches read."""
+    return 8 * peak_to_peak / math.pi ** 2
+
+
+# Ripple-reduction loop
+
+def rrl_time_constant(cint, c_miller, csens, gm4):
+    """tau = Cint C_M / (Csens gm4): Csens turns the triangle's slope I / C_M into a current that CH4
+    demodulates onto Cint, and Gm4 takes gm4 vr back off the current I before CHout. This is the loop
+    with the main loop out of the way; in a range it is slower by main_loop_slowdown."""
+    return cint * c_miller / (csens * gm4)
+
+
+def main_loop_slowdown(loop_gain_chop):
+    """S = (pi x / 2) / tanh(pi x / 2), x = |T(f_ch)|: how much slower the main loop makes the RRL.
+
+    The main loop passes harmonic n of the chopped current to the output as 1 / (1 + T(n f_ch)), with
+    T(f) = beta GBW / (j f) at these frequencies. CH4 keeps its in-phase part, n^2 / (n^2 + x^2), and
+    the square wave weighs the harmonics by 8 / (pi^2 n^2), which sums to 2 tanh(pi x / 2) / (pi x).
+    """
+    x = abs(loop_gain_chop)
+    if x == 0:
+        return 1.0
+    return (math.pi * x / 2) / math.tanh(math.pi * x / 2)
+
+
+def main_loop_flattening(loop_gain_chop):
+    """|1 / (1 + T(f_ch))|: what the main loop leaves of the chopper tone at the output."""
+    return abs(1 / (1 + loop_gain_chop))
+
+
+def integrator_floor(vos_integrator):
+    """16 Vx / pi^2: CH4 chops the integrator's offset onto Csens as a square of 2 Vx peak to peak, and
+    the loop settles on a triangle of the same size, whose tone this is."""
+    return triangle_tone(2 * vos_integrator)
+
+
+def floor_in_range(floor, loop_gain_chop):
+    """floor S |1 / (1 + T(f_ch))|: the loop settles where the in-phase part of the sensed swing is
+    2 Vx, so in a range with main-loop gain at f_ch it leaves S times the current behind, and the main
+    loop then flattens the tone that this current makes."""
+    return floor * main_loop_slowdown(loop_gain_chop) * main_loop_flattening(loop_gain_chop)
+
+
+def ripple_with_rrl(tone_off, floor, run, tau):
+    """sqrt((tone_off e^(-t/tau))^2 + (floor (1 - e^(-t/tau)))^2): the tone a time t after the freeze
+    ends, decaying from its value with the loop off towards the floor. The chopped offset and the
+    integrator's offset are independent, so their parts add in power."""
+    decay = math.exp(-run / tau)
+    return math.hypot(tone_off * decay, floor * (1 - decay))
+
+
 # Noise
 
 def bridge_noise(r_leg, temp_c):
@@ -152,6 +212,10 @@ def predict(values):
     e_on = settling_loss_estimate(p["r_on_ohm"], cin, f_chop)
     if min(cin, cfb, cfb_lo, cfb_mid, p["a0"], gbw, f_chop) <= 0 or min(cp, cp_lo, cp_mid) < 0:
         raise ModelError("capacitances, gain, bandwidth and clock must be positive")
+    if min(p["gm4_us"], p["csens_ff"], p["cint_ff"], p["c_miller_ff"]) <= 0:
+        raise ModelError("gm4, Csens, Cint and C_M must be positive")
+    if min(p["rrl_run_hi_us"], p["rrl_run_lo_us"]) < 0:
+        raise ModelError("the loop's run times must not be negative")
     beta_hi = feedback_factor(cin, cfb, cp)
     beta_lo = feedback_factor(cin, cfb_lo, cp_lo)
     beta_mid = feedback_factor(cin, cfb_mid, cp_mid)
@@ -159,6 +223,19 @@ def predict(values):
     gain_lo = closed_loop_gain(cin, cfb_lo, cp_lo, p["a0"], e_s)
     vos = 1e-3 * p["vos_chopped_mv"]
     amplitude = p["full_scale_vppd"] / 2
+
+    # ripple-reduction loop
+    tau = rrl_time_constant(1e-15 * p["cint_ff"], 1e-15 * p["c_miller_ff"], 1e-15 * p["csens_ff"],
+                            1e-6 * p["gm4_us"])
+    t_chop = {name: loop_gain_at(f_chop, p["a0"], gbw, beta)
+              for name, beta in (("hi", beta_hi), ("mid", beta_mid), ("lo", beta_lo))}
+    tau_range = {name: tau * main_loop_slowdown(t) for name, t in t_chop.items()}
+    ripple_off = chopper_ripple(gbw, vos, f_chop)
+    floor = integrator_floor(1e-3 * p["vos_integrator_mv"])
+    ripple_on = {name: ripple_with_rrl(triangle_tone(ripple_off) * main_loop_flattening(t_chop[name]),
+                                       floor_in_range(floor, t_chop[name]),
+                                       1e-6 * p[f"rrl_run_{name}_us"], tau_range[name])
+                 for name in ("hi", "lo")}
     return {
         "gain_ideal_hi": cin / cfb,
         "beta_hi": beta_hi,
@@ -175,7 +252,15 @@ def predict(values):
         "offset_duty_uv": 1e6 * duty_offset(p["duty_pct"] / 100, vos, cin, ctot),
         "offset_cascode_n_uv": 1e6 * cascode_offset(1e-3 * p["dvgs_n_mv"], p["gf_gm1_n"], cin, ctot),
         "offset_cascode_p_uv": 1e6 * cascode_offset(1e-3 * p["dvgs_p_mv"], p["gf_gm1_p"], cin, ctot),
-        "ripple_mvpp": 1e3 * chopper_ripple(gbw, vos, f_chop),
+        "ripple_off_mvpp": 1e3 * ripple_off,
+        "tau_rrl_hi_us": 1e6 * tau_range["hi"],
+        "tau_rrl_mid_us": 1e6 * tau_range["mid"],
+        "tau_rrl_lo_us": 1e6 * tau_range["lo"],
+        "rrl_slowdown_mid": tau_range["mid"] / tau_range["hi"],
+        "rrl_slowdown_lo": tau_range["lo"] / tau_range["hi"],
+        "ripple_on_hi_mvpp": 1e3 * ripple_on["hi"],
+        "ripple_on_lo_mvpp": 1e3 * ripple_on["lo"],
+        "ripple_floor_mvpp": 1e3 * floor,
         "vn_bridge_nv": 1e9 * bridge_noise(p["r_leg_ohm"], p["temp_c"]),
         "dr_db": dynamic_range_db(p["full_scale_vppd"], gain_lo, 1e-9 * p["vn_lo_nv"],
                                   p["band_low_hz"], p["band_high_hz"]),

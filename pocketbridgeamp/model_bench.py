@@ -128,18 +128,60 @@ def capacitances(drives, omega):
     return cin, cfb, cp
 
 
+def point(axis, frequency, name):
+    """Index of `frequency` in a sweep; the sweep must hold it."""
+    k = int(np.argmin(np.abs(axis - frequency)))
+    if abs(axis[k] / frequency - 1) > 1e-6:
+        raise MeasureError(f"{name} holds no point at {frequency:g} Hz")
+    return k
+
+
 def caps_at(folder, frequency):
     """Differential current and voltages of the held instances (high, low, mid) at one frequency, for each drive."""
     high, low, mid = [], [], []
     for drive in ("bridge", "feedback", "input"):
         axis, columns = complex_columns(folder / f"caps_{drive}.txt", 12)
-        k = int(np.argmin(np.abs(axis - frequency)))
-        if abs(axis[k] / frequency - 1) > 1e-6:
-            raise MeasureError(f"caps_{drive}.txt holds no point at {frequency:g} Hz")
+        k = point(axis, frequency, f"caps_{drive}.txt")
         high.append([column[k] for column in columns[:4]])
         low.append([column[k] for column in columns[4:8]])
         mid.append([column[k] for column in columns[8:]])
     return high, low, mid
+
+
+def rrl_capacitances(folder, frequency):
+    """C_M, Csens and Cint of one side, from the Miller pair and the lone integrator at one frequency.
+
+    The current into the integrator's sense inputs crosses Csens onto the virtual ground and then Cint,
+    so it gives Csens against the drive and Cint against the integrator's output. Cint comes out as
+    the integrator's gain sees it, with its finite gain included.
+    """
+    axis, (current, drive, output, miller_current, miller) = complex_columns(folder / "rrl.txt", 5)
+    k = point(axis, frequency, "rrl.txt")
+    omega = 2 * math.pi * axis[k]
+    values = {"C_M": miller_current[k] / (1j * omega * miller[k]),
+              "Csens": current[k] / (1j * omega * drive[k]),
+              "Cint": -current[k] / (1j * omega * output[k])}
+    for name, value in values.items():
+        if value.real <= 0 or abs(value.imag) > 0.05 * value.real:
+            raise MeasureError(f"{name} reads {value:.4g} F, not a capacitance")
+    return tuple(value.real for value in values.values())
+
+
+def injection_gm(folder, frequency, axis, gain, c_miller):
+    """gm4 from the held core's output over the drive on vrp/vrn, A4 = gm4 / (j w C_M).
+
+    The little that reaches xp/xn is taken off through the core's own gain, which loop.txt holds as
+    -vout / vx.
+    """
+    axis4, (output, inputs, drive) = complex_columns(folder / "gm4.txt", 3)
+    k = point(axis4, frequency, "gm4.txt")
+    a4 = (output[k] + gain[point(axis, frequency, "loop.txt")] * inputs[k]) / drive[k]
+    gm4 = -2 * math.pi * axis4[k] * c_miller * a4.imag
+    # A sign flip here turns the ripple loop's feedback positive.
+    if gm4 <= 0 or abs(a4.real) > 0.05 * abs(a4):
+        raise MeasureError(f"vrp/vrn reach the output as {a4:.4g} V/V: Gm4 does not integrate on C_M "
+                           "the way the ripple loop needs")
+    return gm4
 
 
 def chopper_resistance(folder, frequency, leg):
@@ -251,6 +293,10 @@ def fit(folders, logs, env):
     figures["cin_lo_ff"] = 1e15 * cin_lo
     figures["cin_mid_ff"] = 1e15 * cin_mid
 
+    # ripple-reduction loop
+    c_miller, csens, cint = rrl_capacitances(folders["blocks_ac"], F_CAPS)
+    gm4 = injection_gm(folders["blocks_ac"], F_CAPS, frequency, gain, c_miller)
+
     # open-loop third harmonic at the full-scale output
     time, (output, _) = measure.read_columns(folders["openloop"] / "openloop.txt", 2)
     cycles = int(round((T_STOP - T_RAMP) * TONE))
@@ -278,19 +324,29 @@ def fit(folders, logs, env):
         "vn_lo_nv": echoed(logs["noise_lo"], "vn_nv", "noise_lo"),
         "k3_per_v2": 4 * 10 ** (hd3_open / 20) / amplitude ** 2,
         "r_on_ohm": chopper_resistance(folders["blocks_ac"], F_CAPS, LEG),
+        "gm4_us": 1e6 * gm4, "csens_ff": 1e15 * csens, "cint_ff": 1e15 * cint, "c_miller_ff": 1e15 * c_miller,
         "temp_c": float(env["SIGNOFF_TEMP"]),
     })
     return parameters, figures
 
 
 FITTED = ("cin_ff", "cfb_ff", "cfb_lo_ff", "cfb_mid_ff", "cp_ff", "cp_lo_ff", "cp_mid_ff", "a0", "gbw_mhz",
-          "e_s_pct", "r_on_ohm", "vn_hi_nv", "vn_lo_nv", "k3_per_v2")
+          "e_s_pct", "r_on_ohm", "vn_hi_nv", "vn_lo_nv", "k3_per_v2", "gm4_us", "csens_ff", "cint_ff", "c_miller_ff")
 BESIDE = (("gain_hi_model", "gain_hi_transistors", "high-range gain, 2.5 kOhm legs"),
           ("gain_hi_blocks", "gain_hi_transistors", "the same from block runs alone, 4 f (R + Ron) Cin"),
           ("gain_mid_model", "gain_mid_transistors", "mid-range gain, 2.5 kOhm legs"),
           ("beta_hi", "beta_hi_loop", "feedback factor, high range"),
           ("t_hi_3f", "t_hi_6k", "loop gain at 6 kHz, high range"),
           ("e_s_estimate_pct", "e_s_pct", "bridge settling loss (estimate 4 f R Cin against the runs)"))
+RIPPLE = (("ripple_off_mvpp", "triangle with the loop off, mVpp"),
+          ("tau_rrl_hi_us", "time constant, high range, us"),
+          ("tau_rrl_mid_us", "time constant, mid range, us"),
+          ("tau_rrl_lo_us", "time constant, low range, us"),
+          ("rrl_slowdown_mid", "mid range against high"),
+          ("rrl_slowdown_lo", "low range against high"),
+          ("ripple_on_hi_mvpp", "tone when the offset bench's window opens, mVpp"),
+          ("ripple_on_lo_mvpp", "tone when the low-range ripple bench's window opens, mVpp"),
+          ("ripple_floor_mvpp", "tone of the integrator's offset alone, mVpp"))
 
 
 def report(parameters, predictions, figures, cpu, corner):
@@ -302,6 +358,10 @@ def report(parameters, predictions, figures, cpu, corner):
     merged = {**parameters, **predictions, **figures}
     for mine, theirs, about in BESIDE:
         print(f"#   {about:62s} {merged[mine]:10.5g} {merged[theirs]:10.5g}")
+    print(f"# ripple-reduction loop, {parameters['vos_chopped_mv']:g} mV chopped and "
+          f"{parameters['vos_integrator_mv']:g} mV of integrator offset")
+    for name, about in RIPPLE:
+        print(f"#   {about:62s} {predictions[name]:10.5g}")
     print("# CPU seconds of each run: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()))
     values = {**{name: parameters[name] for name in FITTED}, **predictions, **figures}
     for name, value in values.items():

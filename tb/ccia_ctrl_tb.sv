@@ -6,8 +6,9 @@ module ccia_ctrl_tb;
   localparam int PERIOD = 5000;
   localparam int HALF = PERIOD / 2;
   localparam int SETTLE_PERIODS = 4;
+  localparam int FREEZE_TAIL_PERIODS = 2;
   localparam int RELEASE_EDGES = 2;
-  localparam int SYNC_EDGES = 2;
+  localparam int SYNC_EDGES = 1;
   localparam int EVENTS = 800;
   localparam int MAX_EDGES = 65536;
   localparam int REPORT_LIMIT = 20;
@@ -17,22 +18,26 @@ module ccia_ctrl_tb;
   localparam logic [1:0] MID = 2'b00;
   localparam logic [1:0] LOW = 2'b01;
 
-  logic clk, rst_n, range, mid;
-  wire settle, hi, lo;
+  logic clk, rst_n, range, mid, rrl;
+  wire settle, hi, lo, freeze, clear;
 
   ccia_ctrl dut (
       .clk(clk),
       .rst_n(rst_n),
       .range(range),
       .mid(mid),
+      .rrl(rrl),
       .settle(settle),
       .hi(hi),
-      .lo(lo)
+      .lo(lo),
+      .freeze(freeze),
+      .clear(clear)
   );
 
   integer failures = 0;
   integer unknown_outputs = 0;
   integer seed = 20240611;
+  integer rrl_seed = 20240917;
 
   // clock: unknown at first, then rising at 2.5 us + n x 5 us as in the analog benches
   initial begin
@@ -63,10 +68,13 @@ module ccia_ctrl_tb;
 
   // Reference model
   //
-  // Each rising edge gets an index. The model keeps the pins sampled at every edge and the edge of
-  // the last restart. A restart is the release of rst_n or a difference between the synchronised
-  // range and the range the outputs show, and the outputs take the synchronised range on the edge
-  // after a restart (or after rst_n fell), where no difference is looked for.
+  // Each rising edge gets an index. The model keeps the pins sampled at every falling edge, under
+  // the index of the rising edge that follows it, and the edge of the last restart. A sample
+  // reaches the comparison SYNC_EDGES rising edges after its own index. A restart is the release
+  // of rst_n or a difference between the synchronised range and the range the outputs show, and
+  // the outputs take the synchronised range on the edge after a restart (or after rst_n fell),
+  // where no difference is looked for. freeze stays high for FREEZE_TAIL_PERIODS edges after
+  // settle falls, and clear is a function of the pins alone.
   logic range_at[0:MAX_EDGES-1];
   logic mid_at[0:MAX_EDGES-1];
   integer edge_index = 0;
@@ -74,6 +82,7 @@ module ccia_ctrl_tb;
   integer last_restart = -1000;
   logic reset_fell = 1'b0;
   logic expected_settle = 1'bx;
+  logic expected_freeze = 1'bx;
   logic [1:0] expected_range = 2'bxx;
   logic reset_test_done = 1'b0;
   logic quiet_edge = 1'b0;
@@ -88,6 +97,10 @@ module ccia_ctrl_tb;
   integer close_changes = 0;
   integer resets_in_settle = 0;
   integer resets_running = 0;
+  integer restarts_in_tail = 0;
+  integer rrl_lows_running = 0;
+  integer rrl_lows_frozen = 0;
+  integer rrl_lows_in_reset = 0;
 
   initial for (int index = 0; index < 9; index++) moves[index] = 0;
 
@@ -103,11 +116,16 @@ module ccia_ctrl_tb;
     mid_moved = index >= 1 && mid_at[index] !== mid_at[index-1];
   endfunction
 
+  // The first synchroniser flops sample on the falling edge, and so does the model. The change
+  // of clk from unknown to 0 counts as a falling edge in the design as well.
+  always @(negedge clk) begin
+    range_at[edge_index] = range;
+    mid_at[edge_index] = mid;
+  end
+
   always @(posedge clk) begin
     logic [1:0] selected;
     logic load, restart, running;
-    range_at[edge_index] = range;
-    mid_at[edge_index] = mid;
     selected = selected_at(edge_index - SYNC_EDGES);
 
     if (rst_n !== 1'b1) edges_released = 0;
@@ -119,6 +137,8 @@ module ccia_ctrl_tb;
     restart = !running || (!load && selected !== expected_range);
 
     if (running && restart && expected_settle === 1'b1) restarts_in_settle = restarts_in_settle + 1;
+    if (running && restart && expected_settle === 1'b0 && expected_freeze === 1'b1)
+      restarts_in_tail = restarts_in_tail + 1;
 
     // mid toggling in the high range reaches the comparison while settle is low
     quiet_edge = 1'b0;
@@ -136,6 +156,7 @@ module ccia_ctrl_tb;
     end
     if (restart) last_restart = edge_index;
     expected_settle = (rst_n !== 1'b1) || (edge_index - last_restart < SETTLE_PERIODS);
+    expected_freeze = (rst_n !== 1'b1) || (edge_index - last_restart < SETTLE_PERIODS + FREEZE_TAIL_PERIODS);
 
     // both pins moving between two edges, or one period apart with the range changing each time
     if (reset_test_done && rst_n === 1'b1) begin
@@ -156,10 +177,12 @@ module ccia_ctrl_tb;
     if (reset_test_done) begin
       if (expected_settle === 1'b1) resets_in_settle = resets_in_settle + 1;
       else resets_running = resets_running + 1;
+      if (rrl === 1'b0) rrl_lows_in_reset = rrl_lows_in_reset + 1;
     end
     edges_released = 0;
     reset_fell = 1'b1;
     expected_settle = 1'b1;
+    expected_freeze = 1'b1;
 
     // Inputs stay 50 ns away from clock edges, so this check still sees the asynchronous set
     // alone, with room for the cell delays of the routed netlist.
@@ -167,20 +190,32 @@ module ccia_ctrl_tb;
   end
 
   // Comparison
+  function automatic logic expected_clear;
+    if (rst_n === 1'b0 || rrl === 1'b0) expected_clear = 1'b1;
+    else if (rst_n === 1'b1 && rrl === 1'b1) expected_clear = 1'b0;
+    else expected_clear = 1'bx;
+  endfunction
+
   task automatic check(input string when);
-    if (settle !== expected_settle || (!$isunknown(expected_range) && {hi, lo} !== expected_range)) begin
+    logic clear_wanted;
+    clear_wanted = expected_clear();
+    if (settle !== expected_settle || freeze !== expected_freeze ||
+        (clear_wanted !== 1'bx && clear !== clear_wanted) ||
+        (!$isunknown(expected_range) && {hi, lo} !== expected_range)) begin
       failures = failures + 1;
       if (failures <= REPORT_LIMIT)
-        $display("mismatch at %0d ns (%s): settle %b hi %b lo %b, expected settle %b hi %b lo %b",
-                 $time, when, settle, hi, lo, expected_settle, expected_range[1], expected_range[0]);
+        $display("mismatch at %0d ns (%s): settle %b hi %b lo %b freeze %b clear %b, expected %b %b %b %b %b",
+                 $time, when, settle, hi, lo, freeze, clear, expected_settle, expected_range[1],
+                 expected_range[0], expected_freeze, clear_wanted);
     end
   endtask
 
   always @(negedge clk) begin
     check(quiet_edge ? "mid toggled in the high range" : "mid-period");
-    if (reset_test_done && ($isunknown(settle) || $isunknown(hi) || $isunknown(lo)))
+    if (reset_test_done && ($isunknown(settle) || $isunknown(hi) || $isunknown(lo) || $isunknown(freeze) ||
+                            $isunknown(clear)))
       unknown_outputs = unknown_outputs + 1;
-    else if (rst_n === 1'b0 && $isunknown(settle))
+    else if (rst_n === 1'b0 && ($isunknown(settle) || $isunknown(freeze) || $isunknown(clear)))
       unknown_outputs = unknown_outputs + 1;
   end
 
@@ -237,6 +272,11 @@ module ccia_ctrl_tb;
     end
   endtask
 
+  // rrl draws from its own seed, so that the range and reset events keep their sequence
+  function automatic integer rrl_random_between(input integer low, input integer high);
+    rrl_random_between = low + ({$random(rrl_seed)} % (high - low + 1));
+  endfunction
+
   function automatic integer random_gap;
     case (random_between(0, 2))
       0: random_gap = 0;
@@ -250,13 +290,16 @@ module ccia_ctrl_tb;
     rst_n = 1'bx;
     range = 1'bx;
     mid = 1'bx;
+    rrl = 1'bx;
 
-    // reset test: unknown inputs, then reset with known inputs and a running clock
+    // reset test: unknown inputs, then reset with known range pins and a running clock, where
+    // rrl stays unknown because rst_n alone must set clear
     #1000;
     rst_n = 1'b0;
     range = 1'b1;
     mid = 1'b0;
     #(5 * PERIOD);
+    rrl = 1'b1;
     rst_n = 1'b1;
     reset_test_done = 1'b1;
     #(20 * PERIOD);
@@ -334,7 +377,8 @@ module ccia_ctrl_tb;
                    range_name(to));
         end
     if (both_in_one_period == 0 || one_period_apart == 0 || quiet_mid_toggles == 0 || short_pulses == 0 ||
-        restarts_in_settle == 0 || close_changes == 0 || resets_in_settle == 0 || resets_running == 0) begin
+        restarts_in_settle == 0 || close_changes == 0 || resets_in_settle == 0 || resets_running == 0 ||
+        restarts_in_tail == 0 || rrl_lows_running == 0 || rrl_lows_frozen == 0 || rrl_lows_in_reset == 0) begin
       failures = failures + 1;
       $display("stimulus incomplete: a count below is 0");
     end
@@ -345,9 +389,27 @@ module ccia_ctrl_tb;
              both_in_one_period, one_period_apart, quiet_mid_toggles, short_pulses);
     $display("restarts in settle %0d, close changes %0d, resets in settle %0d, resets running %0d",
              restarts_in_settle, close_changes, resets_in_settle, resets_running);
+    $display("rrl low running %0d, while frozen %0d, across a reset %0d, restarts in the freeze tail %0d",
+             rrl_lows_running, rrl_lows_frozen, rrl_lows_in_reset, restarts_in_tail);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
+  end
+
+  // rrl low for up to six periods at a time, beside the events above
+  initial begin
+    wait (reset_test_done);
+    forever begin
+      wait_ns(rrl_random_between(5 * PERIOD, 40 * PERIOD));
+      if (rst_n !== 1'b1) rrl_lows_in_reset = rrl_lows_in_reset + 1;
+      else if (expected_freeze === 1'b1) rrl_lows_frozen = rrl_lows_frozen + 1;
+      else rrl_lows_running = rrl_lows_running + 1;
+      rrl = 1'b0;
+      #20 check("rrl fell");
+      wait_ns(rrl_random_between(PERIOD / 5, 6 * PERIOD));
+      rrl = 1'b1;
+      #20 check("rrl rose");
+    end
   end
 
 endmodule

@@ -1,3 +1,4 @@
+import argparse
 import hashlib
 import json
 import math
@@ -83,6 +84,23 @@ def test_a_wrong_header_fails(tmp_path):
         datasheet.read_values(path)
 
 
+def test_a_row_on_every_sample_spans_its_samples(config):
+    corners, rows = config
+    entry = datasheet.characterise("ripple_rrl", rows["ripple_rrl"], values("datasheet_values.csv"), corners)
+    assert entry["min"] == (0.77, "tt") and entry["max"] == (6.02, "tt")
+    assert entry["typ"][0] == pytest.approx(2.856)
+    assert entry["samples"] == "every"
+
+
+def test_a_row_on_every_sample_fails_short_of_samples(config, tmp_path):
+    corners, rows = config
+    path = tmp_path / "values.csv"
+    text = (CASES / "datasheet_values.csv").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if line != "rrl_restart,tt sample 2,2.6,mVppd,schematic"))
+    with pytest.raises(DatasheetError, match="expected 2 samples"):
+        datasheet.characterise("rrl_restart", rows["rrl_restart"], datasheet.read_values(path), corners)
+
+
 def test_a_wrong_unit_fails(config, tmp_path):
     corners, rows = config
     path = tmp_path / "values.csv"
@@ -93,9 +111,12 @@ def test_a_wrong_unit_fails(config, tmp_path):
 
 # the electrical table
 
+BENCHES = ("gain_hi", "gain_mid", "gain_lo", "top", "noise_hi", "thd_hi", "thd_mid", "thd_lo", "offset",
+           "ripple_lo", "rrl_restart", "stability")
+
+
 def labels():
-    return {bench: "extracted core" for bench in ("gain_hi", "gain_mid", "gain_lo", "top", "noise_hi", "thd_hi",
-                                                   "thd_mid", "thd_lo", "offset", "stability")}
+    return {bench: "extracted core" for bench in BENCHES}
 
 
 def table_rows(text):
@@ -135,6 +156,12 @@ def test_table_cells_name_their_corners(config):
     assert printed["THD, mid range"][2:5] == ["", "", "-79.06 (ss_cold)"]
     assert printed["Supply power"][2:5] == ["", "142.3", ""]
     assert printed["Start-up time"][2:5] == ["30 (every corner)", "30", "30 (every corner)"]
+    tone = printed["Output ripple, 200 kHz tone, high range"]
+    assert tone[2:5] == ["0.77", "2.856", "6.02"]
+    assert "30 mismatch samples at tt" in tone[1] and "least and the greatest sample" in tone[1]
+    assert tone[6] == "at most 10 (design's own row)"
+    assert printed["Output ripple, 200 kHz tone after range changes"][2:5] == ["2.6", "3.25", "3.9"]
+    assert "3 sigma about it" in printed["Residual input offset"][1]
 
 
 # provenance
@@ -199,6 +226,15 @@ def test_model_section_puts_the_limits_beside_the_figures(config, tmp_path):
     assert printed["a0"][-1] == ""
 
 
+def test_a_model_without_a_shown_figure_fails(config, tmp_path):
+    corners, rows = config
+    run = model_run(tmp_path, "datasheet_model.log")
+    log = run / "spec" / "model" / "ff_hot" / "command.log"
+    log.write_text(re.sub(r"^tau_rrl_lo_us = .*\n", "", log.read_text(), flags=re.M))
+    with pytest.raises(DatasheetError, match="tau_rrl_lo_us at ff_hot"):
+        datasheet.model_section(run, corners, rows)
+
+
 def test_a_garbled_model_figure_fails(config, tmp_path):
     corners, _ = config
     with pytest.raises(DatasheetError, match="7.26e5x"):
@@ -233,9 +269,11 @@ def test_pins_follow_the_netlist(tmp_path):
     text = datasheet.pin_table(ROOT / "ip" / "pocketbridgeamp.spice")
     assert [row[0] for row in table_rows(text).values()][:4] == ["inp", "inn", "outp", "outn"]
     netlist = tmp_path / "top.spice"
-    netlist.write_text(".subckt pocketbridgeamp inp inn outp outn clk range rst_n ibias vdd vss test\n.ends\n")
+    netlist.write_text(".subckt pocketbridgeamp inp inn outp outn clk range mid rrl rst_n ibias vdd vss test\n.ends\n")
     with pytest.raises(DatasheetError, match="ports"):
         datasheet.pin_table(netlist)
+    netlist.write_text(".subckt pocketbridgeamp inp inn outp outn clk range mid rrl rst_n ibias vdd vss\n.ends\n")
+    assert "| rrl | input | static; 1 runs the ripple-reduction loop" in datasheet.pin_table(netlist)
 
 
 # gain against frequency
@@ -293,24 +331,135 @@ def test_a_curve_run_older_than_its_deck_fails(tmp_path):
         datasheet.curve_commit(run, ["deck.sp"], tmp_path)
 
 
+# ripple with the loop running and held
+
+def offset_run(run, tones, raws, level):
+    """Offset samples as signoff sim leaves them. With level 0 the folders carry the --at change too."""
+    name = "tt_sample_{}" if level == 1 else "tt_rrl_level_0.0_sample_{}"
+    for sample, (tone, raw) in enumerate(zip(tones, raws), 1):
+        folder = run / "spec" / "offset" / name.format(sample)
+        folder.mkdir(parents=True)
+        deck = ".param period=5u t_end=115u average=8 gain_nominal=100 rrl_level=1\n.param vdd=1.8\n"
+        (folder / "run.sp").write_text(deck + (".param rrl_level=0.0\n" if level == 0 else ""))
+        (folder / "cells.spice").write_text("* ccia_core, extracted by Magic\n")
+        (folder / "post.log").write_text(f"vos_uv = 1.5\ntone_mvpp = {tone}\nripple_raw_mvpp = {raw}\n")
+        # newer than every input of the offset bench, as a fresh make ripple-off would be
+        (folder / "run.log").write_text("")
+        os.utime(folder / "run.log", (2e9, 2e9))
+    return run
+
+
+def ripple_args(tmp_path):
+    return argparse.Namespace(run=tmp_path / "on", ripple_off=tmp_path / "off", config=CONFIG, commit="abc1234")
+
+
+def test_ripple_mean_worst_and_reduction(config, tmp_path):
+    _, rows = config
+    tones, raws = [2.0, 1.0] + [1.0] * 28, [4.0, 3.0] + [3.0] * 28
+    offset_run(tmp_path / "on", tones, raws, 1)
+    offset_run(tmp_path / "off", [100 * tone for tone in tones], [50 * raw for raw in raws], 0)
+    running, held, _ = datasheet.ripple_runs(ripple_args(tmp_path), rows)
+    assert datasheet.spread(running, "tone_mvpp") == (pytest.approx(31 / 30), 2.0, 1)
+    assert datasheet.spread(held, "ripple_raw_mvpp") == (pytest.approx(50 * 91 / 30), 200.0, 1)
+    assert datasheet.ripple_reduction_db(running, held) == pytest.approx(40.0)
+    printed = table_rows(datasheet.ripple_loop_table(running, held, ["run a", "run b"]))
+    assert printed["200 kHz tone, worst"][1:] == ["2 (sample 1)", "200 (sample 1)"]
+    assert printed["Raw peak to peak, mean"][1:] == ["3.033", "151.7"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_worst_is_the_largest_in_either_order(config, tmp_path, order):
+    _, rows = config
+    tones = [0.5 + 0.1 * sample for sample in range(30)][::order]
+    offset_run(tmp_path / "on", tones, [1.0] * 30, 1)
+    offset_run(tmp_path / "off", [tone * tone * 10 for tone in tones][::-1], [9.0] * 30, 0)
+    running, held, _ = datasheet.ripple_runs(ripple_args(tmp_path), rows)
+    mean, worst, sample = datasheet.spread(running, "tone_mvpp")
+    assert worst == pytest.approx(3.4) and sample == (30 if order == 1 else 1)
+    _, worst_held, sample_held = datasheet.spread(held, "tone_mvpp")
+    assert worst_held == pytest.approx(115.6) and sample_held == (1 if order == 1 else 30)
+    assert datasheet.ripple_reduction_db(running, held) == pytest.approx(20 * math.log10(115.6 / 3.4))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "post.log: no such file"),
+    ("tone_mvpp = 1.2x\nripple_raw_mvpp = 3\n", "1.2x"),
+    ("tone_mvpp = \n", "is not a number"),
+    ("ripple_raw_mvpp = 3\n", "no tone_mvpp"),
+])
+def test_a_missing_or_garbled_post_log_fails(config, tmp_path, text, message):
+    _, rows = config
+    offset_run(tmp_path / "on", [1.0] * 30, [2.0] * 30, 1)
+    offset_run(tmp_path / "off", [9.0] * 30, [12.0] * 30, 0)
+    post = tmp_path / "off" / "spec" / "offset" / "tt_rrl_level_0.0_sample_17" / "post.log"
+    if text is None:
+        post.unlink()
+    else:
+        post.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.ripple_runs(ripple_args(tmp_path), rows)
+
+
+def test_ripple_runs_must_be_the_right_ones(config, tmp_path):
+    _, rows = config
+    args = ripple_args(tmp_path)
+    offset_run(tmp_path / "on", [1.0] * 30, [2.0] * 30, 1)
+    with pytest.raises(DatasheetError, match="make ripple-off"):
+        datasheet.ripple_runs(args, rows)
+    offset_run(tmp_path / "off", [9.0] * 30, [12.0] * 30, 1)
+    with pytest.raises(DatasheetError, match="rrl_level = 1, this table needs 0"):
+        datasheet.ripple_runs(args, rows)
+    shutil.rmtree(tmp_path / "off")
+    offset_run(tmp_path / "off", [9.0] * 29, [12.0] * 29, 0)
+    with pytest.raises(DatasheetError, match="29 offset samples"):
+        datasheet.ripple_runs(args, rows)
+    folder = tmp_path / "off" / "spec" / "offset"
+    shutil.copytree(folder / "tt_rrl_level_0.0_sample_1", folder / "tt_rrl_level_0.0_sample_31")
+    with pytest.raises(DatasheetError, match="same mismatch"):
+        datasheet.ripple_runs(args, rows)
+
+
+def test_ripple_off_older_than_its_bench_fails(config, tmp_path):
+    _, rows = config
+    offset_run(tmp_path / "on", [1.0] * 30, [2.0] * 30, 1)
+    offset_run(tmp_path / "off", [9.0] * 30, [12.0] * 30, 0)
+    os.utime(tmp_path / "off" / "spec" / "offset" / "tt_rrl_level_0.0_sample_5" / "run.log", (1e9, 1e9))
+    with pytest.raises(DatasheetError, match="run make ripple-off"):
+        datasheet.ripple_runs(ripple_args(tmp_path), rows)
+
+
+def test_ripple_histogram_is_small(config, tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tones = [0.6 + 0.2 * sample for sample in range(30)]
+    offset_run(tmp_path / "on", tones, [tone + 1 for tone in tones], 1)
+    offset_run(tmp_path / "off", [30 * tone for tone in tones], [30 * tone + 5 for tone in tones], 0)
+    fig, title, sources = datasheet.ripple_curve(ripple_args(tmp_path), plt)
+    assert {run for _, _, _, run in sources} == {"signoff", "ripple-off"}
+    fig.savefig(tmp_path / "ripple.png", dpi=100)
+    plt.close(fig)
+    assert (tmp_path / "ripple.png").stat().st_size < 60_000
+
+
 # the whole tables step
 
 def fake_runs(tmp_path, values_case, samples=30):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / values_case, run / "spec" / "values.csv")
-    for bench in ("gain_hi", "gain_mid", "gain_lo", "top", "noise_hi", "thd_hi", "thd_mid", "thd_lo", "stability"):
+    for bench in BENCHES:
+        if bench == "offset":
+            continue
         for corner in ("tt", "ss_cold", "ff_hot"):
             folder = run / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n* ccia_core, extracted by Magic\n")
             if bench == "top":
                 (folder / "post.log").write_text("gain = 99.3\npower_uw = 140.5\n")
-    for sample in range(1, samples + 1):
-        folder = run / "spec" / "offset" / f"tt_sample_{sample}"
-        folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text("* ccia_core, extracted by Magic\n")
-        (folder / "post.log").write_text(f"vos_uv = 1.5\ntone_mvpp = {2 * sample}\nripple_raw_mvpp = {3 * sample}\n")
+    tones = [0.1 * sample for sample in range(1, samples + 1)]
+    offset_run(run, tones, [0.5 * sample for sample in range(1, samples + 1)], 1)
+    offset_run(tmp_path / "off", [100 * tone for tone in range(1, 31)], [120 * tone for tone in range(1, 31)], 0)
     core = tmp_path / "core"
     core.mkdir()
     (core / "report.json").write_text(json.dumps({"figures": {"ccia_core.area_um2": 37444.9}}))
@@ -320,7 +469,7 @@ def fake_runs(tmp_path, values_case, samples=30):
     for name in datasheet.FIGURES:
         Image.new("RGB", (4, 4)).save(doc / f"{name}.png", pnginfo=caption_info(f"caption of {name}"))
     return ["tables", "--run", str(run), "--core-run", str(core), "--doc", str(doc), "--commit", "abc1234",
-            "--out", str(tmp_path / "datasheet.md")]
+            "--ripple-off", str(tmp_path / "off"), "--out", str(tmp_path / "datasheet.md")]
 
 
 def caption_info(text):
@@ -335,11 +484,24 @@ def test_tables_step_writes_the_datasheet(tmp_path):
     text = (tmp_path / "datasheet.md").read_text()
     assert text.startswith("<!-- Generated by pocketbridgeamp/datasheet.py")
     assert "| Gain, high range | DC, bridge step, range = 1 | 99.08 (ss_cold) | 99.29 | 99.29 (tt) |" in text
-    assert "*caption of bridge_step*" in text
+    assert "*caption of bridge_step*" in text and "*caption of ripple_histogram*" in text
     assert "37,445 um2" in text and "| ff_hot | 140.5 |" in text
     assert "not filled yet" in text
-    assert "| 200 kHz tone | 31 | 60 |" in text and "| Raw peak to peak | 46.5 | 90 |" in text
+    assert re.search(r"\| rrl = 1, sign-off run, commit abc1234 \| rrl = 0, make ripple-off, commit \w+", text)
+    assert "| 200 kHz tone, mean | 1.55 | 1550 |" in text
+    assert "| 200 kHz tone, worst | 3 (sample 30) | 3000 (sample 30) |" in text
+    assert "| Raw peak to peak, worst | 15 (sample 30) | 3600 (sample 30) |" in text
+    assert "lowers the worst tone by 60.0 dB" in text
+    assert "| Output ripple, chopper-edge glitches |" in text and "| rrl |" in text
     assert "{{" not in text
+
+
+def test_tables_step_fails_without_the_ripple_off_run(tmp_path, capsys):
+    arguments = fake_runs(tmp_path, "datasheet_values.csv")
+    shutil.rmtree(tmp_path / "off")
+    assert datasheet.main(arguments) == 1
+    assert "make ripple-off" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
 
 
 def test_tables_step_fails_on_missing_offset_samples(tmp_path, capsys):

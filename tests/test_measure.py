@@ -1,10 +1,14 @@
 import math
+import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
 from pocketbridgeamp import benches, measure
 from pocketbridgeamp.measure import MeasureError
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_period_average_removes_ripple_and_keeps_offset():
@@ -244,12 +248,12 @@ def test_tone_outside_the_run_fails():
         measure.tone_pp(time, time, 0, 5e-6, 0)
 
 
-def write_offset_run(path, tone_pp):
+def write_offset_run(path, tone_pp, settle_fall=37.5e-6):
     (path / "run.sp").write_text(".param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100\n")
     time = np.arange(0, 115e-6 + 1e-12, 10e-9)
     diff = 0.002 + triangle(time, 5e-6, tone_pp)
     supply = np.full_like(time, 1.8)
-    settle = np.where(time < 37.5e-6, 1.8, 0.0)
+    settle = np.where(time < settle_fall, 1.8, 0.0)
     rows = np.column_stack([time, 0.9 + diff / 2, time, 0.9 - diff / 2, time, settle, time, supply])
     np.savetxt(path / "out.txt", rows)
 
@@ -260,6 +264,14 @@ def test_offset_figures_with_the_ripple_tone(tmp_path):
     assert figures["vos_uv"] == pytest.approx(20, rel=1e-3)
     assert figures["tone_mvpp"] == pytest.approx(8 * 50 / math.pi ** 2, rel=2e-3)
     assert figures["ripple_raw_mvpp"] == pytest.approx(50, rel=1e-3)
+    assert figures["window_periods"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_offset_fails_when_the_window_opens_too_soon(tmp_path):
+    # settle falls at 42.5 us, 6.5 periods before the window at 75 us
+    write_offset_run(tmp_path, 0.05, settle_fall=42.5e-6)
+    with pytest.raises(MeasureError, match="periods after settle falls"):
+        benches.figures_offset(str(tmp_path))
 
 
 def test_offset_fails_on_a_garbled_file(tmp_path):
@@ -267,3 +279,145 @@ def test_offset_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "out.txt").write_text("0 0.9 0 0.9 0 1.8 0 x\n")
     with pytest.raises(MeasureError):
         benches.figures_offset(str(tmp_path))
+
+
+def test_crossings_interpolate_rises_and_falls():
+    time = np.linspace(0, 50, 5001)
+    value = np.interp(time, [0, 10, 12, 30, 31, 40, 41, 45, 46, 50], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    rises, falls = measure.crossings(time, value, 0.5)
+    assert rises == pytest.approx([11, 40.5])
+    assert falls == pytest.approx([30.5, 45.5])
+    rises, falls = measure.crossings(time, value, 0.25)
+    assert rises == pytest.approx([10.5, 40.25])
+    assert falls == pytest.approx([30.75, 45.75])
+    rises, falls = measure.crossings(time, np.zeros_like(time), 0.5)
+    assert len(rises) == 0 and len(falls) == 0
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value[:-1], 0.5)
+
+
+def square(time, period, peak_to_peak):
+    return np.where((time / period) % 1.0 < 0.5, peak_to_peak / 2, -peak_to_peak / 2)
+
+
+def settle_pulses(time, pulses):
+    """settle in volts at 1.8 V, high over each (rise, fall) with 10 ns edges."""
+    level = np.zeros_like(time)
+    for rise, fall in pulses:
+        level += np.interp(time, [rise - 5e-9, rise + 5e-9, fall - 5e-9, fall + 5e-9], [0, 1.8, 1.8, 0])
+    return level
+
+
+def write_run(path, params, end, diff, settle):
+    (path / "run.sp").write_text(f".param {params}\n")
+    time = np.arange(0, end + 1e-12, 10e-9)
+    outp = 0.9 + diff(time) / 2
+    outn = 0.9 - diff(time) / 2
+    supply = np.full_like(time, 1.8)
+    rows = np.column_stack([time, outp, time, outn, time, settle(time), time, supply])
+    np.savetxt(path / "out.txt", rows)
+
+
+RIPPLE_PARAMS = "period=5u duty=0.502 t_window=147.5u t_end=187.5u rrl_level=1"
+
+
+def write_ripple_run(path, wave, params=RIPPLE_PARAMS, pulses=((-1e-6, 37.5e-6),)):
+    write_run(path, params, 187.5e-6, lambda time: 0.002 + wave(time), lambda time: settle_pulses(time, pulses))
+
+
+def test_ripple_tone_of_a_triangle_and_a_square(tmp_path):
+    write_ripple_run(tmp_path, lambda time: triangle(time, 5e-6, 0.05))
+    figures = benches.figures_ripple(str(tmp_path))
+    assert figures["tone_mvpp"] == pytest.approx(8 * 50 / math.pi ** 2, rel=2e-3)
+    assert figures["ripple_raw_mvpp"] == pytest.approx(50, rel=1e-3)
+    assert figures["window_periods"] == pytest.approx(22, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(37.5, abs=1e-6)
+
+    write_ripple_run(tmp_path, lambda time: square(time, 5e-6, 0.04))
+    figures = benches.figures_ripple(str(tmp_path))
+    assert figures["tone_mvpp"] == pytest.approx(4 * 40 / math.pi, rel=2e-3)
+    assert figures["ripple_raw_mvpp"] == pytest.approx(40, rel=1e-3)
+
+
+def test_ripple_at_other_frequencies_gives_no_tone(tmp_path):
+    for period in (10e-6, 2.5e-6):
+        write_ripple_run(tmp_path, lambda time: triangle(time, period, 0.05))
+        figures = benches.figures_ripple(str(tmp_path))
+        assert figures["tone_mvpp"] < 0.01
+        assert figures["ripple_raw_mvpp"] == pytest.approx(50, rel=1e-3)
+
+
+def test_ripple_window_must_be_whole_periods(tmp_path):
+    write_ripple_run(tmp_path, lambda time: triangle(time, 5e-6, 0.05),
+                     params="period=5u t_window=148u t_end=187.5u")
+    with pytest.raises(MeasureError, match="whole number"):
+        benches.figures_ripple(str(tmp_path))
+
+
+def test_ripple_window_opens_seven_periods_after_settle(tmp_path):
+    wave = lambda time: triangle(time, 5e-6, 0.05)
+    write_ripple_run(tmp_path, wave, params="period=5u t_window=72.5u t_end=112.5u")
+    assert benches.figures_ripple(str(tmp_path))["window_periods"] == pytest.approx(7, abs=1e-6)
+    write_ripple_run(tmp_path, wave, params="period=5u t_window=67.5u t_end=107.5u")
+    with pytest.raises(MeasureError, match="periods after settle falls"):
+        benches.figures_ripple(str(tmp_path))
+
+
+def test_ripple_fails_when_settle_is_high_in_the_window(tmp_path):
+    write_ripple_run(tmp_path, lambda time: triangle(time, 5e-6, 0.05), pulses=((-1e-6, 37.5e-6), (160e-6, 161e-6)))
+    with pytest.raises(MeasureError, match="settle is high"):
+        benches.figures_ripple(str(tmp_path))
+
+
+def test_ripple_fails_on_a_missing_or_garbled_run(tmp_path):
+    (tmp_path / "run.sp").write_text(f".param {RIPPLE_PARAMS}\n")
+    with pytest.raises(MeasureError, match="no such file"):
+        benches.figures_ripple(str(tmp_path))
+    shutil.copy(CASES / "ripple_truncated.txt", tmp_path / "out.txt")
+    with pytest.raises(MeasureError, match="expected 8 fields"):
+        benches.figures_ripple(str(tmp_path))
+    write_ripple_run(tmp_path, lambda time: triangle(time, 5e-6, 0.05), params="period=5u t_end=187.5u")
+    with pytest.raises(MeasureError, match="t_window"):
+        benches.figures_ripple(str(tmp_path))
+
+
+RESTART_PARAMS = "period=5u bridge=8m t_mid=80.3u t_low=175.3u t_end=270u open_periods=8 count=4"
+RESTARTS = ((-1e-6, 37.5e-6), (92.5e-6, 112.5e-6), (187.5e-6, 207.5e-6))
+
+
+def write_restart_run(path, mid_pp, low_pp, pulses=RESTARTS, params=RESTART_PARAMS):
+    def diff(time):
+        return 0.002 + np.where(time < 175.3e-6, triangle(time, 5e-6, mid_pp), triangle(time, 5e-6, low_pp))
+
+    write_run(path, params, 270e-6, diff, lambda time: settle_pulses(time, pulses))
+
+
+def test_restart_tones_and_the_larger_in_both_orders(tmp_path):
+    for mid, low in ((0.02, 0.06), (0.06, 0.02)):
+        write_restart_run(tmp_path, mid, low)
+        figures = benches.figures_restart(str(tmp_path))
+        assert figures["tone_mid_mvpp"] == pytest.approx(8e3 * mid / math.pi ** 2, rel=2e-3)
+        assert figures["tone_low_mvpp"] == pytest.approx(8e3 * low / math.pi ** 2, rel=2e-3)
+        assert figures["tone_max_mvpp"] == pytest.approx(8 * 60 / math.pi ** 2, rel=2e-3)
+        assert figures["restart_mid_us"] == pytest.approx(112.5, abs=1e-6)
+        assert figures["restart_low_us"] == pytest.approx(207.5, abs=1e-6)
+
+
+def test_restart_fails_when_settle_is_high_in_a_window(tmp_path):
+    # the mid window runs from 152.5 us to 172.5 us
+    write_restart_run(tmp_path, 0.02, 0.06, pulses=RESTARTS + ((160e-6, 161e-6),))
+    with pytest.raises(MeasureError, match="settle is high"):
+        benches.figures_restart(str(tmp_path))
+
+
+def test_restart_fails_without_a_restart_after_each_change(tmp_path):
+    for pulses in (RESTARTS[:2], (RESTARTS[0], RESTARTS[2]), (RESTARTS[0], (102.5e-6, 122.5e-6), RESTARTS[2])):
+        write_restart_run(tmp_path, 0.02, 0.06, pulses=pulses)
+        with pytest.raises(MeasureError, match="does not rise within 4 periods"):
+            benches.figures_restart(str(tmp_path))
+
+
+def test_restart_window_must_end_inside_the_run(tmp_path):
+    write_restart_run(tmp_path, 0.02, 0.06, params=RESTART_PARAMS.replace("open_periods=8", "open_periods=9"))
+    with pytest.raises(MeasureError, match="after the run"):
+        benches.figures_restart(str(tmp_path))

@@ -57,6 +57,69 @@ def test_chopper_ripple():
     assert model.chopper_ripple(6e6, 1e-3, 200e3) == pytest.approx(94.25e-3, rel=1e-4)
 
 
+def test_triangle_tone():
+    # a 100 mVpp triangle carries 81.06 mVpp at its fundamental
+    assert model.triangle_tone(0.1) == pytest.approx(0.081057, rel=1e-4)
+
+
+# ripple-reduction loop
+
+def test_rrl_time_constant():
+    # 1.6 pF x 5.8 pF / (0.46 pF x 3.3 uS) = 6.113 us
+    assert model.rrl_time_constant(1.6e-12, 5.8e-12, 0.46e-12, 3.3e-6) == pytest.approx(6.1133e-6, rel=1e-4)
+    # more Csens or gm4 makes it faster, more Cint or C_M slower
+    assert model.rrl_time_constant(1.6e-12, 5.8e-12, 0.92e-12, 3.3e-6) == pytest.approx(3.0567e-6, rel=1e-4)
+    assert model.rrl_time_constant(3.2e-12, 5.8e-12, 0.46e-12, 3.3e-6) == pytest.approx(12.227e-6, rel=1e-4)
+
+
+def test_main_loop_slowdown_by_hand():
+    # x = 2: pi / tanh(pi) = 3.1416 / 0.99627 = 3.1534
+    assert model.main_loop_slowdown(-2j) == pytest.approx(3.1534, rel=1e-4)
+    # x = 0.5: (pi / 4) / tanh(pi / 4) = 0.78540 / 0.65579 = 1.1976
+    assert model.main_loop_slowdown(0.5) == pytest.approx(1.1976, rel=1e-4)
+    assert model.main_loop_slowdown(0) == 1
+    # the closed form is the sum over the odd harmonics it replaces
+    x = 2.4
+    in_phase = sum(8 / (math.pi ** 2 * n ** 2) * n ** 2 / (n ** 2 + x ** 2) for n in range(1, 200001, 2))
+    assert model.main_loop_slowdown(x) == pytest.approx(1 / in_phase, rel=1e-4)
+
+
+def test_slowdown_of_the_design_review():
+    # A0 7.26e5, GBW 6.08 MHz and the three feedback factors: low 3.6 and mid 1.33 times the high range
+    hi, mid, lo = (model.main_loop_slowdown(model.loop_gain_at(200e3, 7.26e5, 6.08e6, beta))
+                   for beta in (29.88 / 3784.38, 89.63 / 3784.33, 298.8 / 3784.4))
+    assert hi == pytest.approx(1.0469, rel=1e-3)
+    assert lo / hi == pytest.approx(3.605, rel=1e-3)
+    assert mid / hi == pytest.approx(1.3315, rel=1e-3)
+
+
+def test_main_loop_flattening():
+    assert model.main_loop_flattening(-0.75j) == pytest.approx(0.8)
+    assert model.main_loop_flattening(0) == 1
+
+
+def test_integrator_floor():
+    # a 2 mVpp triangle: 16 x 1 mV / pi^2
+    assert model.integrator_floor(1e-3) == pytest.approx(1.6211e-3, rel=1e-4)
+
+
+def test_floor_in_range():
+    # x = 2: S = 3.1534 and |1 / (1 - 2j)| = 1 / sqrt 5
+    assert model.floor_in_range(1e-3, -2j) == pytest.approx(1e-3 * 3.1534 / math.sqrt(5), rel=1e-4)
+    assert model.floor_in_range(1e-3, 0) == 1e-3
+
+
+def test_ripple_with_rrl():
+    # frozen, the tone is the loop-off one; long after, the floor
+    assert model.ripple_with_rrl(80e-3, 2e-3, 0, 6e-6) == pytest.approx(80e-3)
+    assert model.ripple_with_rrl(80e-3, 2e-3, 1e-3, 6e-6) == pytest.approx(2e-3)
+    # one time constant: 80 mV / e = 29.43 mV against 2 mV x 0.632 = 1.264 mV, in power
+    assert model.ripple_with_rrl(80e-3, 2e-3, 6e-6, 6e-6) == pytest.approx(math.hypot(29.430e-3, 1.2642e-3),
+                                                                           rel=1e-4)
+    # 27.5 us at 6.35 us: 80 mV x 0.01316 = 1.053 mV
+    assert model.ripple_with_rrl(80e-3, 0, 27.5e-6, 6.35e-6) == pytest.approx(1.0527e-3, rel=1e-3)
+
+
 # noise
 
 def test_bridge_noise_of_5_kohm():
@@ -94,6 +157,45 @@ def test_predictions_from_the_defaults():
     assert 33 < predictions["gain_mid_model"] < 100 / 3
     assert predictions["beta_lo"] > predictions["beta_mid"] > predictions["beta_hi"]
     assert predictions["hd3_lo_db"] < predictions["hd3_hi_db"]
+
+
+def test_ripple_predictions_by_hand():
+    values = defaults()
+    values.update(cint_ff=1600, c_miller_ff=5800, csens_ff=460, gm4_us=3.3, a0=1e12, gbw_mhz=6, f_chop_khz=200,
+                  cin_ff=3000, cfb_ff=30, cp_ff=0, cfb_lo_ff=300, cp_lo_ff=0, vos_chopped_mv=1,
+                  vos_integrator_mv=0.5, rrl_run_hi_us=27.5, rrl_run_lo_us=100)
+    predictions = model.predict(values)
+    tau = 1600 * 5800 / (460 * 3.3) * 1e-3
+    # beta 1/101 and 1/11: x = 0.29703 and 2.7273 at 200 kHz
+    slow_hi = (math.pi * 0.29703 / 2) / math.tanh(math.pi * 0.29703 / 2)
+    slow_lo = (math.pi * 2.7273 / 2) / math.tanh(math.pi * 2.7273 / 2)
+    assert predictions["tau_rrl_hi_us"] == pytest.approx(tau * slow_hi, rel=1e-4)
+    assert predictions["tau_rrl_lo_us"] == pytest.approx(tau * slow_lo, rel=1e-4)
+    assert predictions["rrl_slowdown_lo"] == pytest.approx(slow_lo / slow_hi, rel=1e-4)
+    assert predictions["ripple_off_mvpp"] == pytest.approx(94.248, rel=1e-4)
+    assert predictions["ripple_floor_mvpp"] == pytest.approx(0.81057, rel=1e-4)
+    flat_lo = 1 / math.sqrt(1 + 2.7273 ** 2)
+    decay = math.exp(-100 / (tau * slow_lo))
+    expected = math.hypot(0.81057 * 94.248 * flat_lo * decay, 0.81057 * slow_lo * flat_lo * (1 - decay))
+    assert predictions["ripple_on_lo_mvpp"] == pytest.approx(expected, rel=1e-3)
+    # a frozen loop leaves the tone of the loop-off triangle, which the main loop hardly touches in the high range
+    frozen = model.predict({**values, "rrl_run_hi_us": 0})
+    assert frozen["ripple_on_hi_mvpp"] == pytest.approx(0.81057 * 94.248 / math.sqrt(1 + 0.29703 ** 2), rel=1e-3)
+
+
+def test_defaults_give_the_loop_of_the_design():
+    predictions = model.predict(defaults())
+    assert 6 < predictions["tau_rrl_hi_us"] < 7
+    assert predictions["tau_rrl_hi_us"] < predictions["tau_rrl_mid_us"] < predictions["tau_rrl_lo_us"]
+    assert predictions["ripple_floor_mvpp"] < predictions["ripple_on_hi_mvpp"] < predictions["ripple_off_mvpp"] / 10
+
+
+@pytest.mark.parametrize("name", ["gm4_us", "csens_ff", "cint_ff", "c_miller_ff"])
+def test_ripple_loop_parts_must_be_physical(name):
+    values = defaults()
+    values[name] = 0
+    with pytest.raises(ModelError):
+        model.predict(values)
 
 
 def test_prediction_needs_every_parameter():

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -178,3 +179,125 @@ def test_report_puts_the_mid_range_beside_its_run(capsys):
     assert float(beside[0][-1]) == pytest.approx(33.12)
     for name in ("cfb_mid_ff", "cp_mid_ff", "gain_mid_model", "gain_mid_transistors"):
         assert f"\n{name} = " in printed
+
+
+# ripple-reduction loop
+
+FREQUENCY = np.array([8e3, 9e3, 10e3, 11e3, 12e3])
+
+
+def write_complex(path, columns):
+    rows = []
+    for value in columns:
+        value = np.broadcast_to(value, FREQUENCY.shape)
+        rows += [FREQUENCY, np.real(value), FREQUENCY, np.imag(value)]
+    np.savetxt(path, np.column_stack(rows))
+
+
+def write_rrl(folder, c_miller=5.8e-12, csens=0.46e-12, cint=1.6e-12):
+    """rrl.txt as blocks_ac writes it: the lone integrator's input current, drive and output, then the Miller pair."""
+    omega = 2 * math.pi * FREQUENCY
+    drive = 1.0
+    current = 1j * omega * csens * drive
+    output = -current / (1j * omega * cint)
+    write_complex(folder / "rrl.txt", [current, drive, output, 1j * omega * c_miller * 1.0, 1.0])
+
+
+def write_gm4(folder, gm4=3.3e-6, c_miller=5.8e-12, a0=1e6, gbw=6e6, leak=1e-5):
+    """gm4.txt and loop.txt: the held core driven on vrp/vrn, with a little reaching xp/xn."""
+    omega = 2 * math.pi * FREQUENCY
+    core = a0 / (1 + 1j * FREQUENCY * a0 / gbw)
+    drive = 1e-3
+    inputs = leak * drive * (1 + 1j)
+    output = gm4 / (1j * omega * c_miller) * drive - core * inputs
+    write_complex(folder / "gm4.txt", [output, inputs, drive])
+    # loop.txt holds -vout / vx, with vout = -A vx
+    write_complex(folder / "loop.txt", [core, 0.5 * core, 0.01])
+
+
+def test_rrl_capacitances(tmp_path):
+    write_rrl(tmp_path)
+    assert model_bench.rrl_capacitances(tmp_path, 10e3) == pytest.approx((5.8e-12, 0.46e-12, 1.6e-12), rel=1e-6)
+    # Csens and Cint the other way round
+    write_rrl(tmp_path, csens=1.6e-12, cint=0.46e-12)
+    assert model_bench.rrl_capacitances(tmp_path, 10e3) == pytest.approx((5.8e-12, 1.6e-12, 0.46e-12), rel=1e-6)
+
+
+def test_rrl_capacitances_refuse_a_follower(tmp_path):
+    # an integrator that does not invert gives a negative Cint
+    write_rrl(tmp_path, cint=-1.6e-12)
+    with pytest.raises(MeasureError, match="Cint"):
+        model_bench.rrl_capacitances(tmp_path, 10e3)
+
+
+def test_rrl_capacitances_need_their_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model_bench.rrl_capacitances(tmp_path, 10e3)
+    write_rrl(tmp_path)
+    with pytest.raises(MeasureError, match="no point at 20000"):
+        model_bench.rrl_capacitances(tmp_path, 20e3)
+    lines = (tmp_path / "rrl.txt").read_text().splitlines()
+    (tmp_path / "rrl.txt").write_text("\n".join(line.rsplit(" ", 4)[0] for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="expected 20 fields"):
+        model_bench.rrl_capacitances(tmp_path, 10e3)
+    lines[2] = lines[2].replace(lines[2].split()[1], "nan(ind)")
+    (tmp_path / "rrl.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        model_bench.rrl_capacitances(tmp_path, 10e3)
+
+
+def test_gm4_from_the_held_core(tmp_path):
+    write_gm4(tmp_path)
+    frequency, (gain, _, _) = model_bench.complex_columns(tmp_path / "loop.txt", 3)
+    assert model_bench.injection_gm(tmp_path, 10e3, frequency, gain, 5.8e-12) == pytest.approx(3.3e-6, rel=1e-6)
+    # gm4 scales with the Miller capacitance it is read against
+    assert model_bench.injection_gm(tmp_path, 10e3, frequency, gain, 11.6e-12) == pytest.approx(6.6e-6, rel=1e-6)
+    # without the correction for what reaches xp/xn, a leak of 1e-4 of the drive reads 0.66 % low
+    write_gm4(tmp_path, leak=1e-4)
+    assert model_bench.injection_gm(tmp_path, 10e3, frequency, gain, 5.8e-12) == pytest.approx(3.3e-6, rel=1e-6)
+    leaky = model_bench.injection_gm(tmp_path, 10e3, frequency, 0 * gain, 5.8e-12)
+    assert leaky / 3.3e-6 - 1 == pytest.approx(-0.0066, abs=0.001)
+
+
+def test_gm4_of_the_wrong_sign_fails(tmp_path):
+    write_gm4(tmp_path, gm4=-3.3e-6)
+    frequency, (gain, _, _) = model_bench.complex_columns(tmp_path / "loop.txt", 3)
+    with pytest.raises(MeasureError, match="Gm4"):
+        model_bench.injection_gm(tmp_path, 10e3, frequency, gain, 5.8e-12)
+    (tmp_path / "gm4.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        model_bench.injection_gm(tmp_path, 10e3, frequency, gain, 5.8e-12)
+
+
+def test_blocks_deck_writes_what_the_ripple_fit_reads():
+    deck = model_bench.fill("blocks_ac.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"}).splitlines()
+    for name, count in (("rrl.txt", 5), ("gm4.txt", 3)):
+        written = [line.split()[2:] for line in deck if line.startswith(f"wrdata {name} ")]
+        assert len(written) == 1 and len(written[0]) == 2 * count
+    # every loop on a core stays frozen and cleared; only the lone one, which senses no core, integrates
+    loops = [line.split() for line in deck if line.startswith("Xrrl")]
+    outputs = {line.split()[3] for line in deck if line.startswith("Xcore")}
+    assert len(loops) == len(outputs) + 1
+    for fields in loops:
+        assert fields[7:9] == (["hold", "hold"] if fields[1] in outputs else ["off", "off"]), fields[0]
+
+
+def test_miller_pair_matches_the_core():
+    ota = (Path(model_bench.ROOT) / "ip" / "ccia_ota.spice").read_text().splitlines()
+    core = sorted(line.split()[4:6] for line in ota if line.startswith("XCca"))
+    deck = model_bench.fill("blocks_ac.sp", {"HEADER": "h.spice", "NETLIST": "c.spice"}).splitlines()
+    pair = sorted(line.split()[4:6] for line in deck if line.startswith("XCm"))
+    assert pair and pair == core
+
+
+def test_report_prints_the_ripple_loop(capsys):
+    parameters = {name: value for name, (value, _) in model.PARAMETERS.items()}
+    predictions = model.predict(parameters)
+    figures = {"gain_hi_transistors": 99.3, "gain_mid_transistors": 33.12, "beta_hi_loop": 0.0079, "t_hi_6k": 8.0}
+    model_bench.report(parameters, predictions, figures, {"blocks_ac": 33.0}, "tt")
+    printed = capsys.readouterr().out
+    for name in ("gm4_us", "csens_ff", "cint_ff", "c_miller_ff", "tau_rrl_hi_us", "tau_rrl_mid_us", "tau_rrl_lo_us",
+                 "ripple_off_mvpp", "ripple_on_hi_mvpp", "ripple_on_lo_mvpp", "ripple_floor_mvpp"):
+        assert f"\n{name} = " in printed
+    low = [line.split() for line in printed.splitlines() if line.startswith("#") and "low range against high" in line]
+    assert len(low) == 1 and float(low[0][-1]) == pytest.approx(predictions["rrl_slowdown_lo"], rel=1e-4)

@@ -19,6 +19,9 @@ Rbn bn inn 2.5k
 Vclk clk_src 0 PULSE(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk clk_src clk 1k
 Vsettle settle 0 PWL(0 {vdd} {2*period} {vdd} {2*period+2n} 0)
+* the integrator frozen until 2 periods after settle falls and cleared until it falls, as ccia_ctrl does
+Vfreeze freeze 0 PWL(0 {vdd} {4*period} {vdd} {4*period+2n} 0)
+Vclear clear 0 PWL(0 {vdd} {2*period} {vdd} {2*period+2n} 0)
 Vhi hi 0 {vdd*range_level}
 Vlo lo 0 {vdd*(1-range_level)}
 
@@ -26,7 +29,8 @@ Xbias ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd 0 ccia_bias
 Xclock clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd 0 ccia_clkgen
 Xchin inp inn ap an pi1 pi1b pi2 pi2b vdd 0 ccia_chopper
 Xcapnet ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
-Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
+Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp vrn cm cm vdd 0 ccia_core
+Xrrl outp outn vrp vrn p1 p2 freeze clear vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb outn outp fp fn pi1 pi1b pi2 pi2b vdd 0 ccia_chopper
 Clp outp 0 2p
 Cln outn 0 2p

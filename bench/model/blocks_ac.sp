@@ -1,4 +1,4 @@
-model blocks_ac: core gain through the loop break, and the capacitors on xp/xn, choppers held in phase 1
+model blocks_ac: core gain through the loop break, the capacitors on xp/xn, Gm4 and the ripple loop's capacitors, choppers held in phase 1
 .include @HEADER@
 .include @NETLIST@
 
@@ -14,6 +14,8 @@ Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
+* ripple-reduction loop held frozen and cleared, so its loading and Gm4's noise count and no inner loop closes
+Vhold hold 0 {vdd}
 Von on 0 {vdd}
 Voff off 0 0
 Vbcm bcm 0 {vdd/2}
@@ -23,7 +25,11 @@ Rbp1 bcm inp1 2.5k
 Rbn1 bcm inn1 2.5k
 Xchin1 inp1 inn1 ap1 an1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Xcap1 ap1 an1 xp1 xn1 fp1 fn1 on off settle vcmi vrb vdd 0 ccia_capnet
-Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm1 cm1 vdd 0 ccia_core
+Xcore1 xp1 xn1 outp1 outn1 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp1 vrn1 cm1 cm1 vdd 0 ccia_core
+Xrrl1 outp1 outn1 vrhp1 vrhn1 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
+* Gm4 drive, in series with the held loop's outputs
+Vrp1 vrp1 vrhp1 DC 0 AC 0
+Vrn1 vrn1 vrhn1 DC 0 AC 0
 Xchfb1 outn1b outp1b fp1 fn1 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp1 outp1 outp1b 1g
 Lbn1 outn1 outn1b 1g
@@ -47,7 +53,8 @@ Vxp2 xp2 xhp2 DC 0 AC 0
 Vxn2 xn2 xhn2 DC 0 AC 0
 Chp2 xhp2 0 1
 Chn2 xhn2 0 1
-Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm2 cm2 vdd 0 ccia_core
+Xcore2 xp2 xn2 outp2 outn2 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp2 vrn2 cm2 cm2 vdd 0 ccia_core
+Xrrl2 outp2 outn2 vrp2 vrn2 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb2 outn2b outp2b fp2 fn2 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp2 outp2 outp2b 1g
 Lbn2 outn2 outn2b 1g
@@ -68,7 +75,8 @@ Vxp3 xp3 xhp3 DC 0 AC 0
 Vxn3 xn3 xhn3 DC 0 AC 0
 Chp3 xhp3 0 1
 Chn3 xhn3 0 1
-Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm3 cm3 vdd 0 ccia_core
+Xcore3 xp3 xn3 outp3 outn3 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp3 vrn3 cm3 cm3 vdd 0 ccia_core
+Xrrl3 outp3 outn3 vrp3 vrn3 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb3 outn3b outp3b fp3 fn3 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp3 outp3 outp3b 1g
 Lbn3 outn3 outn3b 1g
@@ -89,7 +97,8 @@ Vxp4 xp4 xhp4 DC 0 AC 0
 Vxn4 xn4 xhn4 DC 0 AC 0
 Chp4 xhp4 0 1
 Chn4 xhn4 0 1
-Xcore4 xp4 xn4 outp4 outn4 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm4 cm4 vdd 0 ccia_core
+Xcore4 xp4 xn4 outp4 outn4 p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp4 vrn4 cm4 cm4 vdd 0 ccia_core
+Xrrl4 outp4 outn4 vrp4 vrn4 p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb4 outn4b outp4b fp4 fn4 p1 p1b p2 p2b vdd 0 ccia_chopper
 Lbp4 outp4 outp4b 1g
 Lbn4 outn4 outn4b 1g
@@ -99,6 +108,17 @@ Clp4 outp4 0 2p
 Cln4 outn4 0 2p
 Vinjp4 injp4 0 AC 0
 Vinjn4 injn4 0 AC 0
+
+* ripple-reduction loop alone, integrating, CH4 held in phase 1
+* It drives no core, so it closes no loop, and its inputs take the AC drive that reads Csens and Cint.
+Vop5 outp5 bcm DC 0 AC 0
+Von5 bcm outn5 DC 0 AC 0
+Xrrl5 outp5 outn5 vrp5 vrn5 p1 p2 off off vbp vbn vcmi vrb vdd 0 ccia_rrl
+
+* the core's Miller capacitors as the kit gives them at this corner, two 38 x 38 um units
+Vmiller miller 0 DC 0 AC 0
+XCm1 miller 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38
+XCm2 miller 0 sky130_fd_pr__cap_mim_m3_1 W=38 L=38
 
 .control
 set num_threads=1
@@ -123,7 +143,14 @@ wrdata loop.txt real(gain) imag(gain) real(loop) imag(loop) real(beta) imag(beta
 alter @vinjp1[acmag] = 0
 alter @vinjn1[acmag] = 0
 
-* bridge drive
+* bridge drive, with Gm4, the lone integrator and the Miller pair driven too
+* Gm4 gets 1 mV only. Core 1's outputs swing 9 V per volt on vrp1/vrn1, and at 1 V their coupling
+* into the shared bias moved the fitted Cp by 0.1 fF.
+alter @vrp1[acmag] = 0.5m
+alter @vrn1[acmag] = -0.5m
+alter @vop5[acmag] = 0.5
+alter @von5[acmag] = 0.5
+alter @vmiller[acmag] = 1
 alter @vsp2[acmag] = 0.5
 alter @vsn2[acmag] = 0.5
 alter @vsp3[acmag] = 0.5
@@ -148,6 +175,19 @@ wrdata caps_bridge.txt real(ixh) imag(ixh) real(vah) imag(vah) real(vfh) imag(vf
 let legs = v(bp2)-v(bn2)-v(inp2)+v(inn2)
 let chopper = v(inp2)-v(inn2)-v(ap2)+v(an2)
 wrdata chopper.txt real(legs) imag(legs) real(chopper) imag(chopper)
+
+* Gm4 of the idle high-range instance, driven from vrp1/vrn1
+let vo = v(outp1)-v(outn1)
+let vx = v(xp1)-v(xn1)
+let vr = v(vrp1)-v(vrn1)
+wrdata gm4.txt real(vo) imag(vo) real(vx) imag(vx) real(vr) imag(vr)
+* Csens and Cint from the lone integrator's input current, and the Miller pair
+let isense = -i(vop5)-i(von5)
+let vsense = v(outp5)-v(outn5)
+let vint = v(vrp5)-v(vrn5)
+let imim = -i(vmiller)
+let vmim = v(miller)
+wrdata rrl.txt real(isense) imag(isense) real(vsense) imag(vsense) real(vint) imag(vint) real(imim) imag(imim) real(vmim) imag(vmim)
 
 * feedback drive
 alter @vsp2[acmag] = 0

@@ -12,6 +12,8 @@ Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Vsettle settle 0 0
+* ripple-reduction loop held frozen and cleared, so its loading and Gm4's noise count and no inner loop closes
+Vhold hold 0 {vdd}
 Vrange hi 0 {vdd*@RANGE_LEVEL@}
 Vlow lo 0 {vdd*(1-@RANGE_LEVEL@)}
 
@@ -23,7 +25,8 @@ Rbn bcm inn 2.5k
 
 Xchin inp inn ap an p1 p1b p2 p2b vdd 0 ccia_chopper
 Xcap ap an xp xn fp fn hi lo settle vcmi vrb vdd 0 ccia_capnet
-Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cm cm vdd 0 ccia_core
+Xcore xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp vrn cm cm vdd 0 ccia_core
+Xrrl outp outn vrp vrn p1 p2 hold hold vbp vbn vcmi vrb vdd 0 ccia_rrl
 Xchfb outn outp fp fn p1 p1b p2 p2b vdd 0 ccia_chopper
 Clp outp 0 2p
 Cln outn 0 2p

@@ -1,16 +1,22 @@
 /* made-up routed netlist in the form that write_verilog gives */
-module ccia_ctrl (clk,
+module ccia_ctrl (clear,
+    clk,
+    freeze,
     hi,
     lo,
     mid,
     range,
+    rrl,
     rst_n,
     settle);
+ output clear;
  input clk;
+ output freeze;
  output hi;
  output lo;
  input mid;
  input range;
+ input rrl;
  input rst_n;
  output settle;
  wire \count[0] ;
@@ -39,5 +45,9 @@ module ccia_ctrl (clk,
     .Y(hi));
  kit__inv_1 _6_ (.A(mid),
     .Y(lo));
+ kit__inv_1 _7_ (.A(rrl),
+    .Y(clear));
+ kit__inv_1 _8_ (.A(\count[0] ),
+    .Y(freeze));
  assign settle = Net5;
 endmodule

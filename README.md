@@ -211,12 +211,13 @@ signoff/pending, which `make test` prints.
 |---|---|---|
 | ccia_chopper | a b c d p1 p1b p2 p2b vdd vss | four low-Vt transmission gates, a-c and b-d on p1, a-d and b-c on p2; used as CHin and CHfb |
 | ccia_capnet | ap an xp xn fp fn hi lo settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus a group of 2 units closed while hi is low and a group of 7 closed while lo is high, NMOS pseudo-resistors and reset switches to vcmi |
-| ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop |
-| ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors |
+| ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp vrn cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop |
+| ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors, and Gm4, the ripple loop's injection pair on the top-source nodes |
 | ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources |
+| ccia_rrl | outp outn vrp vrn p1 p2 freeze clear vbp vbn vcmi vrb vdd vss | ripple-reduction loop: Csens a side from the outputs, CH4 on p1 and p2, a fully differential Miller integrator with its own common-mode loop whose outputs vrp and vrn drive Gm4, freeze and clear switches |
 | ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
 | ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
-| ccia_ctrl | clk rst_n range mid settle hi lo vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (11 flops); range and mid through two-flop synchronisers and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises |
+| ccia_ctrl | clk rst_n range mid rrl settle hi lo freeze clear vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (12 flops); range and mid through two-flop synchronisers (the first flop on the falling edge) and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises, freeze high with settle and for 2 periods after it falls, clear high while rst_n or rrl is low |
 
 While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
 are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
@@ -239,7 +240,8 @@ p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
 | clk | input | 200 kHz chopper clock, 50 % duty within 0.2 % |
 | range | input | static; 1 selects the high range (gain 100) |
 | mid | input | static, read while range is 0; 1 selects the mid range (gain 100/3), 0 the low range (gain 10) |
-| rst_n | input | active-low reset; while low the amplifier inputs are held at vcmi |
+| rrl | input | static; 1 runs the ripple-reduction loop, 0 holds its integrator at zero with Gm4 balanced |
+| rst_n | input | active-low reset; while low the amplifier inputs are held at vcmi and the ripple loop's integrator is cleared |
 | ibias | input | 5 uA reference current, sunk by the IP |
 
 The clock's duty cycle matters for the residual offset: the loop nulls the average of the

@@ -15,6 +15,8 @@ out of the signal band.
 - One supply of 1.62 V to 1.98 V and a 5 uA reference current, -40 C to 85 C.
 - Reset and range changes are sequenced on chip, so no differential charge is trapped on the input
   capacitors.
+- A ripple-reduction loop removes the 200 kHz tone that mismatch leaves at the output. It can be held
+  off with the rrl pin.
 
 ## Block diagram
 
@@ -22,13 +24,14 @@ out of the signal band.
  bridge   +------+  Cin   xp,xn  +------------------------------+  outp,outn
  inp,inn->| CHin |--||--+------->| ccia_core                    |-----+---> filter, ADC
           +------+      | Rb,rst |  folded cascode, CHout at    |     |
-                        |        |  both cascode sources,       |     |
+                        |        |  both cascode sources, Gm4,  |     |
                         +--||----|  Miller stage; CMFB          |     |
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
- clk ---------------> ccia_clkgen --> phases of CHin, CHfb and CHout
- rst_n, range, mid -> ccia_ctrl ----> settle, hi, lo
- ibias -------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
+ clk --------------------> ccia_clkgen --> phases of CHin, CHfb, CHout and CH4
+ rst_n, range, mid, rrl -> ccia_ctrl ----> settle, hi, lo, freeze, clear
+ outp, outn -------------> ccia_rrl -----> vrp, vrn to Gm4 in ccia_core
+ ibias ------------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
 ```
 
 Cin is 100 capacitor units a side. Cfb is 1 unit in the high range, 3 units in the mid range and 10
@@ -40,8 +43,44 @@ while lo is high:
 | high | 1 | any | 1 | 0 | 1 | 100 |
 | mid | 0 | 1 | 0 | 0 | 3 | 100/3 |
 | low | 0 | 0 | 0 | 1 | 10 | 10 |
- While settle is high the amplifier inputs xp and xn are held at
-vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and inp to inn.
+
+While settle is high the amplifier inputs xp and xn are held at vcmi and every gate of CHin and CHfb
+is closed, which shorts outp to outn and inp to inn.
+
+## Ripple-reduction loop
+
+The offset of every device ahead of the output chopper leaves a DC current that the chopper turns into
+a 200 kHz square wave into the Miller capacitors, so the output carries a triangle of about pi GBW
+V_chop / f_ch (the model's ripple equation) at the chopper frequency. The ripple-reduction loop
+(ccia_rrl) servos this tone away. Two sense capacitors Csens (15 um by 15 um MIM, one a side) take the
+triangle from outp and outn, a fourth chopper CH4 on p1 and p2 demodulates it, and a fully
+differential Miller integrator (Cint, 28 um by 28 um MIM a side) accumulates it. The integrator drives
+Gm4, an NMOS pair in ccia_core on the top-source nodes ta and tb, ahead of the output chopper, so
+Gm4's current cancels the offset current before it is chopped. Gm4 has a tail for each half and a
+560 um res_high_po between its sources, which sets its small transconductance. A signal in the 2 kHz
+band leaves CH4 at the chopper frequency, where the integrator averages it out, so the loop does not
+act on the signal.
+
+The loop is controlled by the static pin rrl, through clear from ccia_ctrl:
+
+| rst_n | rrl | clear | Loop |
+|---|---|---|---|
+| 0 | any | 1 | integrator emptied |
+| 1 | 0 | 1 | integrator held at zero, Gm4 balanced, full mismatch tone |
+| 1 | 1 | 0 | running |
+
+Tie rrl to vdd in normal use. rrl at 0 is meant for evaluation. Raising it while the amplifier
+runs starts the loop from an empty integrator straight away.
+
+The loop's time constant is about 7 us in the high range. In the low range the main loop flattens
+the triangle that Csens senses, which slows the loop to about 20 us. After the release of rst_n and
+after every range change, ccia_ctrl asserts freeze while settle is high and for 2 clock periods after
+settle falls. freeze cuts CH4 from the integrator and parks the sense capacitors at vcmi, so the
+output transient of the restart does not reach Cint. The integrator keeps its state through freeze,
+so after a range change the loop resumes from the correction it had, and only rst_n low or rrl at 0
+empties it. The tone rows of the electrical characteristics read their windows 7.5 periods (37.5 us)
+after settle falls in the high range, 20 periods (100 us) in the low range and 8 periods after each
+range change, which is how long to wait before relying on them.
 
 ## Pins
 
@@ -73,14 +112,16 @@ schematics, and "schematic" means that the bench holds no ccia_core.
 THD and gain are read from clock-period averages of the output, so the chopper ripple is left out of
 them. The noise row is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise
 with the choppers held in one phase and reads the density at 200 kHz, which is the band that the
-output chopper brings down to baseband.
+output chopper brings down to baseband. The limit of a tone row holds on every mismatch sample, not
+on a statistic of them.
 
 ## Typical curves
 
 The curves are drawn by `make datasheet` (pocketbridgeamp/datasheet.py). The gain, noise and THD
 sweeps run the benches of doc/curves.toml through `signoff sim` at tt. The step, the offset histogram
-and the THD point at 1.6 Vppd are read from the sign-off run. Each caption names the netlist, bench,
-corner and commit.
+and the THD point at 1.6 Vppd are read from the sign-off run. The ripple histogram under Output ripple
+also reads the offset samples of `make ripple-off`. Each caption names the netlist, bench, corner and
+commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
@@ -123,7 +164,7 @@ DR     = 20 log10((FS / (2 sqrt 2) / G) / (v_n * sqrt(2 kHz - 10 Hz)))
 ```
 
 V_chop is the offset at xp and xn that CHout chops, f_ch is 200 kHz and FS is the full-scale
-output of 1.6 Vppd.
+output of 1.6 Vppd. The ripple equation gives the tone with the ripple-reduction loop held.
 
 e_s is fitted at each corner as 1 - G(2.5 kOhm legs) / G(0 Ohm) from two transient runs of the whole
 IP, and the 2.5 kOhm run is also the transistor-level gain that the model is compared with. So the
@@ -148,30 +189,40 @@ The specification states power at tt only, where the row above holds it.
 
 ## Output ripple
 
-The output carries two kinds of ripple. The chopper edges leave narrow glitches, which grow with the
-signal and carry almost no 200 kHz tone: without mismatch and with the bridge balanced, the offset
-bench reads a tone of 0.05 mVppd at tt (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt
---samples 0` on main d695333). The glitches are read from the top bench of the sign-off run
-({{top_netlist}}) as the peak-to-peak differential output over the last clock periods before the
-bridge step, with a full-scale bridge since power-up and no mismatch:
+The output carries two kinds of ripple. The 200 kHz tone is the triangle that mismatch makes ahead
+of the output chopper, and the ripple-reduction loop removes it. The chopper edges also leave narrow
+glitches, which grow with the signal. The glitches differ from the tone because they carry almost
+no 200 kHz fundamental, which is what the loop nulls, so the loop leaves them as they are.
+
+The tone is read from the {{offset_samples}} mismatch samples of the offset bench at tt, with the bridge
+balanced, in the high range, over the last 8 clock periods: the 200 kHz fundamental as peak to peak,
+and the raw peak to peak with the glitches. The samples with rrl at 1 are those of the sign-off run.
+`make ripple-off` runs the same bench and seeds with rrl at 0, so a sample number stands for the
+same mismatch in both columns.
+
+{{ripple_loop}}
+
+The loop lowers the worst tone by {{ripple_reduction}} dB, from the worst sample with rrl at 0 to the
+worst with rrl at 1.
+
+![Histogram of the 200 kHz tone](ripple_histogram.png)
+
+*{{caption_ripple_histogram}}*
+
+Without mismatch and with the bridge balanced, the offset bench reads a tone of 0.05 mVppd at tt
+(`signoff sim signoff/pocketbridgeamp.toml offset --corner tt --samples 0` on main d695333, before the
+loop was added), which is what the glitches alone leave in the fundamental. The glitches are read from
+the top bench of the sign-off run ({{top_netlist}}) as the peak-to-peak differential output over the
+last clock periods before the bridge step, with a full-scale bridge since power-up, no mismatch and
+rrl at 1:
 
 {{ripple}}
-
-Mismatch makes the larger ripple. Every device ahead of the output chopper leaves its offset as a DC
-current that the chopper turns into a 200 kHz square wave into the Miller capacitors, so the output
-carries a triangle of about pi GBW V_chop / f_ch (the model's ripple row). It is read from the
-{{offset_samples}} mismatch samples of the offset bench in the same run, at tt with the bridge balanced,
-over the last 8 clock periods: the 200 kHz fundamental as peak to peak, and the raw peak to peak.
-
-{{ripple_mismatch}}
-
-The ripple-reduction loop of the next revision is meant to servo this tone away.
 
 ## Area
 
 ccia_core is drawn and takes {{area}} um2, from `signoff run signoff/ccia_core.toml` at commit
-{{core_commit}}, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
-ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
+{{core_commit}}, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
+ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout.png)
 
@@ -196,11 +247,11 @@ time between the output chopper's phases itself.
 
 ### Filtering the ripple
 
-The ripple at 200 kHz must be filtered downstream. An ADC that averages over a whole number of clock
-periods, such as an integrating or sinc filter with its notches at 200 kHz, removes it, which is how
-the benches read gain and THD. A first-order low-pass at 20 kHz attenuates the fundamental by about
-20 dB. Note that the closed-loop bandwidth in the curves above reaches well beyond the 2 kHz signal
-band, so such a filter also sets the noise bandwidth.
+The residual tone and the edge glitches at 200 kHz must be filtered downstream. An ADC that averages
+over a whole number of clock periods, such as an integrating or sinc filter with its notches at
+200 kHz, removes them, which is how the benches read gain and THD. A first-order low-pass at 20 kHz
+attenuates the fundamental by about 20 dB. Note that the closed-loop bandwidth in the curves above
+reaches well beyond the 2 kHz signal band, so such a filter also sets the noise bandwidth.
 
 ### Reset and range changes
 
@@ -210,4 +261,6 @@ pins with two flip-flops each on clk and then holds settle high for 4 clock peri
 While settle is high the outputs are shorted, inp is tied to inn through the closed input chopper, and
 the amplifier inputs are held at vcmi, so the input capacitors take the bridge voltage without trapping
 a differential charge. The new range takes effect one clock after settle rises. Discard the output
-until settle has fallen and the loop has settled, as the start-up row gives. {{control_note}}
+until settle has fallen and the loop has settled, as the start-up row gives. The ripple-reduction
+loop is frozen for 2 more periods and then needs the time given in its section to null the tone
+again. {{control_note}}

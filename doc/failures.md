@@ -43,6 +43,44 @@ weak inversion, where the same ratio costs less Vsg. The margin is now 53 mV.
 
 **Top sources with 0.14 V of Vsd at ss_cold.** The replica's margin resistor was too short; it is now 0.35 um by 380 um, for 0.23 V.
 
+## Ripple-reduction loop
+
+**The first loop ran away.** With CH4 straight on p1 and Gm4's gate vrp on the integrator output
+driven from ip, the loop fed the ripple back in phase: the tone grew from 50 mVppd to 610 mVppd within
+40 us and the integrator railed. The integrator's outputs are now named the other way round, and the
+same samples fell to 3 mVppd to 4 mVppd.
+
+**The integrator railed at ss_cold.** Its common-mode loop sensed the outputs on an NMOS pair whose
+drains sat on a standard PMOS diode, about 0.6 V at ss_cold, while the pair's sources sat near 0.64 V
+under a 1.09 V reference, so the sense pair had no drain voltage and both outputs went to 1.58 V. The
+diode and its mirror are now pfet_01v8_lvt, and the sense pair nfet_01v8_lvt.
+
+**Gm4's gate bias left the integrator no room at ss_cold.** With standard NMOS in Gm4 the replica put
+vrr at 1.2 V at ss_cold, within 0.1 V of the top of the integrator's output range (its PMOS pair's
+sources sit near vcmi + 1.05 V). Gm4 and its replica diode are now nfet_01v8_lvt, which puts vrr at
+1.09 V at ss_cold, 1.00 V at tt and 0.90 V at ff_hot, and the integrator keeps 135 mV of margin at
+ss_cold (rrl_margin_min_mv of bench ota_op).
+
+**Gm4 fed 0.23 uA a side into the common-mode loop.** Its tails (1.25/16 from vbn) carry 0.88 uA at
+their 0.46 V drain, while its sources (4/2 from vbp) gave 1.11 uA, so the difference went through the
+cascodes into the top sources' budget. The sources are trimmed to 2.9/2, and ota_op prints the
+difference (gm4_imbalance_na): 34 nA at tt, 79 nA at ss_cold and -7 nA at ff_hot, which moves the output
+common mode by under 1 mV.
+
+**The residual tone was set by the integrator's offset.** CH4 chops the integrator's input offset
+onto Csens, which leaves a triangle of twice that offset at the output that the loop cannot remove
+(about 1.7 mVppd of tone per mV). The first integrator, two 12/2 fingers a side, read 1.16 mV sigma over
+12 samples of a held integrator at tt, and three mismatch samples of the whole loop all stopped near
+4 mVppd. The pair is now four fingers a side (1.03 mV sigma), and degenerating the loads by 400 kOhm took
+it only to 0.95 mV, so they stay plain. Over the 30 offset samples the worst tone is 5.5 mVppd.
+
+**A 0.35 um resistor made every transient five times slower.** Gm4's resistor was drawn 0.35 um wide,
+and Magic extracts that width as sky130_fd_pr__res_high_po_0p35, whose body is a behavioural resistor
+with abs() and min() of its own voltage. Across Gm4's sources that voltage sits near zero, and gain_hi
+at tt ran past 600 CPU seconds against 117. The resistor is now 0.5 um wide and 560 um long, which
+extracts as the plain res_high_po, in the schematic as in the layout. The 0p35 model also reads 14 %
+more resistance than res_high_po of the same size, so the two views would not have agreed.
+
 ## Choppers and clock generator
 
 **pfet_01v8_lvt below L = 0.35 um has no model.** The PMOS halves of the low-Vt gates use L = 0.35 um.
@@ -99,3 +137,17 @@ the bench, as the curve benches do, the model bench starts its block run and its
 of the whole IP together, the routed logic is mapped for area, the top bench ends 50 us after its
 bridge step as the gain benches do, and `make test` runs pytest and both sign-off configurations side
 by side. The CI run of main e21991a then took 23 min 26 s.
+
+**The new routed logic raced through its synchronisers.** With freeze added, the routed netlist at
+reltol = 1e-4 and a 50 ns step limit let mid_sync take mid on the same edge as mid_meta, so a change
+from the mid to the low range restarted one edge early (settle rose at 162.5 us against the RTL's
+167.5 us), and in the whole IP the range synchroniser did the same. At reltol = 1e-5 or a 1 ns step
+limit the netlist matched the RTL. The first flop of the range and mid synchronisers now takes its pin
+on the falling edge, half a period before the second, and the ctrl bench holds the latency from each
+pin change to settle's rise (2.24 periods, as in Icarus) at every corner. That did not remove the cause.
+With a mid change at 152.8 us the netlist still restarts one edge early at tt and ff_hot: mid_sync
+flips at the first time point after the clock source's breakpoint, about 0.8 ns before its own clock
+leaf rises, and settle's flop takes it on that edge. A third flop before the decode raced the same way
+in another placement. trtol = 1 fixes this stimulus for 1.5 times the CPU time of every transient and a
+5 ns step limit for 4 times, so neither is used. The artifact moves only the edge on which a restart
+begins, never the length of settle or of the freeze, and every bench measures from settle's fall.
