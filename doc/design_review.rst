@@ -246,3 +246,71 @@ loop and are kept with it. These two concern the mid range.
        with hi and lo, so a change of mid in the high range restarts nothing.
      - the testbench's case of mid toggled while range is 1 (row logic_bench), and row
        ctrl_mid_quiet on the routed netlist at every corner
+
+Review of the plan for the ripple-reduction loop
+------------------------------------------------
+
+These cases of the same review concern the loop. Its figures below come from the CI run of main
+@CI@ unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Every restart kicks the integrator. With a full-scale bridge the outputs are shorted when
+       settle rises and rise again when it falls, and CH4 passes 0.8 V times Csens/Cint into Cint,
+       0.6 uA to 1.0 uA at the injection node, so the ripple returns at 0.18 Vppd to 0.31 Vppd.
+     - serious
+     - ccia_ctrl raises freeze on the edge where settle rises and drops it 2 periods after settle
+       falls. While freeze is high the integrator's inputs are cut from CH4 and the sense plates are
+       parked at vcmi, so Cint keeps its charge across the range change.
+     - row rrl_restart (tone after a change from the high to the mid and from the mid to the low
+       range with a full-scale bridge, windows 8 periods after settle falls): @RESTART@; rows
+       ctrl_freeze_release and ctrl_freeze_change on the routed netlist at every corner
+   * - M2
+     - A PMOS Gm4 with its gates at vcm is off at ss_cold, and the extra current then comes out of
+       the cascodes. ripple_rrl runs only at tt, so CI would pass.
+     - serious
+     - Gm4 is an NMOS pair (nfet_01v8_lvt) on the top-source nodes ta and tb, with its own tails
+       and its own sources, and the integrator's outputs sit at vrr, a replica of Gm4's gate bias
+       (one Gm4 device on a copy of the tail's drop), never at vcm. Its inputs sit at vcmi.
+     - bench ota_op at every corner, rows gm4_saturation (@GM4M@) and rrl_saturation (@RRLM@);
+       ``make crossings`` runs ota_op at ss_cold with 1.98 V and at ff_hot with 1.62 V
+   * - M3
+     - The low range's main loop flattens the triangle that Csens senses, so the loop is up to 3.6
+       times slower there, and a settling row relative to its final value fails by construction.
+     - serious
+     - Absolute limits in windows that open at least 7 periods after settle falls. Cint is not split,
+       so the low range keeps its own time constant: about 20 us, stated in the datasheet, and
+       ripple_lo opens its window 20 periods after settle falls, 4.5 time constants after the freeze.
+       The model predicts the slowdown from the main loop's gain at 200 kHz.
+     - rows ripple_rrl (@RIPPLE@) and ripple_rrl_lo (@RIPPLELO@); the model bench's tau_rrl_hi_us
+       and tau_rrl_lo_us at every corner
+   * - M5
+     - With CH4 and CHout held, Csens, the integrator and Gm4 close a baseband loop that chopped
+       operation does not have, which would lower t_hi_6k from 8 to 1.8 and flatter pm_lo.
+     - serious
+     - Every held-clock deck (noise_hi, stability, ota_op and the model's block runs) instantiates
+       ccia_rrl with freeze and clear high: the integrator is biased at vrr and cleared, Gm4 is
+       balanced and loaded as in operation, and Csens loads the outputs.
+     - bench stability: t_hi_6k @THI6K@ at tt (8.0 before the loop), pm_lo @PMLO@ and pm_cm
+       @PMCM@ at worst; noise_hi @NOISE@ at ff_hot
+   * - hazard
+     - Glitch charge at the chopper edges that CH4 splits unevenly between its phases becomes a DC
+       current at the injection node and a ripple that grows with the signal.
+     - serious
+     - CH4 runs on p1 and p2, which open before CHout switches in the middle of the dead time, so
+       each phase's charge is taken between the same two points of the output's trajectory.
+     - row rrl_restart, whose bridge is at full scale in every range
+   * - hazard
+     - The integrator's inputs need a DC bias that does not depend on the simulator's gmin (R2).
+     - serious
+     - Each input has the pseudo-resistor of ccia_capnet to vcmi, and clear ties both inputs to
+       vcmi and shorts the outputs.
+     - the held-clock benches' operating points; ota_op's rrl_output_v against rrl_reference_v

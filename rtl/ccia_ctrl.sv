@@ -10,13 +10,6 @@
 // periods of settle after them as after a single change. During reset every edge is a load edge,
 // so hi and lo follow the pins.
 //
-// The first flop of each range synchroniser samples its pin on the falling edge of clk and the
-// second takes it over on the next rising edge. With both flops on the rising edge, ngspice at
-// the benches' reltol and 50 ns step sometimes let a pin through the pair on one edge of the
-// routed netlist, and half a period between them keeps the pair apart. The reset synchroniser
-// stays on the rising edge, because every transient bench counts on settle falling on the sixth
-// rising edge after rst_n rises.
-//
 // freeze holds the RRL integrator while the amplifier settles and for FREEZE_TAIL_PERIODS more.
 // When settle falls the counter reloads and counts the tail, and the freeze flop stays set while
 // settle is high or the count is not zero. freeze is a flop of its own, so it is glitch-free and
@@ -35,12 +28,6 @@
 // | held    | 1     | 0   | 1     |
 // | running | 1     | 1   | 0     |
 //
-// | Flops                  | Clock edge | Take                  |
-// |------------------------|------------|-----------------------|
-// | range_meta, mid_meta   | falling    | range, mid            |
-// | range_sync, mid_sync   | rising     | range_meta, mid_meta  |
-// | release_meta, released | rising     | 1, release_meta       |
-//
 // Each row is one rising edge of clk, judged on the register values just before it, where
 // selected is the range decoded from range_sync and mid_sync:
 //
@@ -57,11 +44,9 @@
 // A restart edge is one of the second or fourth rows, and settle falls on the fourth edge after
 // the last of them. rst_n rising before edge 1 makes released = 1 after edge 2, so edges 1 and 2
 // restart, edge 3 is the last load edge and settle falls on edge 6 after the release. A pin change
-// sampled on the falling edge before edge 1 reaches its synchroniser output after edge 1, restarts
-// on edge 2, moves hi and lo on edge 3 and lets settle fall on edge 6. settle therefore rises 1.5
-// periods after the sampling edge, and 1.5 to 2.5 periods after the pin moves. freeze falls on the
-// second edge after settle, so on edge 8 after the release. During reset hi and lo are known on
-// the second rising edge after the falling edge that samples the pins.
+// sampled on edge 1 reaches its synchroniser output after edge 2, restarts on edge 3, moves hi and
+// lo on edge 4 and lets settle fall on edge 7. freeze falls on the second edge after settle, so
+// on edge 8 after the release. During reset hi and lo are known three edges after the pins are.
 
 module ccia_ctrl (
     input  logic clk,
@@ -98,13 +83,10 @@ module ccia_ctrl (
     end
 
   // range synchronisers, without reset so that hi and lo follow the pins during reset
-  always_ff @(negedge clk) begin
-    range_meta <= range;
-    mid_meta   <= mid;
-  end
-
   always_ff @(posedge clk) begin
+    range_meta <= range;
     range_sync <= range_meta;
+    mid_meta   <= mid;
     mid_sync   <= mid_meta;
   end
 

@@ -8,7 +8,7 @@ module ccia_ctrl_tb;
   localparam int SETTLE_PERIODS = 4;
   localparam int FREEZE_TAIL_PERIODS = 2;
   localparam int RELEASE_EDGES = 2;
-  localparam int SYNC_EDGES = 1;
+  localparam int SYNC_EDGES = 2;
   localparam int EVENTS = 800;
   localparam int MAX_EDGES = 65536;
   localparam int REPORT_LIMIT = 20;
@@ -68,9 +68,8 @@ module ccia_ctrl_tb;
 
   // Reference model
   //
-  // Each rising edge gets an index. The model keeps the pins sampled at every falling edge, under
-  // the index of the rising edge that follows it, and the edge of the last restart. A sample
-  // reaches the comparison SYNC_EDGES rising edges after its own index. A restart is the release
+  // Each rising edge gets an index. The model keeps the pins sampled at every edge and the edge of
+  // the last restart. A sample reaches the comparison SYNC_EDGES edges after its own. A restart is the release
   // of rst_n or a difference between the synchronised range and the range the outputs show, and
   // the outputs take the synchronised range on the edge after a restart (or after rst_n fell),
   // where no difference is looked for. freeze stays high for FREEZE_TAIL_PERIODS edges after
@@ -116,16 +115,11 @@ module ccia_ctrl_tb;
     mid_moved = index >= 1 && mid_at[index] !== mid_at[index-1];
   endfunction
 
-  // The first synchroniser flops sample on the falling edge, and so does the model. The change
-  // of clk from unknown to 0 counts as a falling edge in the design as well.
-  always @(negedge clk) begin
-    range_at[edge_index] = range;
-    mid_at[edge_index] = mid;
-  end
-
   always @(posedge clk) begin
     logic [1:0] selected;
     logic load, restart, running;
+    range_at[edge_index] = range;
+    mid_at[edge_index] = mid;
     selected = selected_at(edge_index - SYNC_EDGES);
 
     if (rst_n !== 1'b1) edges_released = 0;

@@ -277,10 +277,19 @@ totals must stay equal to the schematic's, which LVS checks.
 | NMOS cascodes | AAABBBBBBAAA, 18/4 each | interleaved |
 | top sources, PMOS cascodes, second stage | AABBBBAA, AAAABBBBBBBBAAAA, ABBA | interleaved |
 | Miller capacitors, nulling and sense resistors, sense capacitors | two 38 um MIM units a side | mirrored about one axis |
+| Gm4 pair | ABBA, 2.325/2 each (low Vt), drains on the outer strips | common centroid, one finger of each orientation a side, in its own substrate ring with its tails |
+| Gm4 tails, Gm4 sources | AB on a shared vss strip, 1.25/16; AB on a shared vdd strip, 2.9/2 in the top sources' well | mirrored |
+| Gm4 degeneration resistor | 16-leg meander, 0.5 um wide and 560 um long | beside the Gm4 ring |
 
 xp and xn leave the pair upwards between tail lines and never run beside a clock phase, so the
 extraction shows no capacitance from p1, p1b, p2 or p2b to either input (doc/design_review.rst). Only
-vss taps the substrate.
+vss taps the substrate. vrp and vrn end on short met1 tracks inside the Gm4 ring, about 16 um from the
+nearest clock wire and 50 um from xp and xn, and ga and gb run on met3 beside the ring to the resistor.
+No clock phase, xp or xn couples to vrp or vrn in the extraction. Each sees about 1.4 fF to the other
+and 1.55 fF to vss, vrp 0.54 fF to ta and 0.33 fF to ga, and vrn 0.30 fF to tb and 0.85 fF to gb, where
+its wire runs beside the tails' gb wire. Beside Gm4's gate capacitance of about 50 fF these differences
+shift nothing that the loop does not null. The clock phases couple 0.03 fF to ta and tb, as before Gm4,
+and 0.07 fF to 0.08 fF to vbn, whose track now runs past the chopper rows to the Gm4 tails.
 
 Two asymmetries remain in the extraction. The output-chopper rows put pa and na at both row ends, so
 p2 couples 0.34 fF to pa against 0.10 fF to pb, and p2b 0.22 fF to na against 0.03 fF to nb. Each

@@ -138,16 +138,18 @@ of the whole IP together, the routed logic is mapped for area, the top bench end
 bridge step as the gain benches do, and `make test` runs pytest and both sign-off configurations side
 by side. The CI run of main e21991a then took 23 min 26 s.
 
-**The new routed logic raced through its synchronisers.** With freeze added, the routed netlist at
-reltol = 1e-4 and a 50 ns step limit let mid_sync take mid on the same edge as mid_meta, so a change
-from the mid to the low range restarted one edge early (settle rose at 162.5 us against the RTL's
-167.5 us), and in the whole IP the range synchroniser did the same. At reltol = 1e-5 or a 1 ns step
-limit the netlist matched the RTL. The first flop of the range and mid synchronisers now takes its pin
-on the falling edge, half a period before the second, and the ctrl bench holds the latency from each
-pin change to settle's rise (2.24 periods, as in Icarus) at every corner. That did not remove the cause.
-With a mid change at 152.8 us the netlist still restarts one edge early at tt and ff_hot: mid_sync
-flips at the first time point after the clock source's breakpoint, about 0.8 ns before its own clock
-leaf rises, and settle's flop takes it on that edge. A third flop before the decode raced the same way
-in another placement. trtol = 1 fixes this stimulus for 1.5 times the CPU time of every transient and a
-5 ns step limit for 4 times, so neither is used. The artifact moves only the edge on which a restart
-begins, never the length of settle or of the freeze, and every bench measures from settle's fall.
+**The new routed logic raced through a synchroniser in ngspice.** With freeze added, the routed
+netlist at reltol = 1e-4 and a 50 ns step limit let mid_sync take mid on the same edge as mid_meta, so
+a change from the mid to the low range at 152.8 us restarted one edge early (settle rose at 162.5 us
+against the RTL's 167.5 us, at every corner), and in the whole IP the range synchroniser did the same
+once. At reltol = 1e-5 or a 1 ns step limit the netlist matched the RTL, so it is the same simulation
+race as before, on a path with 0.146 ns of hold slack. Moving the first flop of each synchroniser to
+the falling edge moved the race to the path from mid_sync into settle's flop (mid_sync flipped at the
+first time point after the clock source's breakpoint, about 0.8 ns before its own clock leaf rose),
+and in the CI run of main 5270516 that netlist restarted settle with static pins in 3 of the 30 offset
+samples, so it was taken out again. trtol = 1 fixes the stimulus for 1.5 times the CPU time of every
+transient and a 5 ns step limit for 4 times, so neither is used. The ctrl bench now reads the latency
+from each pin change to settle's rise (rows ctrl_latency_change, ctrl_latency_mid_in and
+ctrl_latency_mid_out, 2.24 periods as in Icarus, at every corner). The race moves only the edge on
+which a restart begins, never the length of settle or of the freeze, and every transient bench measures
+from settle's fall.
