@@ -13,9 +13,13 @@ SPICE subcircuit of kit devices, sized with the project's gm/ID tool.
                         +--||----|  Miller stage; CMFB          |     |
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
- clk --> ccia_clkgen --> p1 p1b p2 p2b (CHout), pi1 pi1b pi2 pi2b (CHin, CHfb)
+                                   vrp,vrn ^                          |
+                                 +---------+--------------------+     |
+                                 | ccia_rrl: Csens, CH4, Cint   |<----+
+                                 +------------------------------+
+ clk --> ccia_clkgen --> p1 p1b p2 p2b (CHout, CH4), pi1 pi1b pi2 pi2b (CHin, CHfb)
  ibias --> ccia_bias --> vbp vbn vbnc vbpc vcmi vcm vrb
- rst_n, range, mid --> ccia_ctrl --> settle, hi, lo (to ccia_capnet and ccia_clkgen)
+ rst_n, range, mid, rrl --> ccia_ctrl --> settle, hi, lo, freeze, clear
 ```
 
 The input chopper turns the bridge's DC signal into a 200 kHz square wave that the input capacitors
@@ -30,6 +34,13 @@ fixed unit plus two range groups:
 | high | 1 | any | 1 | 0 | 1 | 100 |
 | mid | 0 | 1 | 0 | 0 | 1 + 2 | 100/3 |
 | low | 0 | 0 | 0 | 1 | 1 + 2 + 7 | 10 |
+
+The amplifier's own mismatch, chopped by the output chopper, would leave a 200 kHz triangle at the
+output. The ripple-reduction loop (ccia_rrl, pin rrl) senses that triangle through two small
+capacitors, demodulates it with CH4 and integrates it, and Gm4, a small pair inside the core, feeds
+the correcting current back ahead of the output chopper, so the triangle goes away. ccia_ctrl freezes
+the loop while settle is high and for 2 periods after it falls, and clears it in reset and while rrl
+is 0.
 
 ## Results
 
@@ -183,22 +194,24 @@ make test                                          # pytest, signoff run on ever
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
 build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
 
-`make model` runs the model bench at one corner (CORNER=tt by default, about 4.6 CPU minutes) and
+`make model` runs the model bench at one corner (CORNER=tt by default, about 8.5 CPU minutes) and
 prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
-gain gain_mid_model beside a transistor run of the mid range. `python3 -m
+gain gain_mid_model beside a transistor run of the mid range, and the ripple loop's gm4, Csens, Cint,
+time constants and predicted tone. `python3 -m
 pocketbridgeamp.model` evaluates the model's equations from typed-in or fitted parameters without
 simulating (`--list` names them, `--set cfb_ff=60` changes one, `--params FILE` reads the fitted.json
 that the model bench writes into its run folder).
 
 `make datasheet` runs the curve benches of doc/curves.toml at tt (about 11 CPU minutes) and writes
-doc/datasheet.md and its curves from the last sign-off runs in build/signoff, which must have been made
-on the same sources. `make datasheet-tables` rewrites only the tables.
+doc/datasheet.md and its curves from the last sign-off runs in build/signoff and the samples of `make
+ripple-off`, which must have been made on the same sources. `make ripple-off` runs the 30 offset
+samples with rrl at 0 (about an hour of CPU). `make datasheet-tables` rewrites only the tables.
 
 The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
 OpenROAD flow (about a minute) and `make ctrl-netlist` writes build/ctrl/ccia_ctrl.spice, the routed
 netlist as a subcircuit of kit cells, which every transient bench of the whole IP simulates. `make
-test` builds both first. `make crossings` and `make offset-mc` run the longer checks outside CI
-(doc/corners.md).
+test` builds both first. `make crossings`, `make offset-mc` and `make ripple-off` run the longer
+checks outside CI (doc/corners.md).
 
 The project needs `signoff`, the sign-off tool installed on the design machines, which runs the
 benches at the corners and holds every figure to the specification. Only a run whose last line is
@@ -252,7 +265,7 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 
 | Path | Contents |
 |---|---|
-| ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_bias, ccia_clkgen and the top level pocketbridgeamp |
+| ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_rrl, ccia_bias, ccia_clkgen and the top level pocketbridgeamp |
 | bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows; bench/model holds the model bench's deck templates and bench/curves the datasheet's curve decks |
 | rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
@@ -298,7 +311,8 @@ outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 
 
 ## Not built yet
 
-ccia_bias, ccia_capnet, ccia_chopper and ccia_clkgen are not drawn, because the specification draws the
-core alone, so the area of the whole IP is not known. Row core_pm_lo of signoff/ccia_core.toml closes
-the drawn core with three of these blocks, so it stays in signoff/pending until they are drawn. The
-ripple-reduction loop is later work.
+ccia_bias, ccia_capnet, ccia_chopper, ccia_clkgen and ccia_rrl are not drawn, because the
+specification draws the core alone, so the area of the whole IP is not known. Row core_pm_lo of
+signoff/ccia_core.toml closes the drawn core with four of these blocks, so it stays in signoff/pending
+until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
+and ccia_rrl, then the whole IP as a macro.

@@ -57,3 +57,20 @@ d695333, the extracted core and the routed logic. The other benches of the list 
 Both hold with margin. thd_mid is held at ss_cold with 1.62 V in CI, where it read -79.1 dB in the
 sign-off run of d695333, so the crossing at 1.98 V is not its worst case. Both crossing runs of
 thd_mid held the routed logic, as the bench then did.
+
+## Ripple-reduction loop
+
+ota_op holds the loop's integrator and Gm4 at their operating point, frozen and cleared. It was run at
+both crossings with `signoff sim signoff/pocketbridgeamp.toml ota_op --corner CORNER --at vdd=V` on
+the tree of main 1055fbc. The other benches of the list were not run again.
+
+| Bench | Figure | ss_cold, 1.98 V | ff_hot, 1.62 V | Limit |
+|---|---|---|---|---|
+| ota_op | smallest Vds - Vdsat of the amplifier | 138.8 mV | 29.5 mV | at least 0 mV |
+| ota_op | smallest Vds - Vdsat of Gm4, its tails and its sources | 139.5 mV | 60.9 mV | at least 0 mV |
+| ota_op | smallest Vds - Vdsat of the integrator and its common-mode loop | 148.2 mV | 62.0 mV | at least 0 mV |
+| ota_op | integrator output against its reference vrr | 1.104 V against 1.092 V | 0.877 V against 0.877 V | |
+| ota_op | Gm4's sources minus its tails, one side | 102 nA | -13 nA | |
+
+Gm4 and the integrator keep their margins at both crossings. The integrator's output sits at a
+replica of Gm4's own gate bias, which follows the low-Vt threshold across the corners.
