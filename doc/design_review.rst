@@ -251,7 +251,7 @@ Review of the plan for the ripple-reduction loop
 ------------------------------------------------
 
 These cases of the same review concern the loop. Its figures below come from the CI run of main
-@CI@ unless a case names another run.
+351f706 unless a case names another run.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ These cases of the same review concern the loop. Its figures below come from the
      - Gm4 is an NMOS pair (nfet_01v8_lvt) on the top-source nodes ta and tb, with its own tails
        and its own sources, and the integrator's outputs sit at vrr, a replica of Gm4's gate bias
        (one Gm4 device on a copy of the tail's drop), never at vcm. Its inputs sit at vcmi.
-     - bench ota_op at every corner, rows gm4_saturation (@GM4M@) and rrl_saturation (@RRLM@);
+     - bench ota_op at every corner, rows gm4_saturation (56.2 mV at ss_cold, worst) and rrl_saturation (68.8 mV at ff_hot, worst);
        ``make crossings`` runs ota_op at ss_cold with 1.98 V and at ff_hot with 1.62 V
    * - M3
      - The low range's main loop flattens the triangle that Csens senses, so the loop is up to 3.6
@@ -299,8 +299,8 @@ These cases of the same review concern the loop. Its figures below come from the
      - Every held-clock deck (noise_hi, stability, ota_op and the model's block runs) instantiates
        ccia_rrl with freeze and clear high: the integrator is biased at vrr and cleared, Gm4 is
        balanced and loaded as in operation, and Csens loads the outputs.
-     - bench stability: t_hi_6k @THI6K@ at tt (8.0 before the loop), pm_lo @PMLO@ and pm_cm
-       @PMCM@ at worst; noise_hi @NOISE@ at ff_hot
+     - bench stability: t_hi_6k 8.01 at tt (8.0 before the loop), pm_lo 86.6 deg and pm_cm
+       68.3 deg at worst; noise_hi 29.4 nV/rtHz at ff_hot
    * - hazard
      - Glitch charge at the chopper edges that CH4 splits unevenly between its phases becomes a DC
        current at the injection node and a ripple that grows with the signal.

@@ -174,8 +174,18 @@ def figures_top(run_dir):
 
     power_time, (power,) = measure.read_columns(os.path.join(run_dir, "power.txt"), 1)
     watts = measure.period_averages(power_time, power, flip - count * period, period, count).mean()
+
+    # The ripple loop nulls a 200 kHz tone from any source, charge trapped at the reset release too,
+    # so that charge shows up as a correction held by the integrator rather than as output ripple.
+    correction = rrl_correction(run_dir, flip - count * period, period, count)
     return {"gain": gain, "startup_us": 1e6 * measure.worst(settled, "max"), "power_uw": 1e6 * watts,
-            "ripple_mvpp": 1e3 * ripple, "settle_us": settle_us}
+            "ripple_mvpp": 1e3 * ripple, "settle_us": settle_us, "rrl_correction_mv": correction}
+
+
+def rrl_correction(run_dir, start, period, count):
+    """|vrp - vrn| of the ripple loop's integrator, averaged over whole periods, in mV."""
+    time, (positive, negative) = measure.read_columns(os.path.join(run_dir, "rrl.txt"), 2)
+    return 1e3 * abs(measure.period_averages(time, positive - negative, start, period, count).mean())
 
 
 # The control logic raises settle a few clock edges after a range pin changes, and a rise

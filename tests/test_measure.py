@@ -421,3 +421,21 @@ def test_restart_window_must_end_inside_the_run(tmp_path):
     write_restart_run(tmp_path, 0.02, 0.06, params=RESTART_PARAMS.replace("open_periods=8", "open_periods=9"))
     with pytest.raises(MeasureError, match="after the run"):
         benches.figures_restart(str(tmp_path))
+
+
+def write_rrl_run(path, difference):
+    time = np.arange(0, 150e-6 + 1e-12, 10e-9)
+    ripple = 0.004 * np.sin(2 * math.pi * time / 5e-6)
+    rows = np.column_stack([time, 1.0 + difference / 2 + ripple, time, np.full_like(time, 1.0 - difference / 2)])
+    np.savetxt(path / "rrl.txt", rows)
+
+
+@pytest.mark.parametrize("difference", [0.12, -0.12])
+def test_rrl_correction_is_the_period_average_of_vrp_minus_vrn(tmp_path, difference):
+    write_rrl_run(tmp_path, difference)
+    assert benches.rrl_correction(str(tmp_path), 120e-6, 5e-6, 6) == pytest.approx(120, rel=1e-6)
+
+
+def test_rrl_correction_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="rrl.txt"):
+        benches.rrl_correction(str(tmp_path), 120e-6, 5e-6, 6)
