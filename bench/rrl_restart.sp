@@ -4,7 +4,7 @@ rrl_restart: ripple after two range changes with the ripple-reduction loop settl
 .option klu
 * High range until t_mid, mid range until t_low, then low range. Each window opens 8 periods
 * after the fall of settle that follows its change and lasts 2 periods.
-.param period=5u bridge=8m t_mid=70.3u t_low=152.8u t_end=237.5u open_periods=8 count=2
+.param period=5u bridge=8m t_mid=70.3u t_low=152.8u t_end=240u open_periods=8 count=2
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 5u
@@ -29,7 +29,7 @@ Cln outn 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.settle) v(vdd)
-tran 20n 237.5u 0 50n
+tran 20n 240u 0 50n
 wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 .endc
 .end

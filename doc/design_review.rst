@@ -314,3 +314,10 @@ These cases of the same review concern the loop. Its figures below come from the
      - Each input has the pseudo-resistor of ccia_capnet to vcmi, and clear ties both inputs to
        vcmi and shorts the outputs.
      - the held-clock benches' operating points; ota_op's rrl_output_v against rrl_reference_v
+   * - hazard
+     - Charge trapped on Cin at the reset release (case S1) leaves a 200 kHz square wave at the
+       output, which the loop nulls like any other tone, so the output ripple no longer shows it.
+     - serious
+     - The top bench prints the integrator's correction after power-up with a full-scale bridge and
+       no mismatch, which the trapped charge would take up.
+     - row rrl_correction (at most 50 mV, @RRLCORR@), and its planted fault reset_trap

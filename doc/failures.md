@@ -81,6 +81,15 @@ at tt ran past 600 CPU seconds against 117. The resistor is now 0.5 um wide and 
 extracts as the plain res_high_po, in the schematic as in the layout. The 0p35 model also reads 14 %
 more resistance than res_high_po of the same size, so the two views would not have agreed.
 
+**The loop hid the charge trapped at the reset release.** With the planted fault reset_trap, which runs
+CHin and CHfb on the free phases, the top bench read 96 mVppd of output ripple at tt against 550 mVppd
+before the loop, so row reset_charge no longer caught it: the trapped charge leaves a 200 kHz square
+wave at the output, and the loop nulls that tone like any other. The integrator then holds the
+correction instead, 346 mV of vrp - vrn at tt, 433 mV at ss_cold and 272 mV at ff_hot against under
+0.02 mV without the fault (top bench on main 351f706 with and without the patch). The top bench now
+prints that correction (rrl_correction_mv), and row rrl_correction (at most 50 mV at every corner)
+catches the fault. Row reset_charge stays, for the chopper-edge glitches.
+
 ## Choppers and clock generator
 
 **pfet_01v8_lvt below L = 0.35 um has no model.** The PMOS halves of the low-Vt gates use L = 0.35 um.
