@@ -87,11 +87,14 @@ offset-mc: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(SIM_JOBS) --out build/offset-mc/run \
 	  > build/offset-mc/offset_tt.txt 2>&1; status=$$?; cat build/offset-mc/offset_tt.txt; exit $$status
 
-# the 30 offset samples with the ripple-reduction loop held at zero (rrl = 0), outside CI
+# The 30 offset samples with the ripple-reduction loop held at zero (rrl = 0), outside CI. Row
+# ripple_rrl is missed with the loop off, as it must be, so the target succeeds once all 30 tones are
+# printed, and fails with signoff's status when they are not.
 ripple-off: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	@mkdir -p build/ripple-off
 	signoff sim $(CONFIG) offset --corner tt --samples 30 --at rrl_level=0 -j $(SIM_JOBS) --out build/ripple-off/run \
-	  > build/ripple-off/offset_tt.txt 2>&1; status=$$?; cat build/ripple-off/offset_tt.txt; exit $$status
+	  > build/ripple-off/offset_tt.txt 2>&1; status=$$?; cat build/ripple-off/offset_tt.txt; \
+	grep -q '^row ripple_rrl, .* 30 values from' build/ripple-off/offset_tt.txt || exit $$status
 
 # The datasheet: curve runs at tt (about 11 CPU minutes), then its curves and tables from the last
 # sign-off runs of signoff/pocketbridgeamp.toml and signoff/ccia_core.toml and from the samples of

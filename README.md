@@ -44,93 +44,131 @@ is 0.
 
 ## Results
 
-Every figure below is from the CI run of main e21991a (`.ci/run` in a clean clone, which runs `make
+Every figure below is from the CI run of main 75f8b47 (`.ci/run` in a clean clone, which runs `make
 test` and with it `signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml). It ended
 SIGNOFF PASS for pocketbridgeamp and SIGNOFF OPEN for ccia_core on its one pending row. Where a row holds at every
 corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
-85 C). ccia_core is drawn, and every bench that holds it simulates its extracted netlist (Magic,
-capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The other
-blocks are simulated from their schematics, which is why signoff labels rows "met on the schematic".
-The view column says which of these a figure comes from.
+85 C). ccia_core is drawn, Gm4 with it, and every bench that holds it simulates its extracted netlist
+(Magic, capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The
+other blocks, ccia_rrl among them, are simulated from their schematics, which is why signoff labels
+rows "met on the schematic". The view column says which of these a figure comes from. Every transient
+bench runs with the ripple-reduction loop on (rrl = 1), and every bench with the clock held holds the
+loop frozen and cleared but biased, so its noise and loading count.
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 28.9 nV/rtHz | ff_hot | noise_hi | extracted core |
-| Gain, high range | 97.5 to 102.5 | 99.09 | ss_cold | gain_hi | extracted core, routed logic |
-| Gain, low range | 9.75 to 10.25 | 9.932 | ss_cold | gain_lo | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -78.7 dB | ss_cold | thd_hi | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -66.8 dB | ss_cold | thd_lo | extracted core, routed logic |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -31.8 uV to +24.7 uV | tt | offset | extracted core, routed logic |
-| Phase margin, low range, choppers held | at least 55 deg | 87.1 deg | ff_hot | stability | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 69.4 deg | ff_hot | stability | extracted core |
-| Power, whole IP with the 5 uA reference | at most 180 uW | 142.4 uW | tt | top | extracted core, routed logic |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.07 | ss_cold | top | extracted core, routed logic |
+| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 29.4 nV/rtHz | ff_hot | noise_hi | extracted core |
+| Gain, high range | 97.5 to 102.5 | 99.23 | ss_cold | gain_hi | extracted core, routed logic |
+| Gain, low range | 9.75 to 10.25 | 9.931 | ss_cold | gain_lo | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -79.7 dB | ss_cold | thd_hi | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -67.0 dB | ss_cold | thd_lo | extracted core, routed logic |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -25.3 uV to +21.4 uV | tt | offset | extracted core, routed logic |
+| Phase margin, low range, choppers held | at least 55 deg | 86.6 deg | ff_hot | stability | extracted core |
+| Common-mode loop phase margin | at least 45 deg | 68.3 deg | ff_hot | stability | extracted core |
+| Power, whole IP with the 5 uA reference | at most 180 uW | 153.1 uW | tt | top | extracted core, routed logic |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.22 | ss_cold | top | extracted core, routed logic |
 | Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic |
-| High-range gain, model against transistors | at most 0.5 % | 0.23 % | ss_cold | model | model, fitted to block runs |
-| Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.9 dB | ff_hot | model | model |
+| High-range gain, model against transistors | at most 0.5 % | 0.18 % | ss_cold | model | model, fitted to block runs |
+| Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.7 dB | ff_hot | model | model |
 | Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
 | Control logic, reset test | 0 unknown outputs | 0 | | logic | RTL in Icarus |
-| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 9.16 ns and 0.147 ns | | flow | routed logic (OpenROAD) |
+| Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 8.60 ns and 0.146 ns | | flow | routed logic (OpenROAD) |
 | Violations after detailed routing | 0 | 0 | | flow | routed logic |
 
-The stretch rows of 1 % gain error hold too (gain_hi 99.09 and gain_lo 9.932, both at ss_cold). The
-mid range has rows of the design's own, as the specification leaves it to later work:
+The stretch rows of 1 % gain error hold too (gain_hi 99.23 and gain_lo 9.931, both at ss_cold). The
+loop costs 10.7 uW at tt (153.1 uW against 142.4 uW before it), and the rows it could move read as
+before within their margins: noise_hi 29.4 nV/rtHz at ff_hot against 28.9, pm_lo 86.6 deg against
+87.1, pm_cm 68.3 deg against 69.4, THD -79.7 dB and -67.0 dB against -78.7 dB and -66.8 dB, and the offset's mean -2.0 uV
+against -3.6 uV with a 3 sigma of 23.4 uV against 28.3 uV. The 30 offset samples draw other values
+than before, because the loop added devices and every device draws its own mismatch.
+
+The mid range has rows of the design's own, as the specification leaves it to later work:
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.06 (33.12 at tt) | ss_cold | gain_mid | extracted core, routed logic |
-| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.06 | ss_cold | gain_mid | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -78.9 dB | ss_cold | thd_mid | extracted core, settle, hi and lo from the bench |
+| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.08 (33.14 at tt) | ss_cold | gain_mid | extracted core, routed logic |
+| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.08 | ss_cold | gain_mid | extracted core, routed logic |
+| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.8 dB | ss_cold | thd_mid | extracted core, settle, hi and lo from the bench |
 
 thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, and simulates the blocks as
-the top level wires them with settle, hi and lo from the bench, as the curve benches do. Both keep CI
-short (Simulation time, below). With the routed logic the same bench read -79.1 dB in the sign-off run
-of main d695333. The other rows of the design's own:
+the top level wires them with settle, hi, lo, freeze and clear from the bench, as the curve benches
+do, to keep CI shorter (Simulation time, below). With the routed logic the same bench read -79.1 dB
+in the sign-off run of main d695333, before the loop.
+
+The ripple-reduction loop's rows, all of the design's own. The tone is the 200 kHz fundamental of
+the differential output, peak to peak, from a DFT over whole clock periods:
+
+| Row | Limit | Result | Corner | Bench | View |
+|---|---|---|---|---|---|
+| Tone, balanced bridge, high range, every one of 30 samples, window 7.5 periods after settle falls | at most 10 mVppd | 4.52 mVppd (mean 1.44, least 0.25) | tt | offset | extracted core, routed logic |
+| Tone, balanced bridge, low range, every one of 4 samples, window 20 periods after settle falls | at most 10 mVppd | 3.75 mVppd (least 0.37) | tt | ripple_lo | extracted core, routed logic |
+| Tone after a change from the high to the mid and from the mid to the low range, full-scale bridge, windows 8 periods after settle falls, 2 samples | at most 10 mVppd | 2.53 mVppd (least 1.94) | tt | rrl_restart | extracted core, routed logic |
+| Integrator output after power-up, full-scale bridge, no mismatch | at most 50 mV | 0.020 mV | ff_hot | top | extracted core, routed logic |
+| Smallest Vds - Vdsat of Gm4, its tails and its sources | at least 0 mV | 56.2 mV | ss_cold | ota_op | extracted core |
+| Smallest Vds - Vdsat of the integrator and its common-mode loop | at least 0 mV | 68.8 mV | ff_hot | ota_op | extracted core |
+| freeze after the fall of settle, after the release of rst_n and after a range change | 1.9 to 2.1 periods | 2.00 | every corner | ctrl | routed logic |
+| From a pin change to the rise of settle (high to low, low to mid, mid to high) | 2.14 to 2.34 periods | 2.240 | every corner | ctrl | routed logic |
+| clear while rrl is low with rst_n high | at least 0.9 of vdd | 1.00 | every corner | ctrl | routed logic |
+| Highest clear while the loop runs | at most 0.1 of vdd | 2e-7 | ff_hot | ctrl | routed logic |
+
+With rrl at 0 the same 30 offset samples read 56.6 mVppd on average and 132.5 mVppd at most
+(`make ripple-off` in the clone of the CI run, 3491 CPU seconds and 8 minutes with 8 runs at a time).
+The loop takes that worst sample, sample 18, from 132.5 mVppd to 1.42 mVppd (a factor of 93) and the
+worst of the 30 from 132.5 mVppd to 4.52 mVppd (sample 22). The low range's loop is the slowest (M3 of the design review): its time constant is
+22.4 us at tt and 29.3 us at ss_cold against 6.2 us and 7.4 us in the high range (model bench), so
+the low range needs about 90 us at tt, 4 time constants past the freeze, before its tone has
+settled, and ripple_lo opens its window 20 periods after settle falls.
+
+The other rows of the design's own:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Model's predicted high-range gain | 97.5 to 102.5 | 99.32 to 99.38 | every corner | model |
-| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 96.5 mVppd | tt | top |
+| Model's predicted high-range gain | 97.5 to 102.5 | 99.42 to 99.49 | every corner | model |
+| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 94.7 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
+| Amplifier inputs against vcmi, clock held | at most 10 mV | 3.89 mV | ff_hot | noise_hi, stability |
 | Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
 | Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
+| Source-drain voltage of the input pair's tail | at least 0.15 V | 0.241 V | ff_hot | ota_op |
 | Clock edges from the release of rst_n to the fall of settle | 5.5 to 6.5 | 6.00 | every corner | ctrl |
 | settle after a change from the high to the low range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the low to the mid range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the mid to the high range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
-| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.00006 | tt | ctrl |
+| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.00005 | ff_hot | ctrl |
 
-The model's gain figures at each corner (model bench of the same run):
+The model's figures at each corner (model bench of the same run):
 
-| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors |
-|---|---|---|---|---|---|---|---|---|
-| tt | 99.378 | 99.351 | 99.304 | 99.908 | 0.605 % | 7.3e5 | 33.130 | 33.120 |
-| ss_cold | 99.315 | 99.122 | 99.091 | 99.766 | 0.677 % | 1.5e6 | 33.107 | 33.056 |
-| ff_hot | 99.380 | 99.395 | 99.300 | 99.839 | 0.540 % | 1.8e5 | 33.145 | 33.137 |
+| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors | gm4 | Loop time constant, high and low range | Tone, loop off and on (high range) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 99.480 | 99.351 | 99.439 | 99.942 | 0.503 % | 7.2e5 | 33.164 | 33.144 | 3.40 uS | 6.22 us, 22.4 us | 95.6 mVppd, 1.87 mVppd |
+| ss_cold | 99.416 | 99.122 | 99.233 | 99.808 | 0.576 % | 1.5e6 | 33.141 | 33.078 | 3.23 uS | 7.39 us, 29.3 us | 104.9 mVppd, 2.56 mVppd |
+| ff_hot | 99.488 | 99.394 | 99.448 | 99.880 | 0.432 % | 1.8e5 | 33.180 | 33.165 | 3.62 uS | 5.19 us, 17.9 us | 92.7 mVppd, 1.68 mVppd |
 
 e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
 the transistor gain that the model is compared with, so row model_gain tests the capacitor ratio and
 the loop gain against the transistors. The column "block runs alone" uses 4 f_ch (R_leg + R_on) C_in
 instead, from AC block runs only, and agrees within 0.1 %. The mid range has its own Cfb and Cp,
 fitted from a held instance in the mid range, and uses the high range's e_s, because the bridge loss
-depends on the legs and Cin and not on the range. Its prediction is within 0.16 % of a transistor run
-of the mid range at every corner. The model's HD3 from the core's open-loop curve (-90 dB in the high
-range at ff_hot) is far below the THD benches, so the THD of the transistors comes from the chopper
-edges and not from the core's compression. Planted faults, each caught in the same run: reset_trap
-(row reset_charge), gain_unit (rows gain_hi and model_gain_hi), group_split (row gain_mid, with the
-range groups split 3 and 6), ctrl_settle (row logic_bench) and, in signoff/ccia_core.toml, pair_gate
-(LVS).
+depends on the legs and Cin and not on the range. Its prediction is within 0.2 % of a transistor run
+of the mid range at every corner. The model's tone with the loop off is the triangle of the 3-sigma
+equivalent offset current, and with the loop on what the loop leaves of it after the freeze. The
+model's HD3 from the core's open-loop curve (-90 dB in the high range at ff_hot) is far below the THD
+benches, so the THD of the transistors comes from the chopper edges and not from the core's
+compression. Planted faults, each caught in the same run: reset_trap (row rrl_correction), gain_unit
+(row gain_hi), gain_unit_model (row model_gain_hi), group_split (row gain_mid, with the range groups
+split 3 and 6), rrl_open (row ripple_rrl_lo, with Gm4's gates tied together), ctrl_settle (row
+logic_bench) and, in signoff/ccia_core.toml, pair_gate (LVS).
 
 Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54, before the
-logic was in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean and 3 sigma
-spanned -25.8 uV to +25.9 uV. The 30 samples of CI now draw other values, because the mid range added
-devices to the netlist and every device draws its own mismatch.
+logic and the loop were in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean
+and 3 sigma spanned -25.8 uV to +25.9 uV.
 
-The drawn core takes 37,445 um2 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`) and passes
-Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop (the stability bench) reads 87.1
-deg of phase margin at ff_hot in that configuration, but the row stays pending, because the bench
-closes the core with ccia_bias, ccia_capnet and ccia_chopper, which are not drawn yet.
+The drawn core takes 41,489 um2 with Gm4 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`,
+37,445 um2 before) and passes Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop
+(the stability bench) reads 86.6 deg of phase margin at ff_hot in that configuration, but the row
+stays pending, because the bench closes the core with ccia_bias, ccia_capnet, ccia_chopper and
+ccia_rrl, which are not drawn yet.
 
 ![ccia_core as drawn](doc/layout.png)
 
@@ -140,43 +178,48 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 ### Simulation time
 
-The CI run above took 23 min 26 s on 8 cores and 160 CPU minutes: about a minute for the charts, the
-layout and the flow, 16.2 minutes for the rows of pocketbridgeamp.toml, with pytest and
-signoff/ccia_core.toml beside them, and 6.3 minutes for its planted faults. The CPU seconds of its
-ngspice runs, read from the processes while it ran:
+The CI run above took 40 min 25 s on 8 cores and 282 CPU minutes (user time of `/usr/bin/time`
+around `.ci/run`): about a minute for the charts, the layout and the flow, 29.6 minutes for the rows
+of pocketbridgeamp.toml, with pytest and signoff/ccia_core.toml beside them, and 9.8 minutes for its
+planted faults. That is over the specification's aim of 30 minutes, so the row ci_time stands in
+signoff/pending (Design failures, CI time). The CPU seconds of its ngspice runs, read from /proc every
+2 s while it ran (runs shorter than that are missed):
 
 | Runs | Corners | Samples | Count | CPU s each | CPU s in all |
 |---|---|---|---|---|---|
-| offset | tt | 30 | 30 | 60 to 104 | 2311 |
-| thd_hi, thd_lo | 3 each | | 6 | 337 to 433 | 2253 |
-| model (seven runs a corner) | 3 | | 21 | 1 to 118 | 1130 |
-| top | 3 | | 3 | 132 to 172 | 452 |
-| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 83 to 112 | 905 |
-| thd_mid | ss_cold | | 1 | 123 | 123 |
-| clkgen, ctrl | 3 each | | 6 | 28 to 50 | 236 |
+| offset | tt | 30 | 30 | 101 to 152 | 3708 |
+| thd_hi, thd_lo | 3 each | | 6 | 602 to 722 | 3946 |
+| model (seven runs a corner) | 3 | | 21 | 1 to 194 | 1734 |
+| top | 3 | | 3 | 210 to 239 | 670 |
+| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 138 to 171 | 1399 |
+| thd_mid | ss_cold | | 1 | 159 | 159 |
+| ripple_lo | tt | 4 | 4 | 165 to 175 | 673 |
+| rrl_restart | tt | 2 | 2 | 241 to 260 | 501 |
+| clkgen, ctrl | 3 each | | 6 | 33 to 46 | 240 |
 | noise_hi, stability (both configurations), ota_op, rb, switch_ron | 3 each | | 18 | under 13 | 57 |
-| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 85 to 95 | 534 |
-| fault gain_unit_model (model) | 3 | | 21 | 1 to 97 | 888 |
-| fault reset_trap (top) | 3 | | 3 | 107 to 149 | 374 |
-| charts and pytest | | | 30 | 3 to 12 | 148 |
-| all | | | | | 9411 |
+| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 130 to 169 | 883 |
+| fault gain_unit_model (model) | 3 | | 21 | 6 to 162 | 1389 |
+| fault reset_trap (top) | 3 | | 3 | 149 to 221 | 567 |
+| fault rrl_open (ripple_lo) | tt | 4 | 4 | 122 to 164 | 574 |
+| charts and pytest | | | | | 161 |
+| all | | | | | 16660 |
 
-signoff starts the runs of the locked rows first, 8 at a time, and those of the design's own rows after
-them, and it runs the faults side by side, each at its corners one after another. The first two runs
-with the mid range took 33 minutes: `make signoff` of main d695333 took 33 min 7 s (while four crossing
-runs shared the machine for its first 7 minutes) and the CI run of main 9216b35 33 min 35 s and 190 CPU
-minutes. thd_mid, with the routed logic about 460 CPU seconds at ss_cold, started after 14 minutes and
-ran alone at the end of the rows, the fault gain_unit_model ran the model bench three times in a row,
-and reset_trap the top bench. Since then thd_mid simulates the blocks with settle, hi and lo from the
-bench, the model bench starts its block run and its three transient runs of the whole IP together, the
-routed logic is mapped for area (428 transistors), the top bench ends 50 us after its bridge step, as
-the gain benches do, instead of 70 us (function reads 99.287 at tt against 99.314 before), and `make
-test` runs pytest and both sign-off configurations side by side.
+The machine was busy from the second minute to the end of the rows (7.1 to 7.9 of its 8 cores in
+every minute), so the wall time follows the CPU time. signoff starts the runs of the locked rows
+first, 8 at a time, and those of the design's own rows after them, and it runs the faults side by
+side, each at its corners and samples one after another, so reset_trap (three top runs) and rrl_open
+(four ripple_lo runs) take the last 9.8 minutes between them. A run also costs more CPU under load:
+gain_hi at tt took 103 CPU seconds alone on the idle machine, after the CI run of main 5861bbe,
+against 148 to 159 at the three corners here.
 
-The routed logic is about two thirds of the CPU time of every transient of the whole IP: the gain_hi
-deck at tt took 28 CPU seconds in ngspice with settle, hi and lo from ideal sources against 93 with
-the logic, run side by side on one day. KLU takes 14 % off each of these runs (doc/failures.md).
-`make datasheet` took 10.4 CPU minutes in the clone of e21991a after its CI run (6 min 10 s with three
+Against the CI run of main e21991a (23 min 26 s and 160 CPU minutes, before the loop), every
+transient of the whole IP costs 1.4 to 1.7 times as much with the loop in the circuit (an offset
+sample 101 to 152 CPU seconds against 60 to 104, a THD run 602 to 722 against 337 to 433), and the
+loop's own benches and fault add 29 CPU minutes (ripple_lo, rrl_restart and rrl_open). The routed
+logic is about two thirds of the CPU time of every transient of the whole IP: the gain_hi deck at tt
+took 28 CPU seconds in ngspice with settle, hi and lo from ideal sources against 93 with the logic,
+run side by side on one day before the loop. KLU takes 14 % off each of these runs (Design failures, Control logic).
+`make datasheet` took 9.2 CPU minutes in the clone of 75f8b47 after its CI run (5 min 32 s with three
 simulations at a time), with its curve benches at tt, which leave the logic out.
 
 ## Using it
@@ -194,7 +237,7 @@ make test                                          # pytest, signoff run on ever
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
 build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
 
-`make model` runs the model bench at one corner (CORNER=tt by default, about 8.5 CPU minutes) and
+`make model` runs the model bench at one corner (CORNER=tt by default, 11 CPU minutes in the CI run) and
 prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
 gain gain_mid_model beside a transistor run of the mid range, and the ripple loop's gm4, Csens, Cint,
 time constants and predicted tone. `python3 -m
@@ -202,10 +245,11 @@ pocketbridgeamp.model` evaluates the model's equations from typed-in or fitted p
 simulating (`--list` names them, `--set cfb_ff=60` changes one, `--params FILE` reads the fitted.json
 that the model bench writes into its run folder).
 
-`make datasheet` runs the curve benches of doc/curves.toml at tt (about 11 CPU minutes) and writes
+`make datasheet` runs the curve benches of doc/curves.toml at tt (about 9 CPU minutes) and writes
 doc/datasheet.md and its curves from the last sign-off runs in build/signoff and the samples of `make
 ripple-off`, which must have been made on the same sources. `make ripple-off` runs the 30 offset
-samples with rrl at 0 (about an hour of CPU). `make datasheet-tables` rewrites only the tables.
+samples with rrl at 0 (about an hour of CPU); it succeeds once all 30 tones are printed, although row
+ripple_rrl is missed with the loop off, as it must be. `make datasheet-tables` rewrites only the tables.
 
 The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
 OpenROAD flow (about a minute) and `make ctrl-netlist` writes build/ctrl/ccia_ctrl.spice, the routed
@@ -316,3 +360,7 @@ specification draws the core alone, so the area of the whole IP is not known. Ro
 signoff/ccia_core.toml closes the drawn core with four of these blocks, so it stays in signoff/pending
 until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
 and ccia_rrl, then the whole IP as a macro.
+
+CI takes 40 minutes on 8 cores against the specification's aim of 30 (Simulation time, above), so
+the row ci_time stands in signoff/pending until a cheaper view of the logic in the long transient
+benches, or a split integrator capacitor in ccia_rrl, brings it down.

@@ -16,6 +16,8 @@ out of the signal band.
 - One supply of 1.62 V to 1.98 V and a 5 uA reference current, -40 C to 85 C.
 - Reset and range changes are sequenced on chip, so no differential charge is trapped on the input
   capacitors.
+- A ripple-reduction loop removes the 200 kHz tone that mismatch leaves at the output. It can be held
+  off with the rrl pin.
 
 ## Block diagram
 
@@ -23,13 +25,14 @@ out of the signal band.
  bridge   +------+  Cin   xp,xn  +------------------------------+  outp,outn
  inp,inn->| CHin |--||--+------->| ccia_core                    |-----+---> filter, ADC
           +------+      | Rb,rst |  folded cascode, CHout at    |     |
-                        |        |  both cascode sources,       |     |
+                        |        |  both cascode sources, Gm4,  |     |
                         +--||----|  Miller stage; CMFB          |     |
                         |  Cfb   +------------------------------+     |
                         +-----------------<| CHfb |<------------------+
- clk ---------------> ccia_clkgen --> phases of CHin, CHfb and CHout
- rst_n, range, mid -> ccia_ctrl ----> settle, hi, lo
- ibias -------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
+ clk --------------------> ccia_clkgen --> phases of CHin, CHfb, CHout and CH4
+ rst_n, range, mid, rrl -> ccia_ctrl ----> settle, hi, lo, freeze, clear
+ outp, outn -------------> ccia_rrl -----> vrp, vrn to Gm4 in ccia_core
+ ibias ------------------> ccia_bias ----> bias voltages, vcmi, vcm, vrb
 ```
 
 Cin is 100 capacitor units a side. Cfb is 1 unit in the high range, 3 units in the mid range and 10
@@ -41,8 +44,47 @@ while lo is high:
 | high | 1 | any | 1 | 0 | 1 | 100 |
 | mid | 0 | 1 | 0 | 0 | 3 | 100/3 |
 | low | 0 | 0 | 0 | 1 | 10 | 10 |
- While settle is high the amplifier inputs xp and xn are held at
-vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and inp to inn.
+
+While settle is high the amplifier inputs xp and xn are held at vcmi and every gate of CHin and CHfb
+is closed, which shorts outp to outn and inp to inn.
+
+## Ripple-reduction loop
+
+The offset of every device ahead of the output chopper leaves a DC current that the chopper turns into
+a 200 kHz square wave into the Miller capacitors, so the output carries a triangle of about pi GBW
+V_chop / f_ch (the model's ripple equation) at the chopper frequency. The ripple-reduction loop
+(ccia_rrl) servos this tone away. Two sense capacitors Csens (15 um by 15 um MIM, one a side) take the
+triangle from outp and outn, a fourth chopper CH4 on p1 and p2 demodulates it, and a fully
+differential Miller integrator (Cint, 28 um by 28 um MIM a side) accumulates it. The integrator drives
+Gm4, an NMOS pair in ccia_core on the top-source nodes ta and tb, ahead of the output chopper, so
+Gm4's current cancels the offset current before it is chopped. Gm4 has a tail for each half and a
+560 um res_high_po between its sources, which sets its small transconductance. A signal in the 2 kHz
+band leaves CH4 at the chopper frequency, where the integrator averages it out, so the loop does not
+act on the signal.
+
+The loop is controlled by the static pin rrl, through clear from ccia_ctrl:
+
+| rst_n | rrl | clear | Loop |
+|---|---|---|---|
+| 0 | any | 1 | integrator emptied |
+| 1 | 0 | 1 | integrator held at zero, Gm4 balanced, full mismatch tone |
+| 1 | 1 | 0 | running |
+
+Tie rrl to vdd in normal use. rrl at 0 is meant for evaluation. Raising it while the amplifier
+runs starts the loop from an empty integrator straight away.
+
+The loop's time constant is 5 us to 7.5 us in the high range. In the low range the main loop flattens
+the triangle that Csens senses, which slows the loop about 3.6 times, to 18 us to 30 us; the model's
+table below gives both time constants at each corner. After the release of rst_n and
+after every range change, ccia_ctrl asserts freeze while settle is high and for 2 clock periods after
+settle falls. freeze cuts CH4 from the integrator and parks the sense capacitors at vcmi, so the
+output transient of the restart does not reach Cint. The integrator keeps its state through freeze,
+so after a range change the loop resumes from the correction it had, and only rst_n low or rrl at 0
+empties it. The tone rows of the electrical characteristics read their windows 7.5 periods (37.5 us)
+after settle falls in the high range, 20 periods (100 us) in the low range and 8 periods after each
+range change, which is how long to wait before relying on them. In the low range at ss_cold, where
+the time constant is longest, 100 us after settle falls is only about 3 time constants past the
+freeze, so allow about 130 us there (the freeze and 4 time constants) for the tone to reach its floor.
 
 ## Pins
 
@@ -55,6 +97,7 @@ vcmi and every gate of CHin and CHfb is closed, which shorts outp to outn and in
 | clk | input | 200 kHz chopper clock, duty 50 % within 0.2 % |
 | range | input | static; 1 selects gain 100 (high range) |
 | mid | input | static, read while range is 0; 1 selects gain 100/3 (mid range), 0 gain 10 (low range) |
+| rrl | input | static; 1 runs the ripple-reduction loop, 0 holds its integrator at zero with Gm4 balanced |
 | rst_n | input | active-low reset; outputs are held shorted while low and for the settle time after |
 | ibias | input | 5 uA reference current, sunk by the IP |
 | vdd | supply | 1.62 V to 1.98 V |
@@ -91,61 +134,66 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-e21991a. The source column names the bench and its netlist: "extracted core" means that ccia_core was
+75f8b47. The source column names the bench and its netlist: "extracted core" means that ccia_core was
 simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
 schematics, and "schematic" means that the bench holds no ccia_core.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Gain, high range | DC, bridge step, range = 1 | 99.09 (ss_cold) | 99.3 | 99.3 (tt) | V/V | 97.5 to 102.5 | extracted core, gain_hi |
-| Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.06 (ss_cold) | 33.12 | 33.14 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, gain_mid |
-| Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.932 (ss_cold) | 9.941 | 9.945 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
-| Gain of the whole IP from power-up | high range, from the supply ramp | 99.07 (ss_cold) | 99.29 | 99.29 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
-| Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.64 (ss_cold) | 25.09 | 28.86 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
-| THD, high range | 1.6 Vppd output, 2 kHz | -86.63 (ff_hot) | -80.92 | -78.68 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
-| THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi and lo from the bench, ss_cold only |  |  | -78.91 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
-| THD, low range | 1.6 Vppd output, 2 kHz | -76.94 (ff_hot) | -73.26 | -66.78 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
-| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -31.83 | -3.584 | 24.66 | uV | -50 to 50 | extracted core, offset |
-| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 92.36 (ss_cold) | 96.46 | 96.46 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
-| Phase margin, low range | choppers held | 87.13 (ff_hot) | 90.02 | 93.85 (ss_cold) | deg | at least 55 | extracted core, stability |
-| Phase margin, common-mode loop | choppers held | 69.44 (ff_hot) | 78.03 | 87.05 (ss_cold) | deg | at least 45 | extracted core, stability |
+| Gain, high range | DC, bridge step, range = 1 | 99.23 (ss_cold) | 99.44 | 99.45 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, gain_hi |
+| Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.08 (ss_cold) | 33.14 | 33.16 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, gain_mid |
+| Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.931 (ss_cold) | 9.939 | 9.943 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
+| Gain of the whole IP from power-up | high range, from the supply ramp | 99.22 (ss_cold) | 99.43 | 99.44 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
+| Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.91 (ss_cold) | 25.5 | 29.39 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
+| THD, high range | 1.6 Vppd output, 2 kHz | -88.13 (ff_hot) | -82.43 | -79.74 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
+| THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi, lo, freeze and clear from the bench, ss_cold only |  |  | -79.83 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
+| THD, low range | 1.6 Vppd output, 2 kHz | -77.46 (ff_hot) | -73.62 | -67.02 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
+| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -25.32 | -1.961 | 21.4 | uV | -50 to 50 | extracted core, offset |
+| Output ripple, 200 kHz tone, high range | balanced bridge, rrl = 1, window 7.5 periods after settle falls, 30 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.2544 | 1.444 | 4.522 | mVppd | at most 10 (design's own row) | extracted core, offset |
+| Output ripple, 200 kHz tone, low range | balanced bridge, rrl = 1, window 20 periods after settle falls, 4 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.3692 | 2.291 | 3.746 | mVppd | at most 10 (design's own row) | extracted core, ripple_lo |
+| Output ripple, 200 kHz tone after range changes | full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both, 2 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 1.938 | 2.233 | 2.529 | mVppd | at most 10 (design's own row) | extracted core, rrl_restart |
+| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 90.65 (ss_cold) | 94.72 | 94.72 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
+| Phase margin, low range | choppers held | 86.64 (ff_hot) | 89.49 | 93.26 (ss_cold) | deg | at least 55 | extracted core, stability |
+| Phase margin, common-mode loop | choppers held | 68.3 (ff_hot) | 76.73 | 85.81 (ss_cold) | deg | at least 45 | extracted core, stability |
 | Start-up time | outputs within 1 % of full scale | 55 (ss_cold) | 60 | 60 (tt, ff_hot) | us | at most 200 | extracted core, top |
-| Supply power | whole IP with the 5 uA reference, tt only |  | 142.4 |  | uW | at most 180 | extracted core, top |
+| Supply power | whole IP with the 5 uA reference, tt only |  | 153.1 |  | uW | at most 180 | extracted core, top |
 
 THD and gain are read from clock-period averages of the output, so the chopper ripple is left out of
 them. The noise row is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise
 with the choppers held in one phase and reads the density at 200 kHz, which is the band that the
-output chopper brings down to baseband.
+output chopper brings down to baseband. The limit of a tone row holds on every mismatch sample, not
+on a statistic of them.
 
 ## Typical curves
 
 The curves are drawn by `make datasheet` (pocketbridgeamp/datasheet.py). The gain, noise and THD
 sweeps run the benches of doc/curves.toml through `signoff sim` at tt. The step, the offset histogram
-and the THD point at 1.6 Vppd are read from the sign-off run. Each caption names the netlist, bench,
-corner and commit.
+and the THD point at 1.6 Vppd are read from the sign-off run. The ripple histogram under Output ripple
+also reads the offset samples of `make ripple-off`. Each caption names the netlist, bench, corner and
+commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
-*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit e21991a; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit e21991a. The high range falls 3 dB below its 2 kHz gain at 48 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.* The gain is fitted at each tone of one multi-tone run, over a whole
+*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 75f8b47; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 75f8b47. The high range falls 3 dB below its 2 kHz gain at 49 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.* The gain is fitted at each tone of one multi-tone run, over a whole
 period of the 2 kHz base tone, with the bridge voltage as the reference.
 
 ![Input-referred noise](noise_spectrum.png)
 
-*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit e21991a.* With the choppers running, the band around 200 kHz is what reaches the
+*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 75f8b47.* With the choppers running, the band around 200 kHz is what reaches the
 output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
 the pseudo-resistors, which the running choppers move away from the signal.
 
 ![Output for a bridge step](bridge_step.png)
 
-*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit e21991a.* The right panel is the ripple at full scale just before the step.
+*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit 75f8b47.* The right panel is the ripple at full scale just before the step.
 
 ![THD against output amplitude](thd_amplitude.png)
 
-*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit e21991a; extracted core, bench thd_hi in the sign-off run, tt, commit e21991a. The curve benches wire the blocks as the top level does but drive settle, hi and lo themselves, leaving out the control logic, which has no part in the signal path once settle has fallen.*
+*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 75f8b47; extracted core, bench thd_hi in the sign-off run, tt, commit 75f8b47. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.*
 
 ![Offset histogram](offset_histogram.png)
 
-*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit e21991a.*
+*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit 75f8b47.*
 
 ## Model
 
@@ -165,7 +213,7 @@ DR     = 20 log10((FS / (2 sqrt 2) / G) / (v_n * sqrt(2 kHz - 10 Hz)))
 ```
 
 V_chop is the offset at xp and xn that CHout chops, f_ch is 200 kHz and FS is the full-scale
-output of 1.6 Vppd.
+output of 1.6 Vppd. The ripple equation gives the tone with the ripple-reduction loop held.
 
 e_s is fitted at each corner as 1 - G(2.5 kOhm legs) / G(0 Ohm) from two transient runs of the whole
 IP, and the 2.5 kOhm run is also the transistor-level gain that the model is compared with. So the
@@ -185,26 +233,34 @@ Fitted parameters and predictions at each corner, from the model bench of the sa
 | C_p, high range, one side (cp_ff) | 766.5 | 844.7 | 706.6 | fF |  |
 | C_p, mid range, one side (cp_mid_ff) | 706.7 | 774.8 | 656 | fF |  |
 | C_p, low range, one side (cp_lo_ff) | 497.6 | 530 | 478.9 | fF |  |
-| A_0 of ccia_core (a0) | 7.263e+05 | 1.527e+06 | 1.800e+05 | V/V |  |
-| GBW of ccia_core (gbw_mhz) | 6.085 | 6.677 | 5.901 | MHz |  |
-| e_s, 2.5 kOhm legs (e_s_pct) | 0.6047 | 0.6766 | 0.5399 | % |  |
-| v_n, high range, bridge included (vn_hi_nv) | 25.09 | 20.64 | 28.86 | nV/rtHz |  |
-| v_n, low range, bridge included (vn_lo_nv) | 25.09 | 20.64 | 28.85 | nV/rtHz |  |
-| k_3 of ccia_core (k3_per_v2) | 0.001073 | 0.0009482 | 0.001431 | 1/V2 |  |
-| G, high range, model (gain_hi_model) | 99.38 | 99.32 | 99.38 | V/V |  |
-| G, high range, transistors (gain_hi_transistors) | 99.3 | 99.09 | 99.3 | V/V |  |
-| model against transistors (gain_agree_pct) | 0.07451 | 0.2262 | 0.08097 | % | at most 0.5 |
+| A_0 of ccia_core (a0) | 7.201e+05 | 1.490e+06 | 1.795e+05 | V/V |  |
+| GBW of ccia_core (gbw_mhz) | 6.084 | 6.677 | 5.901 | MHz |  |
+| e_s, 2.5 kOhm legs (e_s_pct) | 0.5027 | 0.5758 | 0.4321 | % |  |
+| v_n, high range, bridge included (vn_hi_nv) | 25.5 | 20.91 | 29.39 | nV/rtHz |  |
+| v_n, low range, bridge included (vn_lo_nv) | 25.49 | 20.91 | 29.38 | nV/rtHz |  |
+| k_3 of ccia_core (k3_per_v2) | 0.001076 | 0.0009431 | 0.001442 | 1/V2 |  |
+| G, high range, model (gain_hi_model) | 99.48 | 99.42 | 99.49 | V/V |  |
+| G, high range, transistors (gain_hi_transistors) | 99.44 | 99.23 | 99.45 | V/V |  |
+| model against transistors (gain_agree_pct) | 0.04054 | 0.184 | 0.03959 | % | at most 0.5 |
 | R_on of one CHin gate at the bridge common mode (r_on_ohm) | 141.9 | 609.1 | 95.21 | Ohm |  |
 | G, high range, from block runs alone (gain_hi_blocks) | 99.35 | 99.12 | 99.39 | V/V |  |
-| block runs alone against transistors (gain_agree_blocks_pct) | 0.04759 | 0.03127 | 0.09567 | % |  |
-| G, mid range, model (gain_mid_model) | 33.13 | 33.11 | 33.14 | V/V |  |
-| G, mid range, transistors (gain_mid_transistors) | 33.12 | 33.06 | 33.14 | V/V |  |
-| G, low range, model (gain_lo_model) | 9.939 | 9.932 | 9.945 | V/V |  |
+| block runs alone against transistors (gain_agree_blocks_pct) | 0.08888 | 0.1122 | 0.054 | % |  |
+| G, mid range, model (gain_mid_model) | 33.16 | 33.14 | 33.18 | V/V |  |
+| G, mid range, transistors (gain_mid_transistors) | 33.14 | 33.08 | 33.16 | V/V |  |
+| G, low range, model (gain_lo_model) | 9.95 | 9.942 | 9.956 | V/V |  |
 | duty-cycle offset at 50.2 %, per 1 mV chopped (offset_duty_uv) | 5.066 | 5.006 | 5.157 | uV |  |
-| ripple, per 1 mV chopped (ripple_mvpp) | 95.58 | 104.9 | 92.69 | mVpp |  |
-| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.44 | -95.41 | -90.54 | dB |  |
-| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.4 | -115.4 | -110.5 | dB |  |
-| DR, 10 Hz to 2 kHz, low range (dr_db) | 94.13 | 95.83 | 92.91 | dB | at least 88 |
+| ripple with the loop held, per 1 mV chopped (ripple_off_mvpp) | 95.57 | 104.9 | 92.69 | mVpp |  |
+| gm4 of the ripple loop's injection pair (gm4_us) | 3.402 | 3.229 | 3.62 | uS |  |
+| C_sens, one side (csens_ff) | 458.7 | 517.8 | 403.2 | fF |  |
+| C_int, one side (cint_ff) | 1593 | 1791 | 1408 | fF |  |
+| ripple loop time constant, high range (tau_rrl_hi_us) | 6.222 | 7.391 | 5.188 | us |  |
+| ripple loop time constant, low range (tau_rrl_lo_us) | 22.44 | 29.29 | 17.91 | us |  |
+| residual tone, per 1 mV of integrator offset (ripple_floor_mvpp) | 1.621 | 1.621 | 1.621 | mVpp |  |
+| tone with the loop on, offset bench's window, high range (ripple_on_hi_mvpp) | 1.866 | 2.563 | 1.68 | mVpp |  |
+| tone with the loop on, ripple_lo's window, low range (ripple_on_lo_mvpp) | 2.352 | 2.507 | 2.331 | mVpp |  |
+| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.42 | -95.46 | -90.47 | dB |  |
+| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.3 | -115.4 | -110.4 | dB |  |
+| DR, 10 Hz to 2 kHz, low range (dr_db) | 93.98 | 95.7 | 92.74 | dB | at least 88 |
 
 The model's HD3, from the core's open-loop transfer curve, lies 10 dB to 40 dB below the THD rows of the
 electrical characteristics. The distortion of the transistors therefore comes from the chopper edges
@@ -218,43 +274,55 @@ The specification states power at tt only, where the row above holds it.
 
 | Corner | Power (uW) |
 |---|---|
-| tt | 142.4 |
-| ss_cold | 126.7 |
-| ff_hot | 158.9 |
+| tt | 153.1 |
+| ss_cold | 135.9 |
+| ff_hot | 171.2 |
 
 ## Output ripple
 
-The output carries two kinds of ripple. The chopper edges leave narrow glitches, which grow with the
-signal and carry almost no 200 kHz tone: without mismatch and with the bridge balanced, the offset
-bench reads a tone of 0.05 mVppd at tt (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt
---samples 0` on main d695333). The glitches are read from the top bench of the sign-off run
-(extracted core) as the peak-to-peak differential output over the last clock periods before the
-bridge step, with a full-scale bridge since power-up and no mismatch:
+The output carries two kinds of ripple. The 200 kHz tone is the triangle that mismatch makes ahead
+of the output chopper, and the ripple-reduction loop removes it. The chopper edges also leave narrow
+glitches, which grow with the signal. The glitches differ from the tone because they carry almost
+no 200 kHz fundamental, which is what the loop nulls, so the loop leaves them as they are.
+
+The tone is read from the 30 mismatch samples of the offset bench at tt, with the bridge
+balanced, in the high range, over the last 8 clock periods: the 200 kHz fundamental as peak to peak,
+and the raw peak to peak with the glitches. The samples with rrl at 1 are those of the sign-off run.
+`make ripple-off` runs the same bench and seeds with rrl at 0, so a sample number stands for the
+same mismatch in both columns.
+
+| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 75f8b47 | rrl = 0, make ripple-off, commit 75f8b47 |
+|---|---|---|
+| 200 kHz tone, mean | 1.444 | 56.58 |
+| 200 kHz tone, worst | 4.522 (sample 22) | 132.5 (sample 18) |
+| Raw peak to peak, mean | 2.263 | 70.18 |
+| Raw peak to peak, worst | 5.878 (sample 22) | 164 (sample 18) |
+
+The loop lowers the worst tone by 29.3 dB, from the worst sample with rrl at 0 to the
+worst with rrl at 1.
+
+![Histogram of the 200 kHz tone](ripple_histogram.png)
+
+*200 kHz output tone of 30 mismatch samples, high range, balanced bridge, ripple-reduction loop running and held. Extracted core, bench offset in the sign-off run, tt, commit 75f8b47; extracted core, bench offset in signoff sim of signoff/pocketbridgeamp.toml with rrl at 0 (make ripple-off), tt, commit 75f8b47.*
+
+Without mismatch and with the bridge balanced, the offset bench reads a tone of 0.05 mVppd at tt
+(`signoff sim signoff/pocketbridgeamp.toml offset --corner tt --samples 0` on main d695333, before the
+loop was added), which is what the glitches alone leave in the fundamental. The glitches are read from
+the top bench of the sign-off run (extracted core) as the peak-to-peak differential output over the
+last clock periods before the bridge step, with a full-scale bridge since power-up, no mismatch and
+rrl at 1:
 
 | Corner | Output ripple (mVppd) |
 |---|---|
-| tt | 96.46 |
-| ss_cold | 92.36 |
-| ff_hot | 94.52 |
-
-Mismatch makes the larger ripple. Every device ahead of the output chopper leaves its offset as a DC
-current that the chopper turns into a 200 kHz square wave into the Miller capacitors, so the output
-carries a triangle of about pi GBW V_chop / f_ch (the model's ripple row). It is read from the
-30 mismatch samples of the offset bench in the same run, at tt with the bridge balanced,
-over the last 8 clock periods: the 200 kHz fundamental as peak to peak, and the raw peak to peak.
-
-| Output ripple, bridge balanced | Mean (mVppd) | Largest (mVppd) |
-|---|---|---|
-| 200 kHz tone | 70.18 | 224.1 |
-| Raw peak to peak | 87.12 | 278.2 |
-
-The ripple-reduction loop of the next revision is meant to servo this tone away.
+| tt | 94.72 |
+| ss_cold | 90.65 |
+| ff_hot | 93.17 |
 
 ## Area
 
-ccia_core is drawn and takes 37,445 um2, from `signoff run signoff/ccia_core.toml` at commit
-e21991a, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper and
-ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
+ccia_core is drawn and takes 41,489 um2, from `signoff run signoff/ccia_core.toml` at commit
+75f8b47, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
+ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout.png)
 
@@ -267,7 +335,7 @@ ccia_clkgen are not drawn, so the area of the whole IP is not known yet.
 Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
 figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
 through the bridge in each chopper phase, so the source resistance lowers the gain a little: e_s in
-the model table, about 0.6 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
+the model table, 0.43 % to 0.58 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
 bridge of other resistance moves the gain in proportion to its leg resistance.
 
 ### Clock
@@ -279,11 +347,11 @@ time between the output chopper's phases itself.
 
 ### Filtering the ripple
 
-The ripple at 200 kHz must be filtered downstream. An ADC that averages over a whole number of clock
-periods, such as an integrating or sinc filter with its notches at 200 kHz, removes it, which is how
-the benches read gain and THD. A first-order low-pass at 20 kHz attenuates the fundamental by about
-20 dB. Note that the closed-loop bandwidth in the curves above reaches well beyond the 2 kHz signal
-band, so such a filter also sets the noise bandwidth.
+The residual tone and the edge glitches at 200 kHz must be filtered downstream. An ADC that averages
+over a whole number of clock periods, such as an integrating or sinc filter with its notches at
+200 kHz, removes them, which is how the benches read gain and THD. A first-order low-pass at 20 kHz
+attenuates the fundamental by about 20 dB. Note that the closed-loop bandwidth in the curves above
+reaches well beyond the 2 kHz signal band, so such a filter also sets the noise bandwidth.
 
 ### Reset and range changes
 
@@ -293,4 +361,6 @@ pins with two flip-flops each on clk and then holds settle high for 4 clock peri
 While settle is high the outputs are shorted, inp is tied to inn through the closed input chopper, and
 the amplifier inputs are held at vcmi, so the input capacitors take the bridge voltage without trapping
 a differential charge. The new range takes effect one clock after settle rises. Discard the output
-until settle has fallen and the loop has settled, as the start-up row gives. 
+until settle has fallen and the loop has settled, as the start-up row gives. The ripple-reduction
+loop is frozen for 2 more periods and then needs the time given in its section to null the tone
+again. 

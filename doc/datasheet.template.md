@@ -72,15 +72,18 @@ The loop is controlled by the static pin rrl, through clear from ccia_ctrl:
 Tie rrl to vdd in normal use. rrl at 0 is meant for evaluation. Raising it while the amplifier
 runs starts the loop from an empty integrator straight away.
 
-The loop's time constant is about 7 us in the high range. In the low range the main loop flattens
-the triangle that Csens senses, which slows the loop to about 20 us. After the release of rst_n and
+The loop's time constant is 5 us to 7.5 us in the high range. In the low range the main loop flattens
+the triangle that Csens senses, which slows the loop about 3.6 times, to 18 us to 30 us; the model's
+table below gives both time constants at each corner. After the release of rst_n and
 after every range change, ccia_ctrl asserts freeze while settle is high and for 2 clock periods after
 settle falls. freeze cuts CH4 from the integrator and parks the sense capacitors at vcmi, so the
 output transient of the restart does not reach Cint. The integrator keeps its state through freeze,
 so after a range change the loop resumes from the correction it had, and only rst_n low or rrl at 0
 empties it. The tone rows of the electrical characteristics read their windows 7.5 periods (37.5 us)
 after settle falls in the high range, 20 periods (100 us) in the low range and 8 periods after each
-range change, which is how long to wait before relying on them.
+range change, which is how long to wait before relying on them. In the low range at ss_cold, where
+the time constant is longest, 100 us after settle falls is only about 3 time constants past the
+freeze, so allow about 130 us there (the freeze and 4 time constants) for the tone to reach its floor.
 
 ## Pins
 
@@ -235,7 +238,7 @@ ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known
 Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
 figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
 through the bridge in each chopper phase, so the source resistance lowers the gain a little: e_s in
-the model table, about 0.6 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
+the model table, 0.43 % to 0.58 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
 bridge of other resistance moves the gain in proportion to its leg resistance.
 
 ### Clock

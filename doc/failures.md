@@ -166,21 +166,23 @@ from settle's fall.
 ## CI time
 
 **CI takes 40 minutes with the ripple-reduction loop, against the specification's aim of 30.** The CI
-run of main 5270516 took 60 min 48 s and 339 CPU minutes (its run-by-run record was not kept), and the
-CI run of main 5861bbe 39 min 40 s and 276 CPU minutes (`/usr/bin/time` around `.ci/run`): 29 minutes
-for the rows, with pytest and signoff/ccia_core.toml beside them, and 9.6 minutes for the planted
-faults. The CPU seconds of every ngspice run, read from the processes while it ran, are in the README
-(Simulation time). The machine was busy throughout (7.4 to 8 of its 8 cores in every minute but the
-last three), so the wall time follows the CPU time: 276 CPU minutes need at least 34.5 minutes of 8
-cores, before the faults' chains, which signoff runs corner after corner and sample after sample
-(reset_trap 3 top runs and rrl_open 4 ripple_lo runs, each about 8.5 minutes). Against e21991a (160
-CPU minutes), every transient of the whole IP costs 1.4 to 1.7 times as much (an offset sample 104 to
-139 CPU seconds against 60 to 104, a THD run 555 to 640 against 337 to 433), and the loop's own benches
-and fault add 28 CPU minutes (ripple_lo 679, rrl_restart 458 and rrl_open 561 CPU seconds).
-A run also costs more under load: gain_hi at tt took 103 CPU seconds alone on the idle machine against
-154 in that CI run. The routed logic is still about two thirds of every whole-IP transient (Control
-logic, above), and the flops are as few as the sequencing allows, so the aim is out of reach while
-every long transient simulates the logic in transistors: it needs a cheaper view of the logic in the
-long benches, or a low-range integrator capacitor split so that ripple_lo (and with it rrl_open)
-opens its window 7 periods after settle falls instead of 20. Neither is done in this change; the row
-ci_time in signoff/pending keeps the miss printed.
+run of main 5270516 took 60 min 48 s and 339 CPU minutes (its run-by-run record was not kept), the CI
+run of main 5861bbe 39 min 40 s and 276 CPU minutes (user time of `/usr/bin/time` around `.ci/run`),
+29 minutes for the rows, with pytest and signoff/ccia_core.toml beside them, and 9.6 minutes for the
+planted faults, and the CI run of main 75f8b47, whose circuits and benches are the same, 40 min 25 s
+and 282 CPU minutes. The CPU seconds of every ngspice run of the last, read from the processes while
+it ran, are in the README (Simulation time). The machine was busy throughout (7.1 to 8 of its 8
+cores in every minute but the last three), so the wall time follows the CPU time: 276 CPU minutes
+need at least 34.5 minutes of 8 cores, and the faults end in chains that signoff runs corner after
+corner and sample after sample (reset_trap three top runs and rrl_open four ripple_lo runs, each
+about 8.5 minutes), with fewer cores busy. Against e21991a (160 CPU minutes), every transient of the
+whole IP costs 1.4 to 1.7 times as much (an offset sample 104 to 139 CPU seconds against 60 to 104, a
+THD run 555 to 640 against 337 to 433, both on 5861bbe), and the loop's own benches and fault add 28
+CPU minutes (ripple_lo 679, rrl_restart 458 and rrl_open 561 CPU seconds). A run also costs more under
+load: gain_hi at tt took 103 CPU seconds alone on the idle machine against 154 in that CI run. The
+routed logic is still about two thirds of every whole-IP transient (Control logic, above), and the
+flops are as few as the sequencing allows, so the aim is out of reach while every long transient
+simulates the logic in transistors. It needs a cheaper view of the logic in the long benches, or a
+low-range integrator capacitor split so that ripple_lo (and with it rrl_open) opens its window 7
+periods after settle falls instead of 20. Neither is done in this change; the row ci_time in
+signoff/pending keeps the miss printed.
