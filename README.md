@@ -209,8 +209,9 @@ every minute), so the wall time follows the CPU time. signoff starts the runs of
 first, 8 at a time, and those of the design's own rows after them, and it runs the faults side by
 side, each at its corners and samples one after another, so reset_trap (three top runs) and rrl_open
 (four ripple_lo runs) take the last 9.8 minutes between them. A run also costs more CPU under load:
-gain_hi at tt took 103 CPU seconds alone on the idle machine, after the CI run of main 5861bbe,
-against 148 to 159 at the three corners here.
+the gain_hi deck at tt took 91 CPU seconds in ngspice on one thread alone on the idle machine, after
+this CI run, against 148 to 159 at the three corners here, where signoff runs each ngspice on one
+thread too.
 
 Against the CI run of main e21991a (23 min 26 s and 160 CPU minutes, before the loop), every
 transient of the whole IP costs 1.4 to 1.7 times as much with the loop in the circuit (an offset

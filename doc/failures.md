@@ -179,7 +179,8 @@ about 8.5 minutes), with fewer cores busy. Against e21991a (160 CPU minutes), ev
 whole IP costs 1.4 to 1.7 times as much (an offset sample 104 to 139 CPU seconds against 60 to 104, a
 THD run 555 to 640 against 337 to 433, both on 5861bbe), and the loop's own benches and fault add 28
 CPU minutes (ripple_lo 679, rrl_restart 458 and rrl_open 561 CPU seconds). A run also costs more under
-load: gain_hi at tt took 103 CPU seconds alone on the idle machine against 154 in that CI run. The
+load: the gain_hi deck at tt took 91 CPU seconds in ngspice on one thread alone on the idle machine
+against 154 in that CI run, where signoff also runs each ngspice on one thread. The
 routed logic is still about two thirds of every whole-IP transient (Control logic, above), and the
 flops are as few as the sequencing allows, so the aim is out of reach while every long transient
 simulates the logic in transistors. It needs a cheaper view of the logic in the long benches, or a
