@@ -139,7 +139,7 @@ The other rows of the design's own:
 
 The model's figures at each corner (model bench of the same run):
 
-| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors | gm4 | Loop time constant, high and low range | Tone, loop off and on (high range) |
+| Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors | gm4 | Loop time constant, high and low range | Tone per 1 mV chopped, loop held and on (high range) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 99.480 | 99.351 | 99.439 | 99.942 | 0.503 % | 7.2e5 | 33.164 | 33.144 | 3.40 uS | 6.22 us, 22.4 us | 95.6 mVppd, 1.87 mVppd |
 | ss_cold | 99.416 | 99.122 | 99.233 | 99.808 | 0.576 % | 1.5e6 | 33.141 | 33.078 | 3.23 uS | 7.39 us, 29.3 us | 104.9 mVppd, 2.56 mVppd |
@@ -151,8 +151,9 @@ the loop gain against the transistors. The column "block runs alone" uses 4 f_ch
 instead, from AC block runs only, and agrees within 0.1 %. The mid range has its own Cfb and Cp,
 fitted from a held instance in the mid range, and uses the high range's e_s, because the bridge loss
 depends on the legs and Cin and not on the range. Its prediction is within 0.2 % of a transistor run
-of the mid range at every corner. The model's tone with the loop off is the triangle of the 3-sigma
-equivalent offset current, and with the loop on what the loop leaves of it after the freeze. The
+of the mid range at every corner. The model's tones are for 1 mV of chopped offset at xp and xn and 1 mV
+of integrator offset, fixed figures and not fits: with the loop held, the triangle pi GBW V_chop /
+f_ch, peak to peak; with the loop on, the fundamental that is left in the offset bench's window. The
 model's HD3 from the core's open-loop curve (-90 dB in the high range at ff_hot) is far below the THD
 benches, so the THD of the transistors comes from the chopper edges and not from the core's
 compression. Planted faults, each caught in the same run: reset_trap (row rrl_correction), gain_unit
