@@ -238,8 +238,8 @@ loop and are kept with it. These two concern the mid range.
        planted fault gain_unit_model runs it at its corners one after another.
      - the CI run of main e21991a, 23 min 26 s and 160 CPU minutes. With the ripple-reduction loop
        CI takes 40 min 25 s and 282 CPU minutes (CI run of main 75f8b47, its table of runs in the
-       README, Simulation time), over the aim of 30 minutes, so the row ci_time stands in
-       signoff/pending (Design failures, CI time)
+       README, Simulation time), over the aim of 30 minutes and 180 CPU minutes, so the row
+       ci_time stands in signoff/pending (Design failures, CI time)
    * - minor
      - A change of mid while range is 1 restarted settle and blanked the output for 30 us, although
        the gain does not change.
@@ -273,8 +273,9 @@ These cases of the same review concern the loop. Its figures below come from the
        falls. While freeze is high the integrator's inputs are cut from CH4 and the sense plates are
        parked at vcmi, so Cint keeps its charge across the range change.
      - row rrl_restart (tone after a change from the high to the mid and from the mid to the low
-       range with a full-scale bridge, windows 8 periods after settle falls): 2.53 mVppd at most over its 2 samples; rows
-       ctrl_freeze_release and ctrl_freeze_change on the routed netlist at every corner
+       range with a full-scale bridge, windows 8 periods after settle falls): 2.53 mVppd at most
+       over its 2 samples; rows ctrl_freeze_release and ctrl_freeze_change on the routed netlist at
+       every corner
    * - M2
      - A PMOS Gm4 with its gates at vcm is off at ss_cold, and the extra current then comes out of
        the cascodes. ripple_rrl runs only at tt, so CI would pass.
@@ -282,20 +283,21 @@ These cases of the same review concern the loop. Its figures below come from the
      - Gm4 is an NMOS pair (nfet_01v8_lvt) on the top-source nodes ta and tb, with its own tails
        and its own sources, and the integrator's outputs sit at vrr, a replica of Gm4's gate bias
        (one Gm4 device on a copy of the tail's drop), never at vcm. Its inputs sit at vcmi.
-     - bench ota_op at every corner, rows gm4_saturation (56.2 mV at ss_cold, worst) and rrl_saturation (68.8 mV at ff_hot, worst);
-       ``make crossings`` runs ota_op at ss_cold with 1.98 V and at ff_hot with 1.62 V
+     - bench ota_op at every corner, rows gm4_saturation (56.2 mV at ss_cold, worst) and
+       rrl_saturation (68.8 mV at ff_hot, worst); ``make crossings`` runs ota_op at ss_cold with
+       1.98 V and at ff_hot with 1.62 V
    * - M3
      - The low range's main loop flattens the triangle that Csens senses, so the loop is up to 3.6
        times slower there, and a settling row relative to its final value fails by construction.
      - serious
-     - Absolute limits in windows that open at least 7 periods after settle falls. Cint is not split,
-       so the low range keeps its own time constant: 22.4 us at tt and 29.3 us at ss_cold (model bench),
-       stated in the datasheet, and ripple_lo opens its window 20 periods after settle falls, 4 time
-       constants after the freeze at tt.
-       The model predicts the slowdown from the main loop's gain at 200 kHz.
-     - rows ripple_rrl (4.52 mVppd at most, 1.44 mVppd on average over 30 samples at tt) and ripple_rrl_lo
-       (3.75 mVppd at most over 4 samples); the model bench's tau_rrl_hi_us
-       and tau_rrl_lo_us at every corner
+     - Absolute limits in windows that open at least 7 periods after settle falls. Cint is not
+       split, so the low range keeps its own time constant: 22.4 us at tt and 29.3 us at ss_cold
+       (model bench), stated in the datasheet, and ripple_lo opens its window 20 periods after
+       settle falls, 4 time constants after the freeze at tt. The model predicts the slowdown from
+       the main loop's gain at 200 kHz.
+     - rows ripple_rrl (4.52 mVppd at most, 1.44 mVppd on average over 30 samples at tt) and
+       ripple_rrl_lo (3.75 mVppd at most over 4 samples); the model bench's tau_rrl_hi_us and
+       tau_rrl_lo_us at every corner
    * - M5
      - With CH4 and CHout held, Csens, the integrator and Gm4 close a baseband loop that chopped
        operation does not have, which would lower t_hi_6k from 8 to 1.8 and flatter pm_lo.
@@ -324,4 +326,5 @@ These cases of the same review concern the loop. Its figures below come from the
      - serious
      - The top bench prints the integrator's correction after power-up with a full-scale bridge and
        no mismatch, which the trapped charge would take up.
-     - row rrl_correction (at most 50 mV, 0.020 mV at worst, at ff_hot, without the fault), and its planted fault reset_trap
+     - row rrl_correction (at most 50 mV, 0.020 mV at worst, at ff_hot, without the fault), and
+       its planted fault reset_trap

@@ -69,10 +69,10 @@ module ccia_ctrl_tb;
   // Reference model
   //
   // Each rising edge gets an index. The model keeps the pins sampled at every edge and the edge of
-  // the last restart. A sample reaches the comparison SYNC_EDGES edges after its own. A restart is the release
-  // of rst_n or a difference between the synchronised range and the range the outputs show, and
-  // the outputs take the synchronised range on the edge after a restart (or after rst_n fell),
-  // where no difference is looked for. freeze stays high for FREEZE_TAIL_PERIODS edges after
+  // the last restart. A sample reaches the comparison SYNC_EDGES edges after its own. A restart is
+  // the release of rst_n or a difference between the synchronised range and the range the outputs
+  // show, and the outputs take the synchronised range on the edge after a restart (or after rst_n
+  // fell), where no difference is looked for. freeze stays high for FREEZE_TAIL_PERIODS edges after
   // settle falls, and clear is a function of the pins alone.
   logic range_at[0:MAX_EDGES-1];
   logic mid_at[0:MAX_EDGES-1];

@@ -182,8 +182,8 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 The CI run above took 40 min 25 s on 8 cores and 282 CPU minutes (user time of `/usr/bin/time`
 around `.ci/run`): about a minute for the charts, the layout and the flow, 29.6 minutes for the rows
 of pocketbridgeamp.toml, with pytest and signoff/ccia_core.toml beside them, and 9.8 minutes for its
-planted faults. That is over the specification's aim of 30 minutes, so the row ci_time stands in
-signoff/pending (Design failures, CI time). The CPU seconds of its ngspice runs, read from /proc every
+planted faults. That is over the specification's aim of 30 minutes and the project's budget of 180
+CPU minutes, so the row ci_time stands in signoff/pending (Design failures, CI time). The CPU seconds of its ngspice runs, read from /proc every
 2 s while it ran (runs shorter than that are missed):
 
 | Runs | Corners | Samples | Count | CPU s each | CPU s in all |
@@ -220,7 +220,8 @@ sample 101 to 152 CPU seconds against 60 to 104, a THD run 602 to 722 against 33
 loop's own benches and fault add 29 CPU minutes (ripple_lo, rrl_restart and rrl_open). The routed
 logic is about two thirds of the CPU time of every transient of the whole IP: the gain_hi deck at tt
 took 28 CPU seconds in ngspice with settle, hi and lo from ideal sources against 93 with the logic,
-run side by side on one day before the loop. KLU takes 14 % off each of these runs (Design failures, Control logic).
+run side by side on one day before the loop. KLU takes 14 % off each of these runs (Design
+failures, Control logic).
 `make datasheet` took 9.2 CPU minutes in the clone of 75f8b47 after its CI run (5 min 32 s with three
 simulations at a time), with its curve benches at tt, which leave the logic out.
 
@@ -363,6 +364,7 @@ signoff/ccia_core.toml closes the drawn core with four of these blocks, so it st
 until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
 and ccia_rrl, then the whole IP as a macro.
 
-CI takes 40 minutes on 8 cores against the specification's aim of 30 (Simulation time, above), so
+CI takes 40 minutes on 8 cores and 280 CPU minutes against the aim of 30 minutes and 180 CPU
+minutes (Simulation time, above), so
 the row ci_time stands in signoff/pending until a cheaper view of the logic in the long transient
 benches, or a split integrator capacitor in ccia_rrl, brings it down.

@@ -114,6 +114,13 @@ false operating points with xp 0.15 V to 0.44 V off vcmi.
 
 **Clock-generator dead times off by 0.7 ns.** A 1 ns step limit misplaced the crossings; the bench uses 0.1 ns.
 
+**Row rrl_correction failed without a fault.** In the CI run of main 5861bbe the top bench printed
+rrl_correction_mv = 0.009 to 0.020 at the three corners, the true correction without mismatch, and
+signoff judged the figure as one that seems to lack its unit's prefix (about 1/2500 of its 50 mV
+limit), so the row failed and the planted fault reset_trap, which fails that row, could not be judged.
+The figure is in mV as printed (346 mV at tt with reset_trap), so the top bench lists it in as_printed,
+and the CI run of main 75f8b47 met the row and caught the fault.
+
 ## Control logic
 
 **The routed logic raced in ngspice at the default reltol.** At 1e-3, or with gear integration, a flop of the range synchroniser took its data one edge early, so hi moved early and settle missed a restart. At reltol = 1e-4, which every bench of the project uses, the routed netlist matched the RTL at every corner except for one cell: dfstp_1, the flop with an asynchronous set, switched on the falling clock edge at ff_hot (right at 1e-5 or with trtol = 1, a 1 ns step limit did not help). The flow now leaves the set-type flops out (DONT_USE_CELLS), and synthesis builds settle's flop from a reset flop and an inverter. Row ctrl_release and ctrl_settle hold the routed netlist to the RTL's timing at every corner.
@@ -165,13 +172,14 @@ from settle's fall.
 
 ## CI time
 
-**CI takes 40 minutes with the ripple-reduction loop, against the specification's aim of 30.** The CI
+**CI takes 40 minutes and 280 CPU minutes with the ripple-reduction loop, against the aim of 30
+minutes and 180 CPU minutes.** The CI
 run of main 5270516 took 60 min 48 s and 339 CPU minutes (its run-by-run record was not kept), the CI
 run of main 5861bbe 39 min 40 s and 276 CPU minutes (user time of `/usr/bin/time` around `.ci/run`),
 29 minutes for the rows, with pytest and signoff/ccia_core.toml beside them, and 9.6 minutes for the
-planted faults, and the CI run of main 75f8b47, whose circuits and benches are the same, 40 min 25 s
-and 282 CPU minutes. The CPU seconds of every ngspice run of the last, read from the processes while
-it ran, are in the README (Simulation time). The machine was busy throughout (7.1 to 8 of its 8
+planted faults, and the CI runs of main 75f8b47 and 6b53ac7, whose circuits and benches are the same, 40 min 25 s
+and 282 CPU minutes and 40 min 53 s and 283 CPU minutes. The CPU seconds of every ngspice run of 75f8b47's, read from the processes
+while it ran, are in the README (Simulation time). The machine was busy throughout (7.1 to 8 of its 8
 cores in every minute but the last three), so the wall time follows the CPU time: 276 CPU minutes
 need at least 34.5 minutes of 8 cores, and the faults end in chains that signoff runs corner after
 corner and sample after sample (reset_trap three top runs and rrl_open four ripple_lo runs, each
@@ -180,8 +188,7 @@ whole IP costs 1.4 to 1.7 times as much (an offset sample 104 to 139 CPU seconds
 THD run 555 to 640 against 337 to 433, both on 5861bbe), and the loop's own benches and fault add 28
 CPU minutes (ripple_lo 679, rrl_restart 458 and rrl_open 561 CPU seconds). A run also costs more under
 load: the gain_hi deck at tt took 91 CPU seconds in ngspice on one thread alone on the idle machine
-against 154 in that CI run, where signoff also runs each ngspice on one thread. The
-routed logic is still about two thirds of every whole-IP transient (Control logic, above), and the
+against 154 in that CI run, where signoff also runs each ngspice on one thread. The routed logic is still about two thirds of every whole-IP transient (Control logic, above), and the
 flops are as few as the sequencing allows, so the aim is out of reach while every long transient
 simulates the logic in transistors. It needs a cheaper view of the logic in the long benches, or a
 low-range integrator capacitor split so that ripple_lo (and with it rrl_open) opens its window 7
