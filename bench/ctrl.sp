@@ -1,4 +1,4 @@
-ccia_ctrl from its routed netlist: settle and freeze after reset release, mid toggled in the high range, three range changes and clear
+ccia_ctrl from its routed netlist, with its gate view beside it: settle and freeze after reset release, mid toggled in the high range, three range changes and clear
 
 * high range through reset, rrl low from 20.3u to 30.3u, mid toggled at 41.3u and 51.3u, then high to
 * low at 61.3u, low to mid at 96.3u and mid to high at 131.3u
@@ -17,6 +17,9 @@ Clo lo 0 50f
 Cfreeze freeze 0 50f
 Cclear clear 0 50f
 
+* the gate view of the same routed netlist, which the long transient benches run, on the same pins
+Xgates clk rst_n range mid rrl gsettle ghi glo gfreeze gclear vdd vss ccia_ctrl_gates
+
 .tran 20n 170u 0 50n
 
 * rising clk edges from the release of rst_n to the fall of settle (a count, read to 0.5 of an edge)
@@ -28,7 +31,8 @@ Cclear clear 0 50f
 .meas tran mid_toggle_settle param='toggle_settle_max / vdd'
 
 * Latency from a pin change to the restart, in periods. Each pin moves 1.3 us after a falling edge,
-* so the next falling edge samples it and settle rises 1.5 periods later, 2.24 periods after the pin.
+* so the next rising edge samples it 0.24 period later and settle rises two edges after that, 2.24
+* periods after the pin.
 * A synchroniser that races through shows one period less.
 
 * high to low
@@ -87,4 +91,15 @@ Cclear clear 0 50f
 .meas tran clear_during_rrl_low param='clear_rrl_low / vdd'
 .meas tran clear_running_max max v(clear) from=40u to=170u
 .meas tran clear_running param='clear_running_max / vdd'
+
+* The gate view against the cells: the time that each output differs, in periods, summed over the
+* five outputs from 20 us, once hi and lo have followed the pins through reset (the cells' range
+* synchronisers have no reset, and start where the operating point leaves them). One decision taken
+* apart is a whole period; the views' edges lie a few ns apart, about 0.001 period an edge.
+.meas tran view_settle integ par('abs(v(settle) - v(gsettle))') from=20u to=170u
+.meas tran view_hi integ par('abs(v(hi) - v(ghi))') from=20u to=170u
+.meas tran view_lo integ par('abs(v(lo) - v(glo))') from=20u to=170u
+.meas tran view_freeze integ par('abs(v(freeze) - v(gfreeze))') from=20u to=170u
+.meas tran view_clear integ par('abs(v(clear) - v(gclear))') from=20u to=170u
+.meas tran gate_view_periods param='(view_settle + view_hi + view_lo + view_freeze + view_clear) / (vdd * 5u)'
 .end

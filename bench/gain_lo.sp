@@ -1,5 +1,7 @@
 gain_lo: DC gain from a bridge step, low range, choppers running
 .include ip/pocketbridgeamp.spice
+* the routed logic as XSPICE gates; the top bench holds its standard cells
+.include bench/pocketbridgeamp_gates.sp
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 .param period=5u step=100m t_flip=95u t_end=145u average=6 range_level=0
@@ -23,7 +25,7 @@ Vrange range 0 {vdd*range_level}
 Vmid mid 0 0
 Vrrl rrl 0 {vdd}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -1,5 +1,7 @@
 offset: residual input offset, balanced bridge, high range, clock duty at its 50.2 % limit
 .include ip/pocketbridgeamp.spice
+* the routed logic as XSPICE gates; the top bench holds its standard cells
+.include bench/pocketbridgeamp_gates.sp
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 .param period=5u duty=0.502 t_end=115u average=8 gain_nominal=100 rrl_level=1
@@ -21,7 +23,7 @@ Vmid mid 0 0
 * the ripple-reduction loop runs; make ripple-off sets rrl_level to 0
 Vrrl rrl 0 {vdd*rrl_level}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -1,5 +1,7 @@
 ripple_lo: mismatch ripple with the ripple-reduction loop, balanced bridge, low range
 .include ip/pocketbridgeamp.spice
+* the routed logic as XSPICE gates; the top bench holds its standard cells
+.include bench/pocketbridgeamp_gates.sp
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 * The low range's main loop flattens the triangle that Csens senses, which makes the ripple loop
@@ -23,7 +25,7 @@ Vrange range 0 0
 Vmid mid 0 0
 Vrrl rrl 0 {vdd*rrl_level}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

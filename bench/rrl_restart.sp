@@ -1,5 +1,7 @@
 rrl_restart: ripple after two range changes with the ripple-reduction loop settled, full-scale bridge
 .include ip/pocketbridgeamp.spice
+* the routed logic as XSPICE gates; the top bench holds its standard cells
+.include bench/pocketbridgeamp_gates.sp
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 * High range until t_mid, mid range until t_low, then low range. Each window opens 8 periods
@@ -23,7 +25,7 @@ Vrange range 0 PWL(0 {vdd} {t_mid} {vdd} {t_mid+2n} 0)
 Vmid mid 0 PWL(0 {vdd} {t_low} {vdd} {t_low+2n} 0)
 Vrrl rrl 0 {vdd}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -1,5 +1,7 @@
 thd_lo: THD at 1.6 Vppd output, 2 kHz tone, low range, choppers running
 .include ip/pocketbridgeamp.spice
+* the routed logic as XSPICE gates; the top bench holds its standard cells
+.include bench/pocketbridgeamp_gates.sp
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 .param period=5u tone=2k amplitude=80m t_tone=20u t_window=65u range_level=0
@@ -22,7 +24,7 @@ Vrange range 0 {vdd*range_level}
 Vmid mid 0 0
 Vrrl rrl 0 {vdd}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

@@ -27,11 +27,11 @@ Clp outp 0 2p
 Cln outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.settle) i(Vdd) v(vdd) v(xdut.vrp) v(xdut.vrn)
+save v(outp) v(outn) v(xdut.settle) i(Vdd) v(vdd) v(xdut.xanalog.vrp) v(xdut.xanalog.vrn)
 tran 20n 200u 0 50n
 wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)
 * the ripple loop's integrator output, which takes up any charge trapped at the reset release
-wrdata rrl.txt v(xdut.vrp) v(xdut.vrn)
+wrdata rrl.txt v(xdut.xanalog.vrp) v(xdut.xanalog.vrn)
 let supply_power = -v(vdd)*i(Vdd)
 wrdata power.txt supply_power
 .endc

@@ -17,6 +17,8 @@ from pocketbridgeamp.measure import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "bench" / "model"
 TOP = ROOT / "ip" / "pocketbridgeamp.spice"
+# the IP with its routed logic as gates, as the long transient benches hold it
+GATES = ROOT / "bench" / "pocketbridgeamp_gates.sp"
 # The block runs and the three transient runs of the whole IP start together, because the planted
 # fault gain_unit_model runs this bench at its corners one after another.
 JOBS = 4
@@ -221,7 +223,7 @@ def environment():
 
 def prepare(work, env):
     """Write every deck of the bench; returns deck name -> run folder."""
-    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "TOP": TOP}
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"], "TOP": TOP, "GATES": GATES}
     decks = {
         "blocks_ac": fill("blocks_ac.sp", common),
         "gain_bridge": fill("gain.sp", {**common, **HIGH, "LEG": f"{LEG:g}"}),

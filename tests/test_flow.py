@@ -1,6 +1,8 @@
 import json
 import os
+import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -104,7 +106,11 @@ def test_report_older_than_its_sources_fails(tmp_path):
 
 def netlist_of(definition="flow_netlist.def"):
     return flow.spice_netlist(
-        read_case("flow_netlist.v"), read_case(definition), read_case("flow_kit.spice"), "tests/cases/flow_netlist.v"
+        read_case("flow_netlist.v"),
+        read_case(definition),
+        read_case("flow_kit.spice"),
+        read_case("flow_kit.lib"),
+        "tests/cases/flow_netlist.v",
     )
 
 
@@ -114,7 +120,8 @@ def test_netlist_pins_in_kit_order_with_supplies():
     assert ".subckt ccia_ctrl clk rst_n range mid rrl settle hi lo freeze clear vdd vss" in lines
     assert "Xcount_0___DFF_P_ clk range vss vss vdd vdd count_0_ kit__dff_1" in lines
     assert "Xtie_cell vss vss vdd vdd tie open_tie_cell_LO kit__conb_1" in lines
-    assert lines[-1] == ".ends ccia_ctrl"
+    assert ".ends ccia_ctrl" in lines
+    assert lines[-1] == ".ends ccia_ctrl_gates"
 
 
 def test_netlist_names_and_assigns():
@@ -145,16 +152,125 @@ def test_netlist_fails_on_a_cell_outside_the_kit():
     verilog = read_case("flow_netlist.v").replace("kit__inv_1 _4_", "other_inv _4_")
     definition = read_case("flow_netlist.def").replace("_4_ kit__inv_1", "_4_ other_inv")
     with pytest.raises(FlowError):
-        flow.spice_netlist(verilog, definition, read_case("flow_kit.spice"), "x")
+        flow.spice_netlist(verilog, definition, read_case("flow_kit.spice"), read_case("flow_kit.lib"), "x")
 
 
 def test_netlist_fails_on_other_ports():
     verilog = read_case("flow_netlist.v").replace("    lo,\n    mid,\n", "").replace(" output lo;\n input mid;\n", "")
     with pytest.raises(FlowError, match="ports"):
-        flow.spice_netlist(verilog, read_case("flow_netlist.def"), read_case("flow_kit.spice"), "x")
+        flow.spice_netlist(verilog, read_case("flow_netlist.def"), read_case("flow_kit.spice"), read_case("flow_kit.lib"), "x")
 
 
 def test_netlist_fails_on_a_truncated_verilog():
     verilog = read_case("flow_netlist.v").split(" assign")[0]
     with pytest.raises(FlowError):
-        flow.spice_netlist(verilog, read_case("flow_netlist.def"), read_case("flow_kit.spice"), "x")
+        flow.spice_netlist(verilog, read_case("flow_netlist.def"), read_case("flow_kit.spice"), read_case("flow_kit.lib"), "x")
+
+
+# Gate view
+
+
+def test_gate_view_bridges_ports_and_maps_each_cell():
+    lines = netlist_of().splitlines()
+    start = lines.index(".subckt ccia_ctrl_gates clk rst_n range mid rrl settle hi lo freeze clear vdd vss")
+    view = lines[start:]
+    assert "ainputs [clk rst_n range mid rrl] [clk_d rst_n_d range_d mid_d rrl_d] ccia_ctrl_in" in view
+    assert "aoutputs [settle_d hi_d lo_d freeze_d clear_d] [settle hi lo freeze clear] ccia_ctrl_out" in view
+    # a flop: its next state, the flop on the clock's digital node, its output function
+    assert "acount_0___DFF_P__next [range_d] count_0___DFF_P__next ccia_ctrl_lut0" in view
+    assert (
+        "acount_0___DFF_P_ count_0___DFF_P__next clk_d NULL NULL count_0___DFF_P__IQ count_0___DFF_P__IQ_N ccia_ctrl_flop"
+        in view
+    )
+    # an inverter driving a port through its digital node, a tie cell, an open output
+    assert "a_2__Y [q_x] settle_d ccia_ctrl_lut1" in view
+    assert "atie_cell_HI tie ccia_ctrl_one" in view
+    assert "atie_cell_LO open_tie_cell_LO ccia_ctrl_zero" in view
+    assert '.model ccia_ctrl_lut0 d_lut(table_values="01")' in view
+    assert '.model ccia_ctrl_lut1 d_lut(table_values="10")' in view
+
+
+def test_gate_view_fails_on_a_cell_missing_from_the_liberty():
+    liberty = read_case("flow_kit.lib").replace('cell ("kit__inv_1")', 'cell ("kit__other_1")')
+    with pytest.raises(FlowError, match="kit__inv_1 is not in the kit's Liberty"):
+        flow.spice_netlist(
+            read_case("flow_netlist.v"), read_case("flow_netlist.def"), read_case("flow_kit.spice"), liberty, "x"
+        )
+
+
+def test_gate_view_fails_on_an_output_without_function():
+    liberty = read_case("flow_kit.lib").replace('function : "(!A)";', "")
+    with pytest.raises(FlowError, match="no function"):
+        flow.spice_netlist(
+            read_case("flow_netlist.v"), read_case("flow_netlist.def"), read_case("flow_kit.spice"), liberty, "x"
+        )
+
+
+def test_liberty_flop_with_enable_and_clear():
+    cell = flow.liberty_cell(read_case("flow_kit.lib"), "kit__dfrtp_1")
+    assert cell["inputs"] == ["CLK", "D", "DE", "RESET_B"]
+    assert cell["outputs"] == {"Q": "IQ"}
+    assert cell["flop"] == {
+        "states": ["IQ", "IQ_N"],
+        "clocked_on": "CLK",
+        "next_state": "(D&DE) | (IQ&!DE)",
+        "clear": "!RESET_B",
+        "preset": None,
+    }
+
+
+def test_liberty_latch_has_no_gate_view():
+    with pytest.raises(FlowError, match="latch"):
+        flow.liberty_cell(read_case("flow_kit.lib"), "kit__latch_1")
+
+
+@pytest.mark.parametrize(
+    "function, variables, table",
+    [
+        ("(!A)", ["A"], "10"),
+        ("A&!B", ["A", "B"], "0100"),
+        ("A B", ["A", "B"], "0001"),
+        ("A'+B", ["A", "B"], "1011"),
+        ("A^B", ["A", "B"], "0110"),
+        ("(!A1&!B1_N) | (!A2&!B1_N)", ["A1", "B1_N", "A2"], "11001000"),
+        ("(D&DE) | (IQ&!DE)", ["D", "DE", "IQ"], "00011101"),
+        ("1", [], "1"),
+    ],
+)
+def test_boolean_functions_and_their_tables(function, variables, table):
+    found, evaluate = flow.boolean(function)
+    assert found == variables
+    assert flow.lut_table(found, evaluate) == table
+
+
+@pytest.mark.parametrize("function", ["A &", "(A", "A $ B", "A)", ""])
+def test_unreadable_function_fails(function):
+    with pytest.raises(FlowError):
+        flow.boolean(function)
+
+
+def test_lut_table_order_is_ngspices(tmp_path):
+    # A and not B: high only with the first input high and the second low, which fixes the bit order
+    variables, evaluate = flow.boolean("A&!B")
+    table = flow.lut_table(variables, evaluate)
+    deck = f"""lut order
+Va a 0 pwl(0 0 1u 0 1.001u 1.8)
+Vb b 0 pwl(0 1.8 2u 1.8 2.001u 0)
+ain [a b] [ad bd] bridge_in
+alut [ad bd] yd lut
+aout [yd] [y] bridge_out
+.model bridge_in adc_bridge(in_low=0.9 in_high=0.9)
+.model bridge_out dac_bridge(out_low=0 out_high=1.8)
+.model lut d_lut(table_values="{table}")
+.control
+tran 10n 3u
+meas tran both_high find v(y) at=1.5u
+meas tran a_only find v(y) at=2.5u
+.endc
+.end
+"""
+    (tmp_path / "lut.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "lut.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    figures = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, flags=re.M))
+    assert float(figures["both_high"]) < 0.1
+    assert float(figures["a_only"]) > 1.7

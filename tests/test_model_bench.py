@@ -131,7 +131,7 @@ def test_fill_leaves_no_placeholder():
 @pytest.mark.parametrize("levels, step, pins", [(model_bench.HIGH, 10e-3, [1, 0]), (model_bench.MID, 30e-3, [0, 1])])
 def test_gain_deck_holds_what_the_gain_measure_reads(tmp_path, levels, step, pins):
     # The model's gain runs are measured by the gain bench's own figures_gain.
-    deck = model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500",
+    deck = model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "GATES": "g.sp", "LEG": "2500",
                                         **levels})
     (tmp_path / "run.sp").write_text(deck)
     values = benches.deck_parameters(str(tmp_path))
@@ -140,7 +140,7 @@ def test_gain_deck_holds_what_the_gain_measure_reads(tmp_path, levels, step, pin
     assert benches.need(values, "range_level", "mid_level") == pins
     assert "wrdata out.txt v(outp) v(outn) v(xdut.settle) v(vdd)" in deck
     with pytest.raises(MeasureError, match="MID_LEVEL"):
-        model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "LEG": "2500",
+        model_bench.fill("gain.sp", {"HEADER": "h.spice", "NETLIST": "c.spice", "TOP": "t.spice", "GATES": "g.sp", "LEG": "2500",
                                      "RANGE_LEVEL": 1, "STEP": "10m"})
 
 

@@ -2,6 +2,7 @@ model gain: DC gain of the whole IP from a bridge step in one range, choppers ru
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
+.include @GATES@
 * KLU takes about 14 % less CPU time than the default solver on the whole IP
 .option klu
 .param period=5u step=@STEP@ t_release=10u t_flip=95u t_end=145u average=6 leg=@LEG@
@@ -24,7 +25,7 @@ Vrange range 0 {vdd*range_level}
 Vmid mid 0 {vdd*mid_level}
 Vrrl rrl 0 {vdd}
 
-Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp
+Xdut inp inn outp outn clk range mid rrl rst_n ibias vdd 0 pocketbridgeamp_gates
 Clp outp 0 2p
 Cln outn 0 2p
 

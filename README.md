@@ -256,7 +256,9 @@ ripple_rrl is missed with the loop off, as it must be. `make datasheet-tables` r
 
 The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
 OpenROAD flow (about a minute) and `make ctrl-netlist` writes build/ctrl/ccia_ctrl.spice, the routed
-netlist as a subcircuit of kit cells, which every transient bench of the whole IP simulates. `make
+netlist as a subcircuit of kit cells (ccia_ctrl), which the top bench simulates, and as XSPICE gates
+and flops from each cell's Liberty function (ccia_ctrl_gates), which the other transient benches of
+the whole IP simulate; the ctrl bench runs both side by side on the same pins (row ctrl_gate_view). `make
 test` builds both first. `make crossings`, `make offset-mc` and `make ripple-off` run the longer
 checks outside CI (doc/corners.md).
 
@@ -277,7 +279,7 @@ signoff/pending, which `make test` prints.
 | ccia_rrl | outp outn vrp vrn p1 p2 freeze clear vbp vbn vcmi vrb vdd vss | ripple-reduction loop: Csens a side from the outputs, CH4 on p1 and p2, a fully differential Miller integrator with its own common-mode loop whose outputs vrp and vrn drive Gm4, freeze and clear switches |
 | ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
 | ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
-| ccia_ctrl | clk rst_n range mid rrl settle hi lo freeze clear vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (12 flops); range and mid through two-flop synchronisers (the first flop on the falling edge) and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises, freeze high with settle and for 2 periods after it falls, clear high while rst_n or rrl is low |
+| ccia_ctrl | clk rst_n range mid rrl settle hi lo freeze clear vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (12 flops); range and mid through two-flop synchronisers and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises, freeze high with settle and for 2 periods after it falls, clear high while rst_n or rrl is low; simulated from the routed netlist, in the kit's standard cells (ccia_ctrl) or as XSPICE gates from the cells' Liberty functions (ccia_ctrl_gates, in the long transient benches) |
 
 While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
 are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
@@ -312,11 +314,11 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 
 | Path | Contents |
 |---|---|
-| ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_rrl, ccia_bias, ccia_clkgen and the top level pocketbridgeamp |
-| bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows; bench/model holds the model bench's deck templates and bench/curves the datasheet's curve decks |
+| ip/ | one block a file: ccia_chopper, ccia_capnet (written by ip/gen_capnet.py), ccia_ota, ccia_cmfb, ccia_core, ccia_rrl, ccia_bias, ccia_clkgen and the top level pocketbridgeamp (its analog blocks in pocketbridgeamp_analog, beside the routed logic) |
+| bench/ | plain ngspice decks, one for each row of the specification and for the design's own rows; bench/pocketbridgeamp_gates.sp is the top level with the logic's gate view, which the long transient benches hold; bench/model holds the model bench's deck templates and bench/curves the datasheet's curve decks |
 | rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
-| pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE) and the datasheet generator (datasheet.py) |
+| pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE, in standard cells and as gates) and the datasheet generator (datasheet.py) |
 | layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
 | signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
 | doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
