@@ -158,7 +158,8 @@ model's HD3 from the core's open-loop curve (-90 dB in the high range at ff_hot)
 benches, so the THD of the transistors comes from the chopper edges and not from the core's
 compression. Planted faults, each caught in the same run: reset_trap (row rrl_correction), gain_unit
 (row gain_hi), gain_unit_model (row model_gain_hi), group_split (row gain_mid, with the range groups
-split 3 and 6), rrl_open (row ripple_rrl_lo, with Gm4's gates tied together), ctrl_settle (row
+split 3 and 6), rrl_open (row ripple_rrl_lo, with Gm4's gates tied together), gate_order (row
+ctrl_gate_view, with the gate view's tables written in the wrong bit order), ctrl_settle (row
 logic_bench) and, in signoff/ccia_core.toml, pair_gate (LVS).
 
 Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54, before the
