@@ -5,7 +5,9 @@ CORNER ?= tt
 RANGE ?= high
 CONFIG := signoff/pocketbridgeamp.toml
 STAMP := build/.setup
-LAYOUT := build/gds/ccia_core.gds
+# drawn blocks, each by layout/BLOCK.py, checked in signoff/BLOCK.toml
+DRAWN := ccia_core
+LAYOUT := $(DRAWN:%=build/gds/%.gds)
 
 include sizing/charts.mk
 include flow/flow.mk
@@ -53,18 +55,18 @@ test:
 clean:
 	rm -rf build
 
-# drawn core
-$(LAYOUT): layout/ccia_core.py $(STAMP)
-	$(PYTHON) layout/ccia_core.py
+# drawn blocks
+build/gds/%.gds: layout/%.py layout/draw.py $(STAMP)
+	$(PYTHON) layout/$*.py
 
 layout: $(LAYOUT)
 
 extract: $(LAYOUT)
-	signoff extract signoff/ccia_core.toml ccia_core
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 
-# picture of the core for the docs, with KLayout's Python
+# pictures of the drawn blocks for the docs, with KLayout's Python
 layout-picture: $(LAYOUT)
-	$${PYTHON_EXE:-python3} layout/plot.py
+	for block in $(DRAWN); do $${PYTHON_EXE:-python3} layout/plot.py $$block || exit 1; done
 
 # supply crossings outside CI, ss_cold at the high supply and ff_hot at the low one
 CROSSING_BENCHES := ota_op noise_hi gain_hi gain_mid thd_lo thd_mid stability

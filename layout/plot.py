@@ -1,4 +1,4 @@
-"""Picture of the drawn ccia_core for the docs: $PYTHON_EXE layout/plot.py writes doc/layout.png."""
+"""Picture of a drawn block for the docs: $PYTHON_EXE layout/plot.py BLOCK writes doc/layout_BLOCK.png."""
 
 import os
 import sys
@@ -7,8 +7,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "ccia_core.gds")
-PNG = os.path.join(ROOT, "doc", "layout.png")
 
 # drawn layers worth seeing, bottom to top; implants, markers and cuts only clutter a small picture
 SHOWN = [
@@ -19,12 +17,18 @@ SHOWN = [
 ]
 
 
-def main():
-    if not os.path.exists(GDS):
-        print(f"error: {os.path.relpath(GDS, ROOT)} is missing; run python3 layout/ccia_core.py first", file=sys.stderr)
+def main(argv):
+    if len(argv) != 1:
+        print("usage: layout/plot.py BLOCK", file=sys.stderr)
+        return 2
+    block = argv[0]
+    gds = os.path.join(ROOT, "build", "gds", f"{block}.gds")
+    png = os.path.join(ROOT, "doc", f"layout_{block}.png")
+    if not os.path.exists(gds):
+        print(f"error: {os.path.relpath(gds, ROOT)} is missing; run make layout first", file=sys.stderr)
         return 1
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.clear_layers()
     for (number, kind), name, colour in SHOWN:
         layer = lay.LayerPropertiesNode()
@@ -43,11 +47,11 @@ def main():
     box = layout.top_cell().dbbox()
     width = 900
     height = int(width * box.height() / box.width())
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image_with_options(PNG, width, height, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {os.path.relpath(PNG, ROOT)}, {os.path.getsize(PNG) // 1024} kB")
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+    print(f"wrote {os.path.relpath(png, ROOT)}, {os.path.getsize(png) // 1024} kB")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -172,9 +172,9 @@ The drawn core takes 41,489 um2 with Gm4 (ccia_core.area_um2 of `signoff run sig
 stays pending, because the bench closes the core with ccia_bias, ccia_capnet, ccia_chopper and
 ccia_rrl, which are not drawn yet.
 
-![ccia_core as drawn](doc/layout.png)
+![ccia_core as drawn](doc/layout_ccia_core.png)
 
-doc/layout.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
+doc/layout_ccia_core.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
 writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet, written by `make
 datasheet` in that clone from its sign-off run, with the curves of its own runs at tt.
 
@@ -320,7 +320,7 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE, in standard cells and as gates) and the datasheet generator (datasheet.py) |
-| layout/ | the gdstk script that draws ccia_core (ccia_core.py) and the script of its picture (plot.py) |
+| layout/ | the gdstk scripts of the drawn blocks (ccia_core.py), the drawing primitives they share (draw.py) and the script of their pictures (plot.py) |
 | signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
 | doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |

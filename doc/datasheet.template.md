@@ -227,7 +227,7 @@ ccia_core is drawn and takes {{area}} um2, from `signoff run signoff/ccia_core.t
 {{core_commit}}, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
 ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
 
-![ccia_core as drawn](layout.png)
+![ccia_core as drawn](layout_ccia_core.png)
 
 *ccia_core as drawn, by `make layout-picture` from the GDS of layout/ccia_core.py.*
 
