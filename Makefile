@@ -6,7 +6,7 @@ RANGE ?= high
 CONFIG := signoff/pocketbridgeamp.toml
 STAMP := build/.setup
 # drawn blocks, each by layout/BLOCK.py, checked in signoff/BLOCK.toml
-DRAWN := ccia_core
+DRAWN := ccia_core ccia_chopper
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
 
 include sizing/charts.mk
