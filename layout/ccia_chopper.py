@@ -108,6 +108,7 @@ def build():
         (snap(AXIS_GAP / 2), p_kind, *mirrored(p_strips, p_gates)),
         (snap(-n_left - n_width), n_kind, *mirrored(n_strips, n_gates)),
     ]
+
     # a and b change tracks at the axis, so that the right half is the mirror image of the left
     mirror = {**buses, "a": buses["b"], "b": buses["a"]}
     strip_x = {}
@@ -142,6 +143,7 @@ def build():
     well = Ring(lay, p_left - 0.3, low, -p_left + 0.3, high, "n", "vdd")
     outer = Ring(lay, left, well.y0 - 0.18, right, well.y1 + 0.18, "p", "vss")
 
+    # ports
     places = {"a": (left + 0.3, low_track), "b": (right - 0.3, low_track),
               "c": (strip_x["c"][0], buses["c"]), "d": (strip_x["d"][-1], buses["d"])}
     places.update({net: (left + 0.3, buses[net]) for net in CLOCKS})

@@ -232,14 +232,15 @@ simulations at a time), with its curve benches at tt, which leave the logic out.
 make charts DEV=nfet_01v8 L=0.5 CORNER=tt          # one gm/ID chart
 make size DEV=nfet_01v8 L=0.5 GM=100u GMID=15      # a device sized from it
 make bench RANGE=mid CORNER=ss_cold                # gain bench of one range (high, mid or low) at one corner
-make layout extract                                # the drawn core and its extraction
+make layout extract                                # the drawn blocks and their extractions
 make model datasheet                               # the model at one corner, then the datasheet
 make test                                          # pytest, signoff run on every configuration, the pending list
 ```
 
 `.ci/run` checks the tools, installs the Python packages and runs `make test` from a clean clone.
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
-build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
+build/gds/BLOCK.gds from layout/BLOCK.py for every drawn block (ccia_core and ccia_chopper), and `make
+extract` extracts them with signoff.
 
 `make model` runs the model bench at one corner (CORNER=tt by default, 11 CPU minutes in the CI run) and
 prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
@@ -320,9 +321,9 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE, in standard cells and as gates) and the datasheet generator (datasheet.py) |
-| layout/ | the gdstk scripts of the drawn blocks (ccia_core.py), the drawing primitives they share (draw.py) and the script of their pictures (plot.py) |
-| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
-| doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
+| layout/ | the gdstk scripts of the drawn blocks (ccia_core.py, ccia_chopper.py), the drawing primitives they share (draw.py), the script of their pictures (plot.py) and the chopper's clock coupling from its extraction (coupling.py) |
+| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core, ccia_chopper.toml for the drawn chopper), the locked limits and corners, and the pending list |
+| doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout pictures |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 
 ## Layout
@@ -359,13 +360,60 @@ p2 couples 0.34 fF to pa against 0.10 fF to pb, and p2b 0.22 fF to na against 0.
 edge's charge is returned by the opposite edge, and the mean offset over 200 samples is +0.04 uV. The
 outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 pF loads.
 
+### ccia_chopper
+
+layout/ccia_chopper.py draws the chopper that the top level places as CHin and CHfb. Every device is
+one finger, nfet_01v8_lvt 16/0.15 and pfet_01v8_lvt 24/0.35 as in ip/ccia_chopper.spice, because
+folding a gate costs resistance through the kit's width bins. A DC sweep of one gate alone at
+ss_cold, with the same total width, reads 946 Ohm at worst in one finger, 960 Ohm in two, 1044 Ohm in
+four and 1160 Ohm in eight, so with one finger the schematic's size holds without a resize.
+
+The left half holds an n diffusion (a, p1, c, p2, b) and a p diffusion (a, p1b, c, p2b, b), so the
+a-c gate and the b-c gate share one c strip in each row. The right half is its mirror image with a
+and b swapped and c and d swapped, so d has the same neighbours on the right that c has on the left.
+a and b leave at the top and change tracks at the axis (b jogs on met2 and a crosses over it on met3),
+which keeps the right half's wiring the mirror of the left's. The four clock lines run below the rows
+and c and d below them, each on its own half. Both p diffusions share one n-well, tied to vdd by its
+tap ring, and one substrate ring (vss) encloses the block. It is 18.8 um by 35.4 um, 665 um2
+(ccia_chopper.area_um2).
+
+![ccia_chopper as drawn](doc/layout_ccia_chopper.png)
+
+signoff/ccia_chopper.toml checks DRC, LVS and the extraction and holds row switch_ron on the
+extracted chopper. Its bench, bench/chopper_ron.sp, holds one chopper in each phase, puts 10 mV across
+every closed gate from 0.3 V to 1.3 V and prints the worst of the four gates. The four read the same
+to 1e-8 Ohm at every corner. From `signoff run signoff/ccia_chopper.toml`:
+
+| Corner | Worst on-resistance | Channel level |
+|---|---|---|
+| tt | 306.7 Ohm | 1.13 V |
+| ss_cold | 946.4 Ohm | 0.87 V |
+| ff_hot | 202.7 Ohm | 1.30 V |
+
+`python3 layout/coupling.py` sums the wiring capacitors of build/extracted/ccia_chopper.spice
+between each clock phase and a, b, c and d. The devices' own overlap capacitance is in their models
+and not in these figures. The difference between the two sides must stay within 0.02 fF:
+
+| Phase | a | b | c | d | a - b | c - d |
+|---|---|---|---|---|---|---|
+| p1 | 0.221 fF | 0.221 fF | 0.377 fF | 0.377 fF | 0 | 0 |
+| p1b | 0.612 fF | 0.612 fF | 0.917 fF | 0.917 fF | 0 | 0 |
+| p2 | 0.179 fF | 0.179 fF | 0.420 fF | 0.420 fF | 0 | 0 |
+| p2b | 0.616 fF | 0.612 fF | 1.456 fF | 1.456 fF | 0.004 fF | 0 |
+
+The 0.004 fF between a and b comes from a's met3 crossing, whose vias sit above a p2b gate on one
+side. p2b couples most to c and d because theirs are the lines next to it, but the two sides see the
+same. In the top level c and d are ap and an (CHin) or fp and fn (CHfb), so a common-mode kick is
+all that reaches the capacitors.
+
 ## Not built yet
 
-ccia_bias, ccia_capnet, ccia_chopper, ccia_clkgen and ccia_rrl are not drawn, because the
-specification draws the core alone, so the area of the whole IP is not known. Row core_pm_lo of
-signoff/ccia_core.toml closes the drawn core with four of these blocks, so it stays in signoff/pending
-until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
-and ccia_rrl, then the whole IP as a macro.
+ccia_bias, ccia_capnet, ccia_clkgen and ccia_rrl are not drawn, because the specification draws the
+core alone, so the area of the whole IP is not known. ccia_chopper is drawn and signed off alone, but
+signoff/pocketbridgeamp.toml and signoff/ccia_core.toml still simulate its schematic until it gets its
+layout key there. Row core_pm_lo of signoff/ccia_core.toml closes the drawn core with four of these
+blocks, so it stays in signoff/pending until they are drawn. ccia_capnet is drawn next, then
+ccia_bias and ccia_rrl, then the whole IP as a macro.
 
 CI takes 40 minutes on 8 cores and 280 CPU minutes against the aim of 30 minutes and 180 CPU
 minutes (Simulation time, above), so

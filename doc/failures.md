@@ -100,6 +100,14 @@ catches the fault. Row reset_charge stays, for the chopper-edge glitches.
 
 **Dead time of 18 ns at tt.** The first delay stage was too slow (L = 4 um, 18 fF). It is now L = 2.1 um with 8 fF, 3.6 ns to 8.5 ns over the corners.
 
+## Drawn chopper
+
+**a and b coupled unequally to p1b and p2b.** The first layout ran a on the lower of the two top
+tracks across the whole row and b on the upper one. The lower track passes 0.55 um above the ends of
+the p gates, so the extraction read 0.021 fF more from p1b and from p2b to a than to b, against 0.02 fF
+allowed. The tracks now change places at the axis, with a crossing over b on met3, and the difference
+is 0.004 fF on p2b and none on the other phases.
+
 ## Benches
 
 **No operating point for the stability bench at ss_cold with vdd 1.98 V.** Gmin stepping, source
