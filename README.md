@@ -381,8 +381,9 @@ tap ring, and one substrate ring (vss) encloses the block. It is 18.8 um by 35.4
 
 signoff/ccia_chopper.toml checks DRC, LVS and the extraction and holds row switch_ron on the
 extracted chopper. Its bench, bench/chopper_ron.sp, holds one chopper in each phase, puts 10 mV across
-every closed gate from 0.3 V to 1.3 V and prints the worst of the four gates. The four read the same
-to 1e-8 Ohm at every corner. From `signoff run signoff/ccia_chopper.toml`:
+every closed gate from 0.3 V to 1.3 V and prints the worst of the four gates. The four read alike at
+every corner, where the largest difference between two gates at one level (ron_spread_ohm) stays
+below 2e-8 Ohm. From `signoff run signoff/ccia_chopper.toml`:
 
 | Corner | Worst on-resistance | Channel level |
 |---|---|---|
