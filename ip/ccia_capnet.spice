@@ -290,12 +290,4 @@ XMinvhibn hib hi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMinvlobp lob lo vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * make size DEV=nfet_01v8 L=0.15 ID=10u GMID=5 CORNER=tt
 XMinvlobn lob lo vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-
-* estimated wire loads, plus the metal3 bottom plates on ap/an
-Cwxp xp vss 20f
-Cwxn xn vss 20f
-Cwfp fp vss 10f
-Cwfn fn vss 10f
-Cwap ap vss 25f
-Cwan an vss 25f
 .ends ccia_capnet

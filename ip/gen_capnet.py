@@ -21,13 +21,32 @@ def capacitors(prefix, top, bottom, count):
     return [f"XC{prefix}{index} {top} {bottom} {UNIT}" for index in range(count)]
 
 
-def range_group(tag, group, x, f, units, close, close_b, call):
+# Drawn fingers of each range gate. The gates are static, so each is drawn as
+# one finger of its whole width: the extraction then holds the same device in
+# the same width bin as the schematic. Folding one moves its Vth and on-resistance,
+# and then every finger must be its own instance here, sized with RON times the count.
+GATE_FINGERS = {"a": 1, "b": 1}
+
+
+def gate(name, drain, close, source, body, model, width, length, fingers, ron, ratio):
+    lines = []
+    for finger in range(fingers):
+        suffix = str(finger) if fingers > 1 else ""
+        call = (f"SWITCH=tg_lvt L=0.15 RON={ron * fingers / 1000:.4g}k VCH=0.3:1.3 CORNER=ss_cold "
+                f"RATIO={ratio}")
+        lines += fet(f"{name}{suffix}", drain, close, source, body, model, round(width / fingers, 3), length,
+                     call)
+    return lines
+
+
+def range_group(tag, group, x, f, units, close, close_b, ron):
     """Units that join Cfb when `close` is high; open, their plates are parked on vss."""
     node = f"s{group}{tag}"
     wn, wp = GATE_WIDTHS[group]
+    fingers = GATE_FINGERS[group]
     lines = capacitors(f"sw{group}{tag}", x, node, units)
-    lines += fet(f"XMs{group}n{tag}", node, close, f, "vss", "nfet_01v8_lvt", wn, 0.15, call)
-    lines += fet(f"XMs{group}p{tag}", node, close_b, f, "vdd", "pfet_01v8_lvt", wp, 0.35, call)
+    lines += gate(f"XMs{group}n{tag}", node, close, f, "vss", "nfet_01v8_lvt", wn, 0.15, fingers, ron, 1.5)
+    lines += gate(f"XMs{group}p{tag}", node, close_b, f, "vdd", "pfet_01v8_lvt", wp, 0.35, fingers, ron, 1.5)
     lines += fet(f"XMpark{group}{tag}", node, close_b, "vss", "vss", "nfet_01v8", 1, 0.15,
                  "SWITCH=nfet_std L=0.15 RON=870 VCH=0:0.1 CORNER=ss_cold")
     return lines
@@ -44,10 +63,8 @@ def side(tag, x, a, f):
                   "* charge with the same time constant. Open groups are parked on vss, not",
                   "* vcm: the off lvt gates to fp leak up to a microamp at ff_hot, which",
                   "* pulled the vcm divider and with it the output common mode to the rail."]
-    lines += range_group(tag, "a", x, f, GROUP_UNITS["a"], "hib", "hi",
-                         "SWITCH=tg_lvt L=0.15 RON=5.4k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
-    lines += range_group(tag, "b", x, f, GROUP_UNITS["b"], "lo", "lob",
-                         "SWITCH=tg_lvt L=0.15 RON=1.543k VCH=0.3:1.3 CORNER=ss_cold RATIO=1.5")
+    lines += range_group(tag, "a", x, f, GROUP_UNITS["a"], "hib", "hi", 5400)
+    lines += range_group(tag, "b", x, f, GROUP_UNITS["b"], "lo", "lob", 1543)
     lines += ["", f"* reset and Rb, {tag} side"]
     if tag == "p":
         lines += ["* The reset switch is a standard nfet_01v8. At vcmi it still has 1.4 V",
@@ -80,12 +97,7 @@ def netlist():
     lines += side("n", "xn", "an", "fn") + [""]
     lines += ["* complements of hi and lo"]
     lines += inverter("hib", "hi") + inverter("lob", "lo")
-    lines += ["",
-              "* estimated wire loads, plus the metal3 bottom plates on ap/an",
-              "Cwxp xp vss 20f", "Cwxn xn vss 20f",
-              "Cwfp fp vss 10f", "Cwfn fn vss 10f",
-              "Cwap ap vss 25f", "Cwan an vss 25f",
-              ".ends ccia_capnet"]
+    lines += [".ends ccia_capnet"]
     return "\n".join(lines) + "\n"
 
 
