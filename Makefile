@@ -6,7 +6,7 @@ RANGE ?= high
 CONFIG := signoff/pocketbridgeamp.toml
 STAMP := build/.setup
 # drawn blocks, each by layout/BLOCK.py, checked in signoff/BLOCK.toml
-DRAWN := ccia_core
+DRAWN := ccia_core ccia_capnet
 LAYOUT := $(DRAWN:%=build/gds/%.gds)
 
 include sizing/charts.mk
@@ -58,6 +58,9 @@ clean:
 # drawn blocks
 build/gds/%.gds: layout/%.py layout/draw.py $(STAMP)
 	$(PYTHON) layout/$*.py
+
+# the capacitor array takes its unit counts and gate sizes from the schematic's generator
+build/gds/ccia_capnet.gds: ip/gen_capnet.py layout/ccia_core.py
 
 layout: $(LAYOUT)
 
