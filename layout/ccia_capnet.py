@@ -1,12 +1,4 @@
-"""Layout of ccia_capnet, the input and feedback capacitor network: writes build/gds/ccia_capnet.gds.
-
-Both sides' MIM units share one array inside a ring of dummies, in columns of one side each (ABBA), so
-the two sides have the same centroid. Each column's units hang from one met4 strap of their side, and
-every bottom plate drops through its own via2 to a met2 track under the plates, which the plates shield
-from the straps. The feedback units fill the middle row in mirror pairs. The reset switches and
-pseudo-resistors sit at the top edge, where xp and xn leave for the core, and the range gates, parks
-and inverters at the bottom edge with fp and fn.
-"""
+"""Layout of ccia_capnet, the input and feedback capacitor network: writes build/gds/ccia_capnet.gds."""
 
 import importlib.util
 import math

@@ -320,8 +320,8 @@ demodulated input, so unequal phases leave (2D - 1) of the chopped offset. At 50
 | rtl/, tb/ | ccia_ctrl in SystemVerilog and its self-checking Icarus testbench with the reset test |
 | flow/ | the OpenROAD-flow-scripts configuration of ccia_ctrl (sky130hd, slow and fast corners, 5 % derate) and flow.mk |
 | pocketbridgeamp/ | the gm/ID sizing tool (gmid.py), the bench measurements (measure.py, benches.py), the model (model.py) and its command bench (model_bench.py), the logic and flow benches (logic.py, flow.py, which also writes the routed netlist in SPICE, in standard cells and as gates) and the datasheet generator (datasheet.py) |
-| layout/ | the gdstk scripts of the drawn blocks (ccia_core.py), the drawing primitives they share (draw.py) and the script of their pictures (plot.py) |
-| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core), the locked limits and corners, and the pending list |
+| layout/ | the gdstk scripts of the drawn blocks (ccia_core.py, ccia_capnet.py), the drawing primitives they share (draw.py) and the script of their pictures (plot.py) |
+| signoff/ | the sign-off configurations (pocketbridgeamp.toml for the specification's rows and the design's own, ccia_core.toml for the drawn core, ccia_capnet.toml for the drawn capacitor network), the locked limits and corners, and the pending list |
 | doc/ | the datasheet (written by pocketbridgeamp/datasheet.py from doc/datasheet.template.md) and its curves, design review, design failures, supply crossings, sizing, the layout picture |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 
@@ -359,10 +359,51 @@ p2 couples 0.34 fF to pa against 0.10 fF to pb, and p2b 0.22 fF to na against 0.
 edge's charge is returned by the opposite edge, and the mean offset over 200 samples is +0.04 uV. The
 outn wiring is longer than outp's, 27.4 fF against 17.8 fF to vss, beside the 2 pF loads.
 
+### Capacitor network
+
+layout/ccia_capnet.py draws ccia_capnet. It imports ip/gen_capnet.py and takes the unit counts, the
+group split and the range gates' widths and fingers from it, so a change of those constants moves the
+schematic and the layout together. Both sides' 220 units sit in one array of 20 columns and 11 rows
+(6.315 um pitch), each column of one side in the order ABBA ABBA ..., so that the two sides share a
+centroid. The middle row holds the feedback units in mirror pairs about the centre: the fixed unit next
+to the centre (column 8 for xp, 10 for xn) with one unit of the 7-group as its mirror, the 2-group one
+pair further out and the other six units of the 7-group in the outer pairs. A ring of dummy units on
+vss surrounds the array, with the top row shifted half a pitch, because the straps leave between its
+units.
+
+| Layer | Use |
+|---|---|
+| met4 | one strap a column over the top plates, to the xp bus (met4) or the xn bus (met3) above the array |
+| met3 | every unit's own bottom plate, the collectors under the array, the rails |
+| met2 | one track a net under each column, fed by one via2 in every plate's lower margin |
+| met1 | the device tracks, and the stacks to the collectors and rails |
+
+Every unit is wired alike, and the bottom-plate tracks run under the plates, which shield them from the
+straps. The straps cross only their own column's units and the vss dummies. The reset switches and
+pseudo-resistors sit above the buses on the core's edge, and the range gates, parks and inverters below
+the collectors, each device in its own ring. The range gates are static, so each is drawn as one finger
+of its whole width and the extraction holds the same device as the schematic.
+
+From the extraction (`signoff extract signoff/ccia_capnet.toml ccia_capnet`), each side has 226.7 fF
+of wiring from x to its a net and 2.31 fF from x to each feedback unit's net, about 2.3 fF a unit. The
+edge rows of input units carry slightly less, so row cap_ratio (bench/cap_ratio.sp, xp and xn held by
+sources) reads every ratio 0.12 % to 0.17 % low:
+
+| Range | Ratio, xp side (tt) | Cross terms xp-fn and xn-fp | Worst error over the corners |
+|---|---|---|---|
+| high | 99.86 | 0.033 fF | 0.17 % (ff_hot) |
+| mid | 33.285 | 0.096 fF | |
+| low | 9.987 | 0.313 fF | |
+
+No range or clock line couples to xp or xn in the extraction. settle reaches xp with 0.18 fF and xn with
+0.26 fF, and vrb with 0.41 fF and 0.38 fF. The array, with its devices, covers 21,763 um2.
+
 ## Not built yet
 
-ccia_bias, ccia_capnet, ccia_chopper, ccia_clkgen and ccia_rrl are not drawn, because the
-specification draws the core alone, so the area of the whole IP is not known. Row core_pm_lo of
+ccia_bias, ccia_chopper, ccia_clkgen and ccia_rrl are not drawn, because the specification draws
+the core alone, so the area of the whole IP is not known. ccia_capnet is drawn and signed off on its
+own (signoff/ccia_capnet.toml), but the benches of the whole IP still simulate its schematic, which
+no longer carries estimated wire loads. Row core_pm_lo of
 signoff/ccia_core.toml closes the drawn core with four of these blocks, so it stays in signoff/pending
 until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
 and ccia_rrl, then the whole IP as a macro.
