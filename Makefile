@@ -37,7 +37,7 @@ signoff: $(patsubst signoff/%.toml,signoff-%,$(SIGNOFF_CONFIGS))
 signoff-%: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff run signoff/$*.toml
 
-# the model fitted at one corner, beside the transistor-level gains (about 4.6 CPU minutes at tt)
+# the model fitted at one corner, beside the transistor-level gains (about 4 CPU minutes at tt)
 model: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model_$(CORNER)
 	@cat build/sim/model_$(CORNER)/spec/model/$(CORNER)/command.log
@@ -81,7 +81,7 @@ crossings: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	  grep -E "^$$bench |^row " $$log; \
 	done; done; exit $$failed
 
-# offset over 200 fixed-seed mismatch samples, outside CI (about an hour of CPU)
+# offset over 200 fixed-seed mismatch samples, outside CI (30 to 45 CPU seconds a sample in CI, about two CPU hours)
 offset-mc: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	@mkdir -p build/offset-mc
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(SIM_JOBS) --out build/offset-mc/run \

@@ -237,9 +237,10 @@ loop and are kept with it. These two concern the mid range.
        every locked row, and the model bench starts its three transient runs together, because the
        planted fault gain_unit_model runs it at its corners one after another.
      - the CI run of main e21991a, 23 min 26 s and 160 CPU minutes. With the ripple-reduction loop
-       CI takes 40 min 25 s and 282 CPU minutes (CI run of main 75f8b47, its table of runs in the
-       README, Simulation time), over the aim of 30 minutes and 180 CPU minutes, so the row
-       ci_time stands in signoff/pending (Design failures, CI time)
+       CI took 40 min 25 s and 282 CPU minutes (CI run of main 75f8b47). The long transient benches
+       now hold the routed logic as XSPICE gates from the same netlist (Design failures, CI time),
+       and the CI run of main 36e335d took 20 min 54 s and 117 CPU minutes, its table of runs in
+       the README (Simulation time)
    * - minor
      - A change of mid while range is 1 restarted settle and blanked the output for 30 us, although
        the gain does not change.

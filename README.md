@@ -44,13 +44,14 @@ is 0.
 
 ## Results
 
-Every figure below is from the CI run of main 75f8b47 (`.ci/run` in a clean clone, which runs `make
+Every figure below is from the CI run of main 36e335d (`.ci/run` in a clean clone, which runs `make
 test` and with it `signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml). It ended
 SIGNOFF PASS for pocketbridgeamp and SIGNOFF OPEN for ccia_core on its one pending row. Where a row holds at every
 corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
 85 C). ccia_core is drawn, Gm4 with it, and every bench that holds it simulates its extracted netlist
-(Magic, capacitance only). ccia_ctrl is simulated from its routed netlist of kit standard cells. The
-other blocks, ccia_rrl among them, are simulated from their schematics, which is why signoff labels
+(Magic, capacitance only). ccia_ctrl is simulated from its routed netlist, in the kit's standard
+cells in the top and ctrl benches and as XSPICE gates written from the same netlist in the other
+transient benches of the whole IP (row ctrl_gate_view holds the two views together). The other blocks, ccia_rrl among them, are simulated from their schematics, which is why signoff labels
 rows "met on the schematic". The view column says which of these a figure comes from. Every transient
 bench runs with the ripple-reduction loop on (rrl = 1), and every bench with the clock held holds the
 loop frozen and cleared but biased, so its noise and loading count.
@@ -58,16 +59,16 @@ loop frozen and cleared but biased, so its noise and loading count.
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
 | Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 29.4 nV/rtHz | ff_hot | noise_hi | extracted core |
-| Gain, high range | 97.5 to 102.5 | 99.23 | ss_cold | gain_hi | extracted core, routed logic |
-| Gain, low range | 9.75 to 10.25 | 9.931 | ss_cold | gain_lo | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -79.7 dB | ss_cold | thd_hi | extracted core, routed logic |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -67.0 dB | ss_cold | thd_lo | extracted core, routed logic |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -25.3 uV to +21.4 uV | tt | offset | extracted core, routed logic |
+| Gain, high range | 97.5 to 102.5 | 99.23 | ss_cold | gain_hi | extracted core, routed logic as gates |
+| Gain, low range | 9.75 to 10.25 | 9.931 | ss_cold | gain_lo | extracted core, routed logic as gates |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -79.9 dB | ss_cold | thd_hi | extracted core, routed logic as gates |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -67.0 dB | ss_cold | thd_lo | extracted core, routed logic as gates |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -25.3 uV to +21.4 uV | tt | offset | extracted core, routed logic as gates |
 | Phase margin, low range, choppers held | at least 55 deg | 86.6 deg | ff_hot | stability | extracted core |
 | Common-mode loop phase margin | at least 45 deg | 68.3 deg | ff_hot | stability | extracted core |
-| Power, whole IP with the 5 uA reference | at most 180 uW | 153.1 uW | tt | top | extracted core, routed logic |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.22 | ss_cold | top | extracted core, routed logic |
-| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic |
+| Power, whole IP with the 5 uA reference | at most 180 uW | 153.1 uW | tt | top | extracted core, routed logic in cells |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.22 | ss_cold | top | extracted core, routed logic in cells |
+| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic in cells |
 | High-range gain, model against transistors | at most 0.5 % | 0.18 % | ss_cold | model | model, fitted to block runs |
 | Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.7 dB | ff_hot | model | model |
 | Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
@@ -78,7 +79,7 @@ loop frozen and cleared but biased, so its noise and loading count.
 The stretch rows of 1 % gain error hold too (gain_hi 99.23 and gain_lo 9.931, both at ss_cold). The
 loop costs 10.7 uW at tt (153.1 uW against 142.4 uW before it), and the rows it could move read as
 before within their margins: noise_hi 29.4 nV/rtHz at ff_hot against 28.9, pm_lo 86.6 deg against
-87.1, pm_cm 68.3 deg against 69.4, THD -79.7 dB and -67.0 dB against -78.7 dB and -66.8 dB, and the offset's mean -2.0 uV
+87.1, pm_cm 68.3 deg against 69.4, THD -79.9 dB and -67.0 dB against -78.7 dB and -66.8 dB, and the offset's mean -2.0 uV
 against -3.6 uV with a 3 sigma of 23.4 uV against 28.3 uV. The 30 offset samples draw other values
 than before, because the loop added devices and every device draws its own mismatch.
 
@@ -86,8 +87,8 @@ The mid range has rows of the design's own, as the specification leaves it to la
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.08 (33.14 at tt) | ss_cold | gain_mid | extracted core, routed logic |
-| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.08 | ss_cold | gain_mid | extracted core, routed logic |
+| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.08 (33.14 at tt) | ss_cold | gain_mid | extracted core, routed logic as gates |
+| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.08 | ss_cold | gain_mid | extracted core, routed logic as gates |
 | THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.8 dB | ss_cold | thd_mid | extracted core, settle, hi and lo from the bench |
 
 thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, and simulates the blocks as
@@ -100,21 +101,22 @@ the differential output, peak to peak, from a DFT over whole clock periods:
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Tone, balanced bridge, high range, every one of 30 samples, window 7.5 periods after settle falls | at most 10 mVppd | 4.52 mVppd (mean 1.44, least 0.25) | tt | offset | extracted core, routed logic |
-| Tone, balanced bridge, low range, every one of 4 samples, window 20 periods after settle falls | at most 10 mVppd | 3.75 mVppd (least 0.37) | tt | ripple_lo | extracted core, routed logic |
-| Tone after a change from the high to the mid and from the mid to the low range, full-scale bridge, windows 8 periods after settle falls, 2 samples | at most 10 mVppd | 2.53 mVppd (least 1.94) | tt | rrl_restart | extracted core, routed logic |
-| Integrator output after power-up, full-scale bridge, no mismatch | at most 50 mV | 0.020 mV | ff_hot | top | extracted core, routed logic |
+| Tone, balanced bridge, high range, every one of 30 samples, window 7.5 periods after settle falls | at most 10 mVppd | 4.52 mVppd (mean 1.44, least 0.26) | tt | offset | extracted core, routed logic as gates |
+| Tone, balanced bridge, low range, every one of 4 samples, window 20 periods after settle falls | at most 10 mVppd | 3.75 mVppd (least 0.37) | tt | ripple_lo | extracted core, routed logic as gates |
+| Tone after a change from the high to the mid and from the mid to the low range, full-scale bridge, windows 8 periods after settle falls, 2 samples | at most 10 mVppd | 2.49 mVppd (least 1.89) | tt | rrl_restart | extracted core, routed logic as gates |
+| Integrator output after power-up, full-scale bridge, no mismatch | at most 50 mV | 0.020 mV | ff_hot | top | extracted core, routed logic in cells |
 | Smallest Vds - Vdsat of Gm4, its tails and its sources | at least 0 mV | 56.2 mV | ss_cold | ota_op | extracted core |
 | Smallest Vds - Vdsat of the integrator and its common-mode loop | at least 0 mV | 68.8 mV | ff_hot | ota_op | extracted core |
 | freeze after the fall of settle, after the release of rst_n and after a range change | 1.9 to 2.1 periods | 2.00 | every corner | ctrl | routed logic |
 | From a pin change to the rise of settle (high to low, low to mid, mid to high) | 2.14 to 2.34 periods | 2.240 | every corner | ctrl | routed logic |
 | clear while rrl is low with rst_n high | at least 0.9 of vdd | 1.00 | every corner | ctrl | routed logic |
 | Highest clear while the loop runs | at most 0.1 of vdd | 2e-7 | ff_hot | ctrl | routed logic |
+| Time that an output of the gate view differs from the standard cells', summed over the five outputs | at most 0.5 periods | 0.025 | ff_hot | ctrl | routed logic, both views |
 
-With rrl at 0 the same 30 offset samples read 56.6 mVppd on average and 132.5 mVppd at most
-(`make ripple-off` in the clone of the CI run, 3491 CPU seconds and 8 minutes with 8 runs at a time).
-The loop takes that worst sample, sample 18, from 132.5 mVppd to 1.42 mVppd (a factor of 93) and the
-worst of the 30 from 132.5 mVppd to 4.52 mVppd (sample 22). The low range's loop is the slowest (M3 of the design review): its time constant is
+With rrl at 0 the same 30 offset samples read 56.6 mVppd on average and 132.4 mVppd at most
+(`make ripple-off` in the clone of the CI run, 16 CPU minutes and 4 min 24 s with 4 runs at a time).
+The loop takes that worst sample, sample 18, from 132.4 mVppd to 1.42 mVppd (a factor of 93) and the
+worst of the 30 from 132.4 mVppd to 4.52 mVppd (sample 22). The low range's loop is the slowest (M3 of the design review): its time constant is
 22.4 us at tt and 29.3 us at ss_cold against 6.2 us and 7.4 us in the high range (model bench), so
 the low range needs about 90 us at tt, 4 time constants past the freeze, before its tone has
 settled, and ripple_lo opens its window 20 periods after settle falls.
@@ -135,15 +137,15 @@ The other rows of the design's own:
 | settle after a change from the high to the low range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the low to the mid range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
 | settle after a change from the mid to the high range | 3.9 to 4.1 periods | 4.00 | every corner | ctrl |
-| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.00005 | ff_hot | ctrl |
+| Highest settle while mid toggles with range high | at most 0.1 of vdd | 0.00006 | ff_hot | ctrl |
 
 The model's figures at each corner (model bench of the same run):
 
 | Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors | gm4 | Loop time constant, high and low range | Tone per 1 mV chopped, loop held and on (high range) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.480 | 99.351 | 99.439 | 99.942 | 0.503 % | 7.2e5 | 33.164 | 33.144 | 3.40 uS | 6.22 us, 22.4 us | 95.6 mVppd, 1.87 mVppd |
+| tt | 99.479 | 99.351 | 99.440 | 99.943 | 0.503 % | 7.2e5 | 33.164 | 33.144 | 3.40 uS | 6.22 us, 22.4 us | 95.6 mVppd, 1.87 mVppd |
 | ss_cold | 99.416 | 99.122 | 99.233 | 99.808 | 0.576 % | 1.5e6 | 33.141 | 33.078 | 3.23 uS | 7.39 us, 29.3 us | 104.9 mVppd, 2.56 mVppd |
-| ff_hot | 99.488 | 99.394 | 99.448 | 99.880 | 0.432 % | 1.8e5 | 33.180 | 33.165 | 3.62 uS | 5.19 us, 17.9 us | 92.7 mVppd, 1.68 mVppd |
+| ff_hot | 99.488 | 99.394 | 99.449 | 99.880 | 0.432 % | 1.8e5 | 33.180 | 33.165 | 3.62 uS | 5.19 us, 17.9 us | 92.7 mVppd, 1.68 mVppd |
 
 e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
 the transistor gain that the model is compared with, so row model_gain tests the capacitor ratio and
@@ -180,50 +182,46 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 ### Simulation time
 
-The CI run above took 40 min 25 s on 8 cores and 282 CPU minutes (user time of `/usr/bin/time`
-around `.ci/run`): about a minute for the charts, the layout and the flow, 29.6 minutes for the rows
-of pocketbridgeamp.toml, with pytest and signoff/ccia_core.toml beside them, and 9.8 minutes for its
-planted faults. That is over the specification's aim of 30 minutes and the project's budget of 180
-CPU minutes, so the row ci_time stands in signoff/pending (Design failures, CI time). The CPU seconds of its ngspice runs, read from /proc every
-2 s while it ran (runs shorter than that are missed):
+The CI run above took 20 min 54 s on 8 cores and 117 CPU minutes (user time of `/usr/bin/time`
+around `.ci/run`): about a minute for the charts, the layout and the flow, 11.3 minutes for the rows
+of pocketbridgeamp.toml, with pytest and signoff/ccia_core.toml beside them, and 8.6 minutes for its
+planted faults. That is within the specification's aim of 30 minutes and the project's budget of 180
+CPU minutes. The CPU seconds of its ngspice runs, read from /proc every 2 s while it ran (runs
+shorter than that are missed):
 
 | Runs | Corners | Samples | Count | CPU s each | CPU s in all |
 |---|---|---|---|---|---|
-| offset | tt | 30 | 30 | 101 to 152 | 3708 |
-| thd_hi, thd_lo | 3 each | | 6 | 602 to 722 | 3946 |
-| model (seven runs a corner) | 3 | | 21 | 1 to 194 | 1734 |
-| top | 3 | | 3 | 210 to 239 | 670 |
-| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 138 to 171 | 1399 |
-| thd_mid | ss_cold | | 1 | 159 | 159 |
-| ripple_lo | tt | 4 | 4 | 165 to 175 | 673 |
-| rrl_restart | tt | 2 | 2 | 241 to 260 | 501 |
-| clkgen, ctrl | 3 each | | 6 | 33 to 46 | 240 |
-| noise_hi, stability (both configurations), ota_op, rb, switch_ron | 3 each | | 18 | under 13 | 57 |
-| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 130 to 169 | 883 |
-| fault gain_unit_model (model) | 3 | | 21 | 6 to 162 | 1389 |
-| fault reset_trap (top) | 3 | | 3 | 149 to 221 | 567 |
-| fault rrl_open (ripple_lo) | tt | 4 | 4 | 122 to 164 | 574 |
-| charts and pytest | | | | | 161 |
-| all | | | | | 16660 |
+| offset | tt | 30 | 30 | 29 to 44 | 1073 |
+| thd_hi, thd_lo | 3 each | | 6 | 192 to 208 | 1178 |
+| model (seven runs a corner) | 3 | | 21 | 1 to 59 | 689 |
+| top | 3 | | 3 | 205 to 238 | 666 |
+| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 45 to 61 | 464 |
+| thd_mid | ss_cold | | 1 | 141 | 141 |
+| ripple_lo | tt | 4 | 4 | 54 to 66 | 236 |
+| rrl_restart | tt | 2 | 2 | 71 to 73 | 144 |
+| clkgen, ctrl | 3 each | | 6 | 38 to 47 | 254 |
+| noise_hi, stability (both configurations), ota_op, rb, switch_ron | 3 each | | 18 | under 15 | 79 |
+| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 43 to 52 | 284 |
+| fault gain_unit_model (model) | 3 | | 21 | 1 to 49 | 561 |
+| fault reset_trap (top) | 3 | | 3 | 130 to 210 | 481 |
+| fault rrl_open (ripple_lo) | tt | 4 | 4 | 46 to 55 | 199 |
+| fault gate_order (ctrl) | 3 | | 3 | 41 to 60 | 155 |
+| charts, pytest and the tools | | | | | 160 |
+| all | | | | | 6765 |
 
-The machine was busy from the second minute to the end of the rows (7.1 to 7.9 of its 8 cores in
-every minute), so the wall time follows the CPU time. signoff starts the runs of the locked rows
-first, 8 at a time, and those of the design's own rows after them, and it runs the faults side by
-side, each at its corners and samples one after another, so reset_trap (three top runs) and rrl_open
-(four ripple_lo runs) take the last 9.8 minutes between them. A run also costs more CPU under load:
-the gain_hi deck at tt took 91 CPU seconds in ngspice on one thread alone on the idle machine, after
-this CI run, against 148 to 159 at the three corners here, where signoff runs each ngspice on one
-thread too.
-
-Against the CI run of main e21991a (23 min 26 s and 160 CPU minutes, before the loop), every
-transient of the whole IP costs 1.4 to 1.7 times as much with the loop in the circuit (an offset
-sample 101 to 152 CPU seconds against 60 to 104, a THD run 602 to 722 against 337 to 433), and the
-loop's own benches and fault add 29 CPU minutes (ripple_lo, rrl_restart and rrl_open). The routed
-logic is about two thirds of the CPU time of every transient of the whole IP: the gain_hi deck at tt
-took 28 CPU seconds in ngspice with settle, hi and lo from ideal sources against 93 with the logic,
-run side by side on one day before the loop. KLU takes 14 % off each of these runs (Design
-failures, Control logic).
-`make datasheet` took 9.2 CPU minutes in the clone of 75f8b47 after its CI run (5 min 32 s with three
+Every transient bench of the whole IP but the top bench simulates the routed logic as XSPICE gates
+(ccia_ctrl_gates), which cut CI from 282 CPU minutes (CI run of main 75f8b47, with the logic's
+standard cells in every such bench) to 117: an offset sample now takes 29 to 44 CPU seconds against
+101 to 152, a THD run 192 to 208 against 602 to 722, and the gain_hi deck at tt 38 CPU seconds
+against 72 with the cells (`signoff sim` at tt, with at most one other run on the machine). The rows
+read as in that run to the digits printed here, except thd_hi (-79.9 dB against -79.7 dB at ss_cold)
+and the restart tones (2.49 and 1.89 mVppd against 2.53 and 1.94), and the offset samples agree
+within 0.01 uV. The top bench keeps the
+cells, because its power row counts the logic's supply current, and so do the ctrl bench's rows. The
+machine is busy (6.2 to 7.7 of its 8 cores in each minute) until the faults start. signoff runs the
+faults side by side, each at its corners one after another, so reset_trap (three top runs with the
+logic in cells) takes the last six minutes on one core.
+`make datasheet` took 8.7 CPU minutes in the clone of 36e335d after its CI run (5 min 7 s with four
 simulations at a time), with its curve benches at tt, which leave the logic out.
 
 ## Using it
@@ -241,7 +239,7 @@ make test                                          # pytest, signoff run on ever
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
 build/gds/ccia_core.gds from layout/ccia_core.py, and `make extract` extracts it with signoff.
 
-`make model` runs the model bench at one corner (CORNER=tt by default, 11 CPU minutes in the CI run) and
+`make model` runs the model bench at one corner (CORNER=tt by default, 4 CPU minutes in the CI run) and
 prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
 gain gain_mid_model beside a transistor run of the mid range, and the ripple loop's gm4, Csens, Cint,
 time constants and predicted tone. `python3 -m
@@ -252,7 +250,7 @@ that the model bench writes into its run folder).
 `make datasheet` runs the curve benches of doc/curves.toml at tt (about 9 CPU minutes) and writes
 doc/datasheet.md and its curves from the last sign-off runs in build/signoff and the samples of `make
 ripple-off`, which must have been made on the same sources. `make ripple-off` runs the 30 offset
-samples with rrl at 0 (about an hour of CPU); it succeeds once all 30 tones are printed, although row
+samples with rrl at 0 (about 16 CPU minutes); it succeeds once all 30 tones are printed, although row
 ripple_rrl is missed with the loop off, as it must be. `make datasheet-tables` rewrites only the tables.
 
 The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
@@ -366,8 +364,3 @@ specification draws the core alone, so the area of the whole IP is not known. Ro
 signoff/ccia_core.toml closes the drawn core with four of these blocks, so it stays in signoff/pending
 until they are drawn. The input network (ccia_capnet and ccia_chopper) is drawn next, then ccia_bias
 and ccia_rrl, then the whole IP as a macro.
-
-CI takes 40 minutes on 8 cores and 280 CPU minutes against the aim of 30 minutes and 180 CPU
-minutes (Simulation time, above), so
-the row ci_time stands in signoff/pending until a cheaper view of the logic in the long transient
-benches, or a split integrator capacitor in ccia_rrl, brings it down.

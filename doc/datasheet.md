@@ -134,9 +134,11 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-75f8b47. The source column names the bench and its netlist: "extracted core" means that ccia_core was
+36e335d. The source column names the bench and its netlist: "extracted core" means that ccia_core was
 simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, and "schematic" means that the bench holds no ccia_core.
+schematics, and "schematic" means that the bench holds no ccia_core. The routed control logic is
+simulated in the kit's standard cells in the top bench (power, start-up) and as XSPICE gates written
+from the same routed netlist in the other transient benches of the whole IP.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -145,13 +147,13 @@ schematics, and "schematic" means that the bench holds no ccia_core.
 | Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.931 (ss_cold) | 9.939 | 9.943 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
 | Gain of the whole IP from power-up | high range, from the supply ramp | 99.22 (ss_cold) | 99.43 | 99.44 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
 | Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.91 (ss_cold) | 25.5 | 29.39 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
-| THD, high range | 1.6 Vppd output, 2 kHz | -88.13 (ff_hot) | -82.43 | -79.74 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
+| THD, high range | 1.6 Vppd output, 2 kHz | -88.19 (ff_hot) | -82.24 | -79.87 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
 | THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi, lo, freeze and clear from the bench, ss_cold only |  |  | -79.83 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
-| THD, low range | 1.6 Vppd output, 2 kHz | -77.46 (ff_hot) | -73.62 | -67.02 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
-| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -25.32 | -1.961 | 21.4 | uV | -50 to 50 | extracted core, offset |
-| Output ripple, 200 kHz tone, high range | balanced bridge, rrl = 1, window 7.5 periods after settle falls, 30 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.2544 | 1.444 | 4.522 | mVppd | at most 10 (design's own row) | extracted core, offset |
-| Output ripple, 200 kHz tone, low range | balanced bridge, rrl = 1, window 20 periods after settle falls, 4 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.3692 | 2.291 | 3.746 | mVppd | at most 10 (design's own row) | extracted core, ripple_lo |
-| Output ripple, 200 kHz tone after range changes | full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both, 2 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 1.938 | 2.233 | 2.529 | mVppd | at most 10 (design's own row) | extracted core, rrl_restart |
+| THD, low range | 1.6 Vppd output, 2 kHz | -77.54 (ff_hot) | -73.72 | -67.04 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
+| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -25.32 | -1.963 | 21.4 | uV | -50 to 50 | extracted core, offset |
+| Output ripple, 200 kHz tone, high range | balanced bridge, rrl = 1, window 7.5 periods after settle falls, 30 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.2556 | 1.445 | 4.521 | mVppd | at most 10 (design's own row) | extracted core, offset |
+| Output ripple, 200 kHz tone, low range | balanced bridge, rrl = 1, window 20 periods after settle falls, 4 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.366 | 2.29 | 3.747 | mVppd | at most 10 (design's own row) | extracted core, ripple_lo |
+| Output ripple, 200 kHz tone after range changes | full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both, 2 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 1.893 | 2.19 | 2.486 | mVppd | at most 10 (design's own row) | extracted core, rrl_restart |
 | Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 90.65 (ss_cold) | 94.72 | 94.72 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
 | Phase margin, low range | choppers held | 86.64 (ff_hot) | 89.49 | 93.26 (ss_cold) | deg | at least 55 | extracted core, stability |
 | Phase margin, common-mode loop | choppers held | 68.3 (ff_hot) | 76.73 | 85.81 (ss_cold) | deg | at least 45 | extracted core, stability |
@@ -174,26 +176,26 @@ commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
-*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 75f8b47; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 75f8b47. The high range falls 3 dB below its 2 kHz gain at 49 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.* The gain is fitted at each tone of one multi-tone run, over a whole
+*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 36e335d; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 36e335d. The high range falls 3 dB below its 2 kHz gain at 49 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.* The gain is fitted at each tone of one multi-tone run, over a whole
 period of the 2 kHz base tone, with the bridge voltage as the reference.
 
 ![Input-referred noise](noise_spectrum.png)
 
-*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 75f8b47.* With the choppers running, the band around 200 kHz is what reaches the
+*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 36e335d.* With the choppers running, the band around 200 kHz is what reaches the
 output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
 the pseudo-resistors, which the running choppers move away from the signal.
 
 ![Output for a bridge step](bridge_step.png)
 
-*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit 75f8b47.* The right panel is the ripple at full scale just before the step.
+*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit 36e335d.* The right panel is the ripple at full scale just before the step.
 
 ![THD against output amplitude](thd_amplitude.png)
 
-*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 75f8b47; extracted core, bench thd_hi in the sign-off run, tt, commit 75f8b47. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.*
+*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 36e335d; extracted core, bench thd_hi in the sign-off run, tt, commit 36e335d. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.*
 
 ![Offset histogram](offset_histogram.png)
 
-*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit 75f8b47.*
+*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit 36e335d.*
 
 ## Model
 
@@ -235,16 +237,16 @@ Fitted parameters and predictions at each corner, from the model bench of the sa
 | C_p, low range, one side (cp_lo_ff) | 497.6 | 530 | 478.9 | fF |  |
 | A_0 of ccia_core (a0) | 7.201e+05 | 1.490e+06 | 1.795e+05 | V/V |  |
 | GBW of ccia_core (gbw_mhz) | 6.084 | 6.677 | 5.901 | MHz |  |
-| e_s, 2.5 kOhm legs (e_s_pct) | 0.5027 | 0.5758 | 0.4321 | % |  |
+| e_s, 2.5 kOhm legs (e_s_pct) | 0.5031 | 0.576 | 0.432 | % |  |
 | v_n, high range, bridge included (vn_hi_nv) | 25.5 | 20.91 | 29.39 | nV/rtHz |  |
 | v_n, low range, bridge included (vn_lo_nv) | 25.49 | 20.91 | 29.38 | nV/rtHz |  |
 | k_3 of ccia_core (k3_per_v2) | 0.001076 | 0.0009431 | 0.001442 | 1/V2 |  |
 | G, high range, model (gain_hi_model) | 99.48 | 99.42 | 99.49 | V/V |  |
 | G, high range, transistors (gain_hi_transistors) | 99.44 | 99.23 | 99.45 | V/V |  |
-| model against transistors (gain_agree_pct) | 0.04054 | 0.184 | 0.03959 | % | at most 0.5 |
+| model against transistors (gain_agree_pct) | 0.03953 | 0.1844 | 0.03883 | % | at most 0.5 |
 | R_on of one CHin gate at the bridge common mode (r_on_ohm) | 141.9 | 609.1 | 95.21 | Ohm |  |
 | G, high range, from block runs alone (gain_hi_blocks) | 99.35 | 99.12 | 99.39 | V/V |  |
-| block runs alone against transistors (gain_agree_blocks_pct) | 0.08888 | 0.1122 | 0.054 | % |  |
+| block runs alone against transistors (gain_agree_blocks_pct) | 0.08948 | 0.1116 | 0.05489 | % |  |
 | G, mid range, model (gain_mid_model) | 33.16 | 33.14 | 33.18 | V/V |  |
 | G, mid range, transistors (gain_mid_transistors) | 33.14 | 33.08 | 33.16 | V/V |  |
 | G, low range, model (gain_lo_model) | 9.95 | 9.942 | 9.956 | V/V |  |
@@ -291,19 +293,19 @@ and the raw peak to peak with the glitches. The samples with rrl at 1 are those 
 `make ripple-off` runs the same bench and seeds with rrl at 0, so a sample number stands for the
 same mismatch in both columns.
 
-| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 75f8b47 | rrl = 0, make ripple-off, commit 75f8b47 |
+| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 36e335d | rrl = 0, make ripple-off, commit 36e335d |
 |---|---|---|
-| 200 kHz tone, mean | 1.444 | 56.58 |
-| 200 kHz tone, worst | 4.522 (sample 22) | 132.5 (sample 18) |
-| Raw peak to peak, mean | 2.263 | 70.18 |
-| Raw peak to peak, worst | 5.878 (sample 22) | 164 (sample 18) |
+| 200 kHz tone, mean | 1.445 | 56.59 |
+| 200 kHz tone, worst | 4.521 (sample 22) | 132.4 (sample 18) |
+| Raw peak to peak, mean | 2.26 | 70.19 |
+| Raw peak to peak, worst | 5.871 (sample 22) | 163.9 (sample 18) |
 
 The loop lowers the worst tone by 29.3 dB, from the worst sample with rrl at 0 to the
 worst with rrl at 1.
 
 ![Histogram of the 200 kHz tone](ripple_histogram.png)
 
-*200 kHz output tone of 30 mismatch samples, high range, balanced bridge, ripple-reduction loop running and held. Extracted core, bench offset in the sign-off run, tt, commit 75f8b47; extracted core, bench offset in signoff sim of signoff/pocketbridgeamp.toml with rrl at 0 (make ripple-off), tt, commit 75f8b47.*
+*200 kHz output tone of 30 mismatch samples, high range, balanced bridge, ripple-reduction loop running and held. Extracted core, bench offset in the sign-off run, tt, commit 36e335d; extracted core, bench offset in signoff sim of signoff/pocketbridgeamp.toml with rrl at 0 (make ripple-off), tt, commit 36e335d.*
 
 Without mismatch and with the bridge balanced, the offset bench reads a tone of 0.05 mVppd at tt
 (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt --samples 0` on main d695333, before the
@@ -321,7 +323,7 @@ rrl at 1:
 ## Area
 
 ccia_core is drawn and takes 41,489 um2, from `signoff run signoff/ccia_core.toml` at commit
-75f8b47, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
+36e335d, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
 ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout.png)

@@ -108,7 +108,9 @@ holds at every corner, or the design's own row where it says so.
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
 {{commit}}. The source column names the bench and its netlist: "extracted core" means that ccia_core was
 simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, and "schematic" means that the bench holds no ccia_core.
+schematics, and "schematic" means that the bench holds no ccia_core. The routed control logic is
+simulated in the kit's standard cells in the top bench (power, start-up) and as XSPICE gates written
+from the same routed netlist in the other transient benches of the whole IP.
 
 {{electrical}}
 

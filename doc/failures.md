@@ -172,25 +172,25 @@ from settle's fall.
 
 ## CI time
 
-**CI takes 40 minutes and 280 CPU minutes with the ripple-reduction loop, against the aim of 30
-minutes and 180 CPU minutes.** The CI
-run of main 5270516 took 60 min 48 s and 339 CPU minutes (its run-by-run record was not kept), the CI
-run of main 5861bbe 39 min 40 s and 276 CPU minutes (user time of `/usr/bin/time` around `.ci/run`),
-29 minutes for the rows, with pytest and signoff/ccia_core.toml beside them, and 9.6 minutes for the
-planted faults, and the CI runs of main 75f8b47 and 6b53ac7, whose circuits and benches are the same, 40 min 25 s
-and 282 CPU minutes and 40 min 53 s and 283 CPU minutes. The CPU seconds of every ngspice run of 75f8b47's, read from the processes
-while it ran, are in the README (Simulation time). The machine was busy throughout (7.1 to 8 of its 8
-cores in every minute but the last three), so the wall time follows the CPU time: 276 CPU minutes
-need at least 34.5 minutes of 8 cores, and the faults end in chains that signoff runs corner after
-corner and sample after sample (reset_trap three top runs and rrl_open four ripple_lo runs, each
-about 8.5 minutes), with fewer cores busy. Against e21991a (160 CPU minutes), every transient of the
-whole IP costs 1.4 to 1.7 times as much (an offset sample 104 to 139 CPU seconds against 60 to 104, a
-THD run 555 to 640 against 337 to 433, both on 5861bbe), and the loop's own benches and fault add 28
-CPU minutes (ripple_lo 679, rrl_restart 458 and rrl_open 561 CPU seconds). A run also costs more under
-load: the gain_hi deck at tt took 91 CPU seconds in ngspice on one thread alone on the idle machine
-against 154 in that CI run, where signoff also runs each ngspice on one thread. The routed logic is still about two thirds of every whole-IP transient (Control logic, above), and the
-flops are as few as the sequencing allows, so the aim is out of reach while every long transient
-simulates the logic in transistors. It needs a cheaper view of the logic in the long benches, or a
-low-range integrator capacitor split so that ripple_lo (and with it rrl_open) opens its window 7
-periods after settle falls instead of 20. Neither is done in this change; the row ci_time in
-signoff/pending keeps the miss printed.
+**CI took 40 minutes and 280 CPU minutes with the ripple-reduction loop, against the aim of 30
+minutes and 180 CPU minutes.** The CI run of main 5270516 took 60 min 48 s and 339 CPU minutes, that
+of 5861bbe 39 min 40 s and 276 CPU minutes, and those of 75f8b47 and 6b53ac7, whose circuits and
+benches are the same, 40 min 25 s and 282 CPU minutes and 40 min 53 s and 283 CPU minutes (user
+time of `/usr/bin/time` around `.ci/run`). The machine was busy throughout, so the wall time
+followed the CPU time. Against e21991a (160 CPU minutes, before the loop) every transient of the
+whole IP cost 1.4 to 1.7 times as much, and the loop's own benches and fault added 28 CPU minutes.
+The cause was the routed logic's standard cells, which every transient of the whole IP simulated in
+transistors: 474 BSIM4 instances against the analog blocks' few hundred, about two thirds of each
+run's CPU time. The flops were already as few as the sequencing allows.
+
+Fix: flow.py writes a second view of the same routed instances, ccia_ctrl_gates, with every cell as
+XSPICE gates and flops built from its Liberty function (d_lut tables and d_dff), bridged to the
+analog pins at vdd/2. The long transient benches hold it through bench/pocketbridgeamp_gates.sp,
+which joins it to pocketbridgeamp_analog, the top level's analog blocks. The top bench keeps the
+cells, because power counts the logic's supply current. The ctrl bench runs both views side by side
+on the same pins, and row ctrl_gate_view holds the time that any output differs to 0.5 periods (it
+reads 0.022 to 0.025, the gate view's edges some ns later than the cells'). The planted fault
+gate_order writes the tables in the wrong bit order and is caught there (13.5 periods at tt). The
+CI run of main 36e335d took 20 min 54 s and 117 CPU minutes, with every row as before to the printed
+digits but thd_hi (-79.9 dB against -79.7 dB at ss_cold) and the restart tones. The last six
+minutes are the three top runs of reset_trap one after another on one core.
