@@ -1,14 +1,25 @@
-"""Clock coupling of an extracted chopper: python3 layout/coupling.py [CELL] prints each phase's wiring
-capacitance to a, b, c and d from build/extracted/CELL.spice (default ccia_chopper)."""
+"""Wiring capacitance of the drawn blocks in the top level's net names: python3 layout/coupling.py
+prints, from build/extracted/*.spice, the chopper's clock coupling and the input network's table."""
 
 import os
 import sys
 from collections import defaultdict
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CLOCKS = ["p1", "p1b", "p2", "p2b"]
-NODES = ["a", "b", "c", "d"]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+# each drawn instance of the top level, with its ports renamed to the top level's nets
+PLACED = {
+    "CHin": ("ccia_chopper", {"a": "inp", "b": "inn", "c": "ap", "d": "an",
+                              "p1": "pi1", "p1b": "pi1b", "p2": "pi2", "p2b": "pi2b"}),
+    "CHfb": ("ccia_chopper", {"a": "outn", "b": "outp", "c": "fp", "d": "fn",
+                              "p1": "pi1", "p1b": "pi1b", "p2": "pi2", "p2b": "pi2b"}),
+    "capnet": ("ccia_capnet", {}),
+    "core": ("ccia_core", {}),
+}
+LINES = ["pi1", "pi1b", "pi2", "pi2b", "p1", "p1b", "p2", "p2b", "settle", "hi", "lo"]
+PAIRS = [("xp", "xn"), ("ap", "an"), ("fp", "fn")]
+OUTPUTS = ["fp", "fn", "outp", "outn"]
 
 
 def farads(text):
@@ -21,33 +32,87 @@ def farads(text):
 def coupling(path):
     """Capacitance in fF between every pair of nets, from the C lines of a flat extraction."""
     between = defaultdict(float)
+    ports = None
     with open(path) as netlist:
         for line in netlist:
             words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports = words[2:]
             if len(words) >= 4 and words[0][0] in "Cc":
-                pair = frozenset(words[1:3])
-                between[pair] += farads(words[3]) * 1e15
-    return between
+                between[frozenset(words[1:3])] += farads(words[3]) * 1e15
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt line")
+    return between, ports
 
 
-def main(argv):
-    cell = argv[0] if argv else "ccia_chopper"
-    path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
-    if not os.path.exists(path):
-        print(f"error: {os.path.relpath(path, ROOT)} is missing; run make extract first", file=sys.stderr)
-        return 1
-    between = coupling(path)
-    print(f"Wiring capacitance in fF from {os.path.relpath(path, ROOT)} (devices' own overlap not included)")
+def top_level(extracted):
+    """Coupling between top-level nets, summed over the drawn instances; nets inside a block keep the block's name."""
+    total = defaultdict(float)
+    for instance, (cell, rename) in PLACED.items():
+        between, ports = extracted[cell]
+        for pair, value in between.items():
+            nets = [rename.get(net, net) if net in ports else f"{instance}.{net}" for net in pair]
+            if len(set(nets)) == 2:
+                total[frozenset(nets)] += value
+    return total
+
+
+def fmt(value):
+    return f"{value:.3f}"
+
+
+def network_table(total):
+    lines = ["| Line | " + " | ".join(f"{p} | {n} | {p} - {n}" for p, n in PAIRS) + " |",
+             "|---|" + "---|---|---|" * len(PAIRS)]
+    for line in LINES:
+        cells = []
+        for positive, negative in PAIRS:
+            a, b = total[frozenset((line, positive))], total[frozenset((line, negative))]
+            cells += [fmt(a), fmt(b), f"{a - b:+.3f}"]
+        lines.append(f"| {line} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def output_table(total):
+    lines = ["| From | " + " | ".join(OUTPUTS) + " |", "|---|" + "---|" * len(OUTPUTS)]
+    for net in ("xp", "xn"):
+        lines.append(f"| {net} | " + " | ".join(fmt(total[frozenset((net, other))]) for other in OUTPUTS) + " |")
+    return lines
+
+
+def chopper_table(between):
+    lines = ["| Phase | a | b | c | d | a - b | c - d |", "|---|---|---|---|---|---|---|"]
+    for clock in ("p1", "p1b", "p2", "p2b"):
+        values = [between[frozenset((clock, node))] for node in "abcd"]
+        lines.append(f"| {clock} | " + " | ".join(f"{value:.4f}" for value in values)
+                     + f" | {values[0] - values[1]:+.4f} | {values[2] - values[3]:+.4f} |")
+    return lines
+
+
+def main():
+    extracted = {}
+    for cell in sorted({cell for cell, _ in PLACED.values()}):
+        path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+        if not os.path.exists(path):
+            print(f"error: {os.path.relpath(path, ROOT)} is missing; run make extract first", file=sys.stderr)
+            return 1
+        extracted[cell] = coupling(path)
+    total = top_level(extracted)
+    print("Wiring capacitance in fF from build/extracted (devices' own overlap not included)")
     print()
-    print("| Phase | a | b | c | d | a - b | c - d |")
-    print("|---|---|---|---|---|---|---|")
-    for clock in CLOCKS:
-        values = {node: between[frozenset((clock, node))] for node in NODES}
-        cells = [f"{values[node]:.4f}" for node in NODES]
-        cells += [f"{values['a'] - values['b']:+.4f}", f"{values['c'] - values['d']:+.4f}"]
-        print(f"| {clock} | " + " | ".join(cells) + " |")
+    print("ccia_chopper alone, by its ports:")
+    print()
+    print("\n".join(chopper_table(extracted["ccia_chopper"][0])))
+    print()
+    print("Each line to the input network's pairs, summed over CHin, CHfb, ccia_capnet and ccia_core:")
+    print()
+    print("\n".join(network_table(total)))
+    print()
+    print("xp and xn to the feedback and output nets:")
+    print()
+    print("\n".join(output_table(total)))
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

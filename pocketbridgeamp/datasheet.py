@@ -22,7 +22,9 @@ from pocketbridgeamp.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_RUN = "build/signoff/pocketbridgeamp"
-CORE_RUN = "build/signoff/ccia_core"
+DRAWN_RUNS = "build/signoff"
+# the drawn blocks, each signed off in signoff/BLOCK.toml, and their short names in the source column
+DRAWN = {"ccia_core": "core", "ccia_capnet": "capacitor network", "ccia_chopper": "chopper"}
 CONFIG = "signoff/pocketbridgeamp.toml"
 CURVE_CONFIG = "doc/curves.toml"
 CURVE_RUNS = "build/datasheet"
@@ -310,13 +312,20 @@ def curve_commit(folder, inputs, root=ROOT, remedy="make datasheet"):
 
 
 def netlist_label(folder):
-    """'extracted core' when the run's cells hold the extracted ccia_core, else 'schematic'."""
+    """'extracted' and the drawn blocks whose extraction the run's cells hold, else 'schematic'."""
     cells = Path(folder) / "cells.spice"
     if not cells.exists():
         raise DatasheetError(f"{cells}: no such file")
+    found = set()
     with open(cells) as handle:
-        extracted = any(re.match(r"\*\s*ccia_core,\s*extracted", line) for line in handle)
-    return "extracted core" if extracted else "schematic"
+        for line in handle:
+            match = re.match(r"\*\s*(\w+),\s*extracted", line)
+            if match and match.group(1) in DRAWN:
+                found.add(match.group(1))
+    names = [name for block, name in DRAWN.items() if block in found]
+    if not names:
+        return "schematic"
+    return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
 
 def bench_label(run_dir, bench):
@@ -582,14 +591,47 @@ def ripple_loop_table(running, held, labels):
     return table(header, body)
 
 
-def core_area(core_run):
-    report = Path(core_run) / "report.json"
+def block_area(drawn_runs, block):
+    report = Path(drawn_runs) / block / "report.json"
     if not report.exists():
-        raise DatasheetError(f"{report}: no such file; run signoff on signoff/ccia_core.toml")
+        raise DatasheetError(f"{report}: no such file; run signoff on signoff/{block}.toml")
     figures = json.loads(report.read_text()).get("figures", {})
-    if "ccia_core.area_um2" not in figures:
-        raise DatasheetError(f"{report}: no ccia_core.area_um2")
-    return figures["ccia_core.area_um2"]
+    if f"{block}.area_um2" not in figures:
+        raise DatasheetError(f"{report}: no {block}.area_um2")
+    return figures[f"{block}.area_um2"]
+
+
+def area_table(drawn_runs, commit=None):
+    rows = [[block, f"{block_area(drawn_runs, block):,.0f}", f"signoff/{block}.toml",
+             commit or signoff_commit(Path(drawn_runs) / block)] for block in DRAWN]
+    return table(["Block", "Area (um2)", "DRC, LVS and extraction in", "Commit"], rows)
+
+
+RATIOS = (("hi", "high", 100), ("mid", "mid", 100 / 3), ("lo", "low", 10))
+
+
+def ratio_table(drawn_runs, corners):
+    """Cin/Cfb of each range and side on the extracted ccia_capnet, from its cap_ratio bench at each corner."""
+    rows = []
+    for corner in corners:
+        log = Path(drawn_runs) / "ccia_capnet" / "spec" / "cap_ratio" / corner["name"] / "run.log"
+        if not log.exists():
+            raise DatasheetError(f"{log}: no such file; run signoff on signoff/ccia_capnet.toml")
+        printed = dict(re.findall(r"^(ratio_[pn]_\w+|cross_ff_\w+) = (\S+)\s*$", log.read_text(), flags=re.M))
+        cells = [corner["name"]]
+        for key, _, target in RATIOS:
+            try:
+                sides = [float(printed[f"ratio_{side}_{key}"]) for side in "pn"]
+                cross = float(printed[f"cross_ff_xp_fn_{key}"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{log}: no readable ratio of range {key}") from None
+            cells.append(f"{number(sides[0])} / {number(sides[1])} ({100 * (sum(sides) / 2 / target - 1):+.2f} %)")
+            cells.append(number(cross))
+        rows.append(cells)
+    header = ["Corner"]
+    for _, name, target in RATIOS:
+        header += [f"{name} range, xp / xn side (against {number(target)})", f"{name} range, xp to fn (fF)"]
+    return table(header, rows)
 
 
 def figure_caption(path):
@@ -649,8 +691,8 @@ def tables(args):
         "ripple_loop": ripple_loop_table(running, held, ripple_labels),
         "ripple_reduction": f"{ripple_reduction_db(running, held):.1f}",
         "offset_samples": rows["offset_hi"]["samples"],
-        "area": f"{core_area(args.core_run):,.0f}",
-        "core_commit": args.commit or signoff_commit(args.core_run),
+        "areas": area_table(args.drawn_runs, args.commit),
+        "ratios": ratio_table(args.drawn_runs, corners),
         "top_netlist": labels["top"],
         "control_note": control_note(run_dir),
     }
@@ -971,7 +1013,7 @@ def curves(args):
 
 def check(args):
     same_setup(CURVE_CONFIG, args.config)
-    for run in (args.run, args.core_run):
+    for run in (args.run, *(args.drawn_runs / block for block in DRAWN)):
         print(f"{os.path.relpath(run, ROOT)}: commit {args.commit or signoff_commit(run)}")
     _, rows = load_config(args.config)
     *_, commit = ripple_runs(args, rows)
@@ -982,7 +1024,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pocketbridgeamp.datasheet")
     parser.add_argument("step", choices=["check", "curves", "tables"])
     parser.add_argument("--run", default=SIGNOFF_RUN, help="sign-off run of pocketbridgeamp")
-    parser.add_argument("--core-run", default=CORE_RUN, help="sign-off run of ccia_core, for the area")
+    parser.add_argument("--drawn-runs", default=DRAWN_RUNS, help="folder of the drawn blocks' sign-off runs")
     parser.add_argument("--runs", default=CURVE_RUNS, help="folder of the curve runs")
     parser.add_argument("--ripple-off", default=RIPPLE_OFF_RUN, help="offset samples with rrl at 0, from make ripple-off")
     parser.add_argument("--config", default=CONFIG)
@@ -991,7 +1033,7 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc", help="folder of the curves")
     parser.add_argument("--commit", help="commit of the sign-off run, when its inputs differ from the tree")
     args = parser.parse_args(argv)
-    for name in ("run", "core_run", "runs", "ripple_off", "template", "out", "doc"):
+    for name in ("run", "drawn_runs", "runs", "ripple_off", "template", "out", "doc"):
         setattr(args, name, ROOT / getattr(args, name))
     try:
         {"check": check, "curves": curves, "tables": tables}[args.step](args)

@@ -106,9 +106,9 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-{{commit}}. The source column names the bench and its netlist: "extracted core" means that ccia_core was
-simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, and "schematic" means that the bench holds no ccia_core. The routed control logic is
+{{commit}}. The source column names the bench and its netlist: "extracted" names the drawn blocks
+that the bench simulated from their extracted layouts (Magic, capacitance only), the other blocks
+being simulated from their schematics, and "schematic" means that the bench holds no drawn block. The routed control logic is
 simulated in the kit's standard cells in the top bench (power, start-up) and as XSPICE gates written
 from the same routed netlist in the other transient benches of the whole IP.
 
@@ -223,15 +223,32 @@ rrl at 1:
 
 {{ripple}}
 
-## Area
+## Area and layout
 
-ccia_core is drawn and takes {{area}} um2, from `signoff run signoff/ccia_core.toml` at commit
-{{core_commit}}, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
-ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
+The drawn blocks, each checked for DRC and LVS and extracted in a sign-off configuration of its own:
+
+{{areas}}
+
+ccia_bias, ccia_clkgen and ccia_rrl are not drawn yet, and neither is the whole IP as a macro, so the
+area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout_ccia_core.png)
 
 *ccia_core as drawn, by `make layout-picture` from the GDS of layout/ccia_core.py.*
+
+![ccia_capnet as drawn](layout_ccia_capnet.png)
+
+*ccia_capnet as drawn, by `make layout-picture` from the GDS of layout/ccia_capnet.py.*
+
+![ccia_chopper as drawn](layout_ccia_chopper.png)
+
+*ccia_chopper as drawn, by `make layout-picture` from the GDS of layout/ccia_chopper.py.*
+
+The capacitor ratio Cin/Cfb of the extracted ccia_capnet in each range, from bench cap_ratio of
+signoff/ccia_capnet.toml (xp and xn held at vcmi by sources, each plate net driven in turn), with
+the error of the mean of both sides against the nominal ratio and the cross term from xp to fn:
+
+{{ratios}}
 
 ## Application notes
 
