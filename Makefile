@@ -102,8 +102,8 @@ ripple-off: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
 	grep -q '^row ripple_rrl, .* 30 values from' build/ripple-off/offset_tt.txt || exit $$status
 
 # The datasheet: curve runs at tt (about 9 CPU minutes), then its curves and tables from the last
-# sign-off runs of signoff/pocketbridgeamp.toml and signoff/ccia_core.toml and from the samples of
-# make ripple-off, which must have run on the same sources.
+# sign-off runs of signoff/pocketbridgeamp.toml and of every drawn block's configuration and from
+# the samples of make ripple-off, which must have run on the same sources.
 CURVES := doc/curves.toml
 
 datasheet: $(STAMP) $(LAYOUT) $(CTRL_SPICE)
