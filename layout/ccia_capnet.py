@@ -28,13 +28,21 @@ FIXED_UNITS = sum(line.startswith("XCfbp") for line in GEN.side("p", "xp", "ap",
 
 # array
 COLUMNS = 10                 # active columns a side
-MARGIN = 1.0                 # met3 plate around capm, as mim() draws it
-GAP = 0.6                    # between plates
+# Bottom plates are only 0.5 um wider than capm, about the least that keeps a via2 clear of it
+# as Magic sizes the cut. The strap and the neighbours then see less of each plate, and so
+# does the substrate.
+MARGIN = 0.5
+GAP = 1.6                    # between plates
 PITCH = snap(SIDE + 2 * MARGIN + GAP)
 CENTRE = snap(SIDE / 2)
 STRAP = 1.0
-DROP = -MARGIN / 2           # via2 of a plate, in its lower margin
-OFFSETS = [-1.6, 1.6, 2.2, -2.2]              # met2 tracks under a column, input net first
+DROP = -0.26                 # via2 of a plate, in its lower margin
+# Drops under a column, input net first. The feedback net's met1 track runs under the input
+# net's met2 track, so the straps never see it where it crosses the gaps between rows. The
+# straps do see the input track there, and its width is set so that an input unit carries
+# the same wiring to x as a feedback unit.
+OFFSETS = [-1.6, 1.6, -1.0, 1.0]
+TRACK_WIDTH = 0.7
 
 # small devices, w and l per finger in um; must match ip/ccia_capnet.spice
 DEVICES = {
@@ -182,21 +190,27 @@ def array(lay, rows, slots):
     tracks = {}
     for (c, r), net in sorted(slots.items(), key=lambda item: not item[1].startswith("a")):
         x, y = c * PITCH, r * PITCH
-        mim(lay, x, y, SIDE)
+        mim(lay, x, y, SIDE, margin=MARGIN)
         nets = tracks.setdefault(c, {})
         if net not in nets:
-            nets[net] = dict(x=snap(x + CENTRE + OFFSETS[len(nets)]), top=y + DROP)
-        lay.via2(nets[net]["x"], y + DROP)
-        nets[net]["top"] = max(nets[net]["top"], y + DROP)
+            k = len(nets)
+            nets[net] = dict(x=snap(x + CENTRE + OFFSETS[0 if k == 1 else k]), top=y + DROP,
+                             layer="met2" if k == 0 else "met1")
+        track, drop = nets[net], snap(x + CENTRE + OFFSETS[list(nets).index(net)])
+        if track["layer"] == "met1":
+            lay.hline("met1", y + DROP, min(track["x"], drop) - 0.15, max(track["x"], drop) + 0.15)
+            lay.via1(drop, y + DROP)
+        lay.via2(drop, y + DROP)
+        track["top"] = max(track["top"], y + DROP)
 
     # dummy ring: aligned columns and bottom row, top row shifted half a pitch so the straps pass between
     dummies = [(c * PITCH, -PITCH) for c in range(-1, columns + 1)]
     dummies += [(c * PITCH, r * PITCH) for c in (-1, columns) for r in range(rows)]
     dummies += [(snap((k + 0.5) * PITCH), top_row) for k in range(-2, columns + 1)]
     for x, y in dummies:
-        mim(lay, x, y, SIDE)
-        lay.rect("met4", x + CENTRE - 0.25, y - 0.75, x + CENTRE + 0.25, y)
-        lay.via3(x + CENTRE, y - 0.5)
+        mim(lay, x, y, SIDE, margin=MARGIN)
+        lay.rect("met4", x + CENTRE - 0.25, y + DROP - 0.25, x + CENTRE + 0.25, y)
+        lay.via3(x + CENTRE, y + DROP)
     low = -PITCH - MARGIN
     lay.rect("met3", -PITCH - MARGIN, low, columns * PITCH + SIDE + MARGIN, low + SIDE + 2 * MARGIN)
     lay.rect("met3", -1.5 * PITCH - MARGIN, top_row - MARGIN, (columns + 0.5) * PITCH + SIDE + MARGIN,
@@ -261,7 +275,11 @@ def build():
     for c, nets in tracks.items():
         for net, track in nets.items():
             y = collectors[net]
-            lay.vline("met2", track["x"], y - 0.2, track["top"] + 0.2)
+            if track["layer"] == "met2":
+                lay.vline("met2", track["x"], y - 0.2, track["top"] + 0.2, TRACK_WIDTH)
+            else:
+                lay.vline("met1", track["x"], y - 0.2, track["top"] + 0.15)
+                lay.via1(track["x"], y)
             lay.via2(track["x"], y)
             reach_x[net].append(track["x"])
             passing.append((track["x"], y))

@@ -308,8 +308,8 @@ def meander(lay, x, y, w, l, legs, flip=False):
     return heads
 
 
-def mim(lay, x, y, side, units=1):
-    """MIM units stacked upwards from (x, y), one met3 bottom plate 1 um wider, one met4 top plate."""
+def mim(lay, x, y, side, units=1, margin=1.0):
+    """MIM units stacked upwards from (x, y), one met3 bottom plate `margin` wider all round, one met4 top plate."""
     pitch = side + 2.0
     height = (units - 1) * pitch + side
     count = max(2, int((side - 1.0) / 2.0) + 1)
@@ -320,7 +320,7 @@ def mim(lay, x, y, side, units=1):
         for i in range(count):
             for j in range(count):
                 lay.box("via3", x + 0.5 + i * step, base + 0.5 + j * step, 0.2, 0.2)
-    lay.rect("met3", x - 1.0, y - 1.0, x + side + 1.0, y + height + 1.0)
+    lay.rect("met3", x - margin, y - margin, x + side + margin, y + height + margin)
     lay.rect("met4", x, y, x + side, y + height)
     return y + height
 
