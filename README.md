@@ -415,34 +415,54 @@ centroid. The middle row holds the feedback units in mirror pairs about the cent
 to the centre (column 8 for xp, 10 for xn) with one unit of the 7-group as its mirror, the 2-group one
 pair further out and the other six units of the 7-group in the outer pairs. A ring of dummy units on
 vss surrounds the array, with the top row shifted half a pitch, because the straps leave between its
-units.
+units. Every bottom plate, the dummies' too, is 0.5 um wider than its capm on each side, which is about
+the least that keeps the via2 clear of capm, so the plates stand 1.6 um apart.
 
 | Layer | Use |
 |---|---|
 | met4 | one strap a column over the top plates, to the xp bus (met4) or the xn bus (met3) above the array |
 | met3 | every unit's own bottom plate, the collectors under the array, the rails |
-| met2 | one track a net under each column, fed by one via2 in every plate's lower margin |
-| met1 | the device tracks, and the stacks to the collectors and rails |
+| met2 | the input net's track under each column, 0.7 um wide, fed by one via2 in every plate's lower margin |
+| met1 | the feedback net's track, directly under the input track, and the device tracks and stacks |
 
 Every unit is wired alike, and the bottom-plate tracks run under the plates, which shield them from the
-straps. The straps cross only their own column's units and the vss dummies. The reset switches and
-pseudo-resistors sit above the buses on the core's edge, and the range gates, parks and inverters below
-the collectors, each device in its own ring. The range gates are static, so each is drawn as one finger
-of its whole width and the extraction holds the same device as the schematic.
+straps. Between two rows a track is open to its column's strap, though. A feedback track climbs past
+five input units to the middle row, so on met2 beside the input track it saw six gaps for its one unit
+while an input track sees about one a unit. The feedback track therefore runs on met1 under the input
+track and leaves it only below its own plate. The width of the input track sets how much of it the
+strap sees, and at 0.7 um an input unit carries the same wiring to x as a feedback unit. The straps
+cross only their own column's units and the vss dummies. The reset switches and pseudo-resistors sit
+above the buses on the core's edge, and the range gates, parks and inverters below the collectors, each
+device in its own ring. The range gates are static, so each is drawn as one finger of its whole width
+and the extraction holds the same device as the schematic.
 
-From the extraction (`signoff extract signoff/ccia_capnet.toml ccia_capnet`), each side has 226.7 fF
-of wiring from x to its a net and 2.31 fF from x to each feedback unit's net, about 2.3 fF a unit. The
-edge rows of input units carry slightly less, so row cap_ratio (bench/cap_ratio.sp, xp and xn held by
-sources) reads every ratio 0.12 % to 0.17 % low:
+From the extraction (`signoff extract signoff/ccia_capnet.toml ccia_capnet`), each input unit carries
+1.89 fF of wiring from x to its bottom plate (188.9 fF over the 100 units of the xp side) and each
+feedback unit 1.88 fF to 1.89 fF. Row cap_ratio (bench/cap_ratio.sp, xp and xn held by sources, from
+`signoff run signoff/ccia_capnet.toml`) reads:
 
 | Range | Ratio, xp side (tt) | Cross terms xp-fn and xn-fp | Worst error over the corners |
 |---|---|---|---|
-| high | 99.86 | 0.033 fF | 0.17 % (ff_hot) |
-| mid | 33.285 | 0.096 fF | |
-| low | 9.987 | 0.313 fF | |
+| high | 99.986 | 0.011 fF | 0.024 % (ff_hot) |
+| mid | 33.332 | 0.044 fF | |
+| low | 10.001 | 0.164 fF | |
+
+The bridge legs must charge everything on ap and an at each chopper edge, so their wiring costs gain
+through the settling loss as well. The extraction holds, per side:
+
+| Capacitance | ap | an |
+|---|---|---|
+| to x, outside the MIM devices | 188.9 fF | 189.2 fF |
+| to vss | 111.6 fF | 100.1 fF |
+| to the other input net | 34.4 fF | 34.4 fF |
+| to its own side's sb net | 31.5 fF | 32.3 fF |
+| to its own side's sa and f nets | 13.9 fF | 15.6 fF |
+
+ap sees 11.5 fF more to vss than an, because the ABBA order puts the xp side in both outer columns,
+next to the dummies, and ap's collector runs beside the bottom dummy row.
 
 No range or clock line couples to xp or xn in the extraction. settle reaches xp with 0.18 fF and xn with
-0.26 fF, and vrb with 0.41 fF and 0.38 fF. The array, with its devices, covers 21,763 um2.
+0.26 fF, and vrb with 0.41 fF and 0.38 fF. The array, with its devices, covers 21,469 um2.
 
 ## Not built yet
 

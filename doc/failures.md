@@ -43,6 +43,19 @@ weak inversion, where the same ratio costs less Vsg. The margin is now 53 mV.
 
 **Top sources with 0.14 V of Vsd at ss_cold.** The replica's margin resistor was too short; it is now 0.35 um by 380 um, for 0.23 V.
 
+**The drawn capacitor network lost 0.3 % of gain at ss_cold.** With the first drawn array in every
+bench, gain_hi fell from 99.233 to 98.932, gain_mid to 32.969 and gain_lo to 9.896, below the 1 %
+gain-error rows. Two things added up. Every ratio read about 0.12 % low, because a feedback unit's
+met2 track climbs past five input units to the middle row and the column's strap sees it in every gap
+between rows (2.31 fF of wiring from x to a feedback unit against 2.27 fF to an average input unit).
+The bridge settling loss also rose from 0.576 % to 0.724 %, because the 1 um bottom-plate margins and
+the 0.6 um gaps between plates put 226 fF of x-to-a wiring, 117 fF and 100 fF to vss and 55.6 fF
+between ap and an on the nets that the bridge legs charge. The plates are now 0.5 um wider than capm
+and 1.6 um apart at the same pitch, the feedback tracks run on met1 under the input tracks, and the
+input tracks are 0.7 um wide so that the straps see as much of an input unit's wiring as of a
+feedback unit's. cap_ratio reads within 0.025 % at every corner, x to a is 188.9 fF and ap to an
+34.4 fF, and at ss_cold gain_hi reads 99.027, gain_mid 33.014 and gain_lo 9.911.
+
 ## Ripple-reduction loop
 
 **The first loop ran away.** With CH4 straight on p1 and Gm4's gate vrp on the integrator output
