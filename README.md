@@ -162,7 +162,11 @@ compression. Planted faults, each caught in the same run: reset_trap (row rrl_co
 (row gain_hi), gain_unit_model (row model_gain_hi), group_split (row gain_mid, with the range groups
 split 3 and 6), rrl_open (row ripple_rrl_lo, with Gm4's gates tied together), gate_order (row
 ctrl_gate_view, with the gate view's tables written in the wrong bit order), ctrl_settle (row
-logic_bench) and, in signoff/ccia_core.toml, pair_gate (LVS).
+logic_bench), in signoff/ccia_core.toml pair_gate (LVS) and in signoff/ccia_capnet.toml capnet_cross
+(LVS, with one input unit's bottom plate on the other side's net). gain_unit, gain_unit_model and
+group_split patch ip/gen_capnet.py, from which both the schematic and layout/ccia_capnet.py take the
+unit counts, and rebuild the layout, so their faulted copies stay LVS-clean and every bench simulates
+the faulted array's extraction.
 
 Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on main 9272d54, before the
 logic and the loop were in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean
@@ -269,17 +273,17 @@ signoff/pending, which `make test` prints.
 
 ## Blocks
 
-| Block | Ports | What it does |
-|---|---|---|
-| ccia_chopper | a b c d p1 p1b p2 p2b vdd vss | four low-Vt transmission gates, a-c and b-d on p1, a-d and b-c on p2; used as CHin and CHfb |
-| ccia_capnet | ap an xp xn fp fn hi lo settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus a group of 2 units closed while hi is low and a group of 7 closed while lo is high, NMOS pseudo-resistors and reset switches to vcmi |
-| ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp vrn cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop |
-| ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors, and Gm4, the ripple loop's injection pair on the top-source nodes |
-| ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources |
-| ccia_rrl | outp outn vrp vrn p1 p2 freeze clear vbp vbn vcmi vrb vdd vss | ripple-reduction loop: Csens a side from the outputs, CH4 on p1 and p2, a fully differential Miller integrator with its own common-mode loop whose outputs vrp and vrn drive Gm4, freeze and clear switches |
-| ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors |
-| ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high |
-| ccia_ctrl | clk rst_n range mid rrl settle hi lo freeze clear vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (12 flops); range and mid through two-flop synchronisers and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises, freeze high with settle and for 2 periods after it falls, clear high while rst_n or rrl is low; simulated from the routed netlist, in the kit's standard cells (ccia_ctrl) or as XSPICE gates from the cells' Liberty functions (ccia_ctrl_gates, in the long transient benches) |
+| Block | Ports | What it does | Layout |
+|---|---|---|---|
+| ccia_chopper | a b c d p1 p1b p2 p2b vdd vss | four low-Vt transmission gates, a-c and b-d on p1, a-d and b-c on p2; used as CHin and CHfb | drawn, 665 um2 ([picture](doc/layout_ccia_chopper.png)) |
+| ccia_capnet | ap an xp xn fp fn hi lo settle vcmi vrb vdd vss | Cin of 100 units a side, Cfb of 1 unit plus a group of 2 units closed while hi is low and a group of 7 closed while lo is high, NMOS pseudo-resistors and reset switches to vcmi | drawn, 21,469 um2 ([picture](doc/layout_ccia_capnet.png)) |
+| ccia_core | xp xn outp outn p1 p1b p2 p2b vcm vbp vbn vbnc vbpc vrp vrn cmo cmi vdd vss | ccia_ota and ccia_cmfb; the common-mode loop leaves the core at cmo and comes back at cmi, so that the top level joins them and a bench can open the loop | drawn, 41,489 um2 with ccia_ota and ccia_cmfb ([picture](doc/layout_ccia_core.png)) |
+| ccia_ota | (inside ccia_core) | PMOS-input folded cascode with CHout split over the NMOS and PMOS cascode sources, NMOS Miller stage with nulling resistors, and Gm4, the ripple loop's injection pair on the top-source nodes | in ccia_core |
+| ccia_cmfb | (inside ccia_core) | poly-resistor sense, NMOS error pair, diode of the top current sources | in ccia_core |
+| ccia_rrl | outp outn vrp vrn p1 p2 freeze clear vbp vbn vcmi vrb vdd vss | ripple-reduction loop: Csens a side from the outputs, CH4 on p1 and p2, a fully differential Miller integrator with its own common-mode loop whose outputs vrp and vrn drive Gm4, freeze and clear switches | not drawn yet |
+| ccia_bias | ibias vbp vbn vbnc vbpc vcmi vcm vrb vdd vss | mirrors from the 5 uA reference, cascode gates, vcmi from a replica of the input pair, vcm from a poly divider, vrb from a replica of the pseudo-resistors | not drawn yet |
+| ccia_clkgen | clk settle pi1 pi1b pi2 pi2b p1 p1b p2 p2b vdd vss | non-overlapping phases; p1 to p2b run CHout all the time, pi1 to pi2b run CHin and CHfb and are all closed while settle is high | not drawn yet |
+| ccia_ctrl | clk rst_n range mid rrl settle hi lo freeze clear vdd vss | rtl/ccia_ctrl.sv, synthesised and routed on sky130hd (12 flops); range and mid through two-flop synchronisers and decoded into the selected range, rst_n asserted at once and released through two flops, settle high in reset and for 4 clock periods after the release or a change of the selected range, hi and lo one clock after settle rises, freeze high with settle and for 2 periods after it falls, clear high while rst_n or rrl is low; simulated from the routed netlist, in the kit's standard cells (ccia_ctrl) or as XSPICE gates from the cells' Liberty functions (ccia_ctrl_gates, in the long transient benches) | routed by the OpenROAD flow (sky130hd) |
 
 While settle is high the reset switches hold xp and xn at vcmi and all four gates of CHin and CHfb
 are closed, so the input capacitors' bottom plates sit at the bridge common mode and no differential
