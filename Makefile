@@ -12,7 +12,7 @@ LAYOUT := $(DRAWN:%=build/gds/%.gds)
 include sizing/charts.mk
 include flow/flow.mk
 
-.PHONY: setup bench test pytest signoff pending clean layout extract layout-picture crossings offset-mc ripple-off \
+.PHONY: setup bench test pytest signoff pending clean layout extract coupling layout-picture crossings offset-mc ripple-off \
   model datasheet datasheet-tables
 
 $(STAMP): requirements.txt
@@ -66,6 +66,10 @@ layout: $(LAYOUT)
 
 extract: $(LAYOUT)
 	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
+
+# the input network's coupling table for the docs, from the extractions
+coupling: extract
+	$(PYTHON) layout/coupling.py --out doc/coupling.md
 
 # pictures of the drawn blocks for the docs, with KLayout's Python
 layout-picture: $(LAYOUT)

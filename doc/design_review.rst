@@ -329,3 +329,60 @@ These cases of the same review concern the loop. Its figures below come from the
        no mismatch, which the trapped charge would take up.
      - row rrl_correction (at most 50 mV, 0.020 mV at worst, at ff_hot, without the fault), and
        its planted fault reset_trap
+
+Review of the plan for the rest of the IP drawn
+-----------------------------------------------
+
+The plan draws the rest of the IP in three steps: the input network (ccia_capnet and ccia_chopper),
+then ccia_bias and ccia_rrl, then ccia_clkgen and the whole IP as a macro. D1 to D3 concern the first
+step and are covered by the CI run of main CIRUN. D4 and D5 concern the second and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic extracts every drawn finger as its own device, and the kit's width bins move the
+       threshold: a chopper gate of the same total width reads 946 Ohm in one finger, 960 in two,
+       1044 in four and 1160 in eight at ss_cold, against 1 kOhm. LVS passes and switch_ron fails on
+       the extraction.
+     - serious
+     - The finger width is chosen first. Every chopper gate and every range gate is drawn as one
+       finger of its whole width, written one instance per drawn finger in ip/ccia_chopper.spice and
+       ip/gen_capnet.py, so the extraction holds the schematic's devices and no resize is needed.
+     - row switch_ron of signoff/ccia_chopper.toml on the extracted chopper, every gate: SWRON at
+       ss_cold; row switch_ron of pocketbridgeamp.toml, now on the extraction too
+   * - D2
+     - Once ccia_capnet has a layout key, every bench simulates the extraction of the drawn array,
+       so a fault that patches only the schematic moves nothing, and at best fails the match.
+     - serious
+     - layout/ccia_capnet.py imports the unit counts, the group split and the gates' sizes from
+       ip/gen_capnet.py, and gain_unit, gain_unit_model and group_split patch that one source with
+       build = "make layout", so the faulted copy stays LVS-clean and its extraction carries the slip.
+     - faults gain_unit (row gain_hi), gain_unit_model (row model_gain_hi) and group_split (row
+       gain_mid), each caught on the drawn array in that run, and capnet_cross (LVS of
+       signoff/ccia_capnet.toml)
+   * - D3
+     - A 290-unit MIM array at 2 to 3 minutes an extraction, extracted again in every fault copy,
+       and arrays of hundreds of fingers in every transient, would break the CI budget.
+     - serious
+     - One extraction of a small form of the array was timed before its form was fixed (1.25 s for
+       89 MIM units); no block has more than a few fingers a device.
+     - the final extractions: ccia_capnet XCAP s for 287 MIM units, ccia_chopper XCHOP s; the CI
+       run's table of runs and extractions in the README (Simulation time), CITIME
+   * - D4
+     - The common-mode repair must include Gm4's current.
+     - serious
+     - open: the current-balance fix comes with the drawn ccia_bias and ccia_rrl
+     - not yet
+   * - D5
+     - core_pm_lo cannot close while the stability bench holds an undrawn ccia_bias and ccia_rrl.
+     - serious
+     - open: ccia_bias and ccia_rrl are drawn in the next step; until then the row stays in
+       signoff/pending, its bench naming them as its undrawn blocks
+     - not yet
