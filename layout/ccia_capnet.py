@@ -86,9 +86,12 @@ def assign(rows):
     return slots
 
 
-def place_part(lay, part, dx, dy):
+def place_part(lay, part, dx, dy, mirror=False):
     for polygon in part.cell.polygons:
-        lay.cell.add(polygon.copy().translate(dx, dy))
+        polygon = polygon.copy()
+        if mirror:
+            polygon.mirror((0, 0), (0, 1))
+        lay.cell.add(polygon.translate(dx, dy))
 
 
 def block(groups, nets, right):
@@ -161,24 +164,26 @@ def side_by_side(parts, start, right, gap=1.0, fits=None):
     return offsets, x
 
 
-def reset_block(x, right):
+def reset_block(x):
     reset, rb = DEVICES["reset"], DEVICES["rb"]
     rows = [
         spec("n", reset["w"], reset["l"], ["settle"], [x, "vcmi"]),
         spec("n", rb["w"], rb["l"], ["vrb"], [x, "vcmi"]),
     ]
-    return block([("p", rows)], [x, "vcmi", "vss", "vrb", "settle"], right)
+    return block([("p", rows)], [x, "vcmi", "vss", "vrb", "settle"], False)
 
 
-def land(lay, part, dx, dy, reach, levels=None):
-    """Stacks from the part's tracks up to met3 (or as levels says) at global heights, then the part into the top cell."""
+def land(lay, part, dx, dy, reach, levels=None, mirror=False):
+    """Stacks from the part's tracks up to met3 (or as levels says) at global heights, then the part into the top cell,
+    turned about its y axis if mirror."""
     for net, y in reach.items():
         track = part.tracks[net]
         stack(part, track["x"], y - dy, 1, (levels or {}).get(net, 3))
         track["ys"].append(y - dy)
     part.draw_tracks()
-    place_part(lay, part, dx, dy)
-    return {net: track["x"] + dx for net, track in part.tracks.items()}
+    place_part(lay, part, dx, dy, mirror)
+    sign = -1 if mirror else 1
+    return {net: sign * track["x"] + dx for net, track in part.tracks.items()}
 
 
 def array(lay, rows, slots):
@@ -248,7 +253,9 @@ def build():
             lay.rect("met4", x - STRAP / 2, array_top, x + STRAP / 2, xp_y)
 
     # reset switches and pseudo-resistors at the top, their rails above them
-    parts = {"p": reset_block("xp", False), "n": reset_block("xn", True)}
+    # The xn block is drawn as the xp block and turned over about the axis. Drawn with its own tracks
+    # on the right instead, it gave settle 0.09 fF more to xn than to xp.
+    parts = {"p": reset_block("xp"), "n": reset_block("xn")}
     height = max(-part.bottom for part in parts.values())
     top_block = snap(xp_y + 3.0 + height)
     rails_top = {}
@@ -256,10 +263,10 @@ def build():
         rails_top[net] = snap(top_block + 2.0 + k * 1.2)
     reset_x = {}
     for tag, part in parts.items():
-        dx = snap(2 * PITCH) if tag == "p" else snap(2 * axis - 2 * PITCH - part.width)
+        dx = snap(2 * PITCH) if tag == "p" else snap(2 * axis - 2 * PITCH)
         reach = dict(rails_top)
         reach[f"x{tag}"] = xp_y if tag == "p" else xn_y
-        reset_x[tag] = land(lay, part, dx, top_block, reach, {"xp": 4})
+        reset_x[tag] = land(lay, part, dx, top_block, reach, {"xp": 4}, mirror=tag == "n")
     for tag, y, layer in (("p", xp_y, "met4"), ("n", xn_y, "met3")):
         xs = [x for c, x in straps.items() if side_of(c) == tag] + [reset_x[tag][f"x{tag}"]]
         lay.hline(layer, y, min(xs) - 0.5, max(xs) + 0.5, 1.0)
