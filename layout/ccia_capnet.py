@@ -274,8 +274,11 @@ def build():
     for net, y in rails_top.items():
         lay.hline("met3", y, spine if net == "vss" else spine + 1.5, max(ends) + 0.5, 0.5)
 
-    # collectors under the array, ap and an nearest
-    order = ["ap", "an", "fp", "fn", "sap", "san", "sbp", "sbn"]
+    # Collectors under the array, an beside the bottom dummy row, then ap and fn. ap already sees the
+    # dummy columns from both outer columns, so an takes the row to even out their load to vss. fn
+    # goes beside ap, not fp: the coupling from a to its own side's f loads the bridge about a hundred
+    # times over in the high range, and coupling to the other side's f takes some of that back.
+    order = ["an", "ap", "fn", "fp", "sap", "san", "sbp", "sbn"]
     collectors = {net: snap(array_bottom - 1.25 - k * 1.2) for k, net in enumerate(order)}
     reach_x = {net: [] for net in order}
     passing = []
