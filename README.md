@@ -433,8 +433,9 @@ track and leaves it only below its own plate. The width of the input track sets 
 strap sees, and at 0.7 um an input unit carries the same wiring to x as a feedback unit. The straps
 cross only their own column's units and the vss dummies. The reset switches and pseudo-resistors sit
 above the buses on the core's edge, and the range gates, parks and inverters below the collectors, each
-device in its own ring. The range gates are static, so each is drawn as one finger of its whole width
-and the extraction holds the same device as the schematic.
+device in its own ring. The xn reset block is the xp block turned over about the array's axis, so
+settle and vrb meet xn through the same geometry as xp. The range gates are static, so each is drawn
+as one finger of its whole width and the extraction holds the same device as the schematic.
 
 From the extraction (`signoff extract signoff/ccia_capnet.toml ccia_capnet`), each input unit carries
 1.89 fF of wiring from x to its bottom plate (188.9 fF over the 100 units of the xp side) and each
@@ -453,16 +454,23 @@ through the settling loss as well. The extraction holds, per side:
 | Capacitance | ap | an |
 |---|---|---|
 | to x, outside the MIM devices | 188.9 fF | 189.2 fF |
-| to vss | 111.6 fF | 100.1 fF |
-| to the other input net | 34.4 fF | 34.4 fF |
-| to its own side's sb net | 31.5 fF | 32.3 fF |
-| to its own side's sa and f nets | 13.9 fF | 15.6 fF |
+| to vss | 106.6 fF | 104.8 fF |
+| to the other input net | 34.1 fF | 34.1 fF |
+| to its own side's sb net | 32.1 fF | 31.6 fF |
+| to its own side's sa and f nets | 15.8 fF | 13.7 fF |
+| to the other side's f net | 4.0 fF | 0.1 fF |
 
-ap sees 11.5 fF more to vss than an, because the ABBA order puts the xp side in both outer columns,
-next to the dummies, and ap's collector runs beside the bottom dummy row.
+The ABBA order puts the xp side in both outer columns, next to the dummies, so ap sees more vss than an
+in the array. The collectors even that out: an's runs next to the bottom dummy row and ap's below it.
+The order of the collectors also matters for gain. In the high range f moves about a hundred times as
+far as a, the other way, so every femtofarad from a to its own side's f net loads the bridge like
+100 fF, while a femtofarad to the other side's f net takes about as much back. With fn's collector
+next to ap's, gain_hi at ss_cold reads 99.037 (`signoff sim signoff/pocketbridgeamp.toml gain_hi
+--corner ss_cold`), against 98.996 with fp's there.
 
-No range or clock line couples to xp or xn in the extraction. settle reaches xp with 0.18 fF and xn with
-0.26 fF, and vrb with 0.41 fF and 0.38 fF. The array, with its devices, covers 21,469 um2.
+No range or clock line couples to xp or xn in the extraction. settle reaches xp and xn with 0.177 fF each
+(`python3 layout/coupling.py` after `make extract`), and vrb, which is static, reaches them with 0.42 fF
+and 0.38 fF. The array, with its devices, covers 21,469 um2.
 
 ## Not built yet
 

@@ -56,6 +56,22 @@ input tracks are 0.7 um wide so that the straps see as much of an input unit's w
 feedback unit's. cap_ratio reads within 0.025 % at every corner, x to a is 188.9 fF and ap to an
 34.4 fF, and at ss_cold gain_hi reads 99.027, gain_mid 33.014 and gain_lo 9.911.
 
+**settle coupled 0.086 fF more into xn than into xp.** The xn reset block was drawn like the xp block
+with its tracks on the other side, so its rows were not the mirror of the xp rows, and the extraction
+read 0.177 fF from settle to xp against 0.264 fF to xn. settle's falling edge then left a differential
+charge on x that the output chopper turned into a tone, and the top bench read rrl_correction 2.6 mV at
+tt. The xn block is now the xp block turned over about the axis, settle reaches both with 0.177 fF, and
+rrl_correction reads 0.17 mV.
+
+**Evening out ap and an to vss cost gain at first.** ap saw 111.6 fF to vss and an 100.1 fF, because
+ap has both outer columns beside the dummies and its collector ran beside the bottom dummy row. With
+an's collector beside the row instead and fp's next to ap's, the two read 106.6 fF and 104.8 fF, but
+gain_hi at ss_cold fell from 99.027 to 98.996. In the high range fp moves a hundred times as far as ap
+and the other way, so the 3.4 fF that ap gained to fp loaded the bridge like 340 fF, while an lost its
+coupling to fp, which had worked the other way. A vss shield under an (112.0 fF and 110.9 fF) kept both
+off the f collectors and read 99.013. fn's collector now runs next to ap's, and gain_hi reads 99.037,
+gain_mid 33.015 and gain_lo 9.911 at ss_cold.
+
 ## Ripple-reduction loop
 
 **The first loop ran away.** With CH4 straight on p1 and Gm4's gate vrp on the integrator output
