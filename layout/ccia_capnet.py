@@ -41,8 +41,12 @@ DROP = -0.26                 # via2 of a plate, in its lower margin
 # net's met2 track, so the straps never see it where it crosses the gaps between rows. The
 # straps do see the input track there, and its width is set so that an input unit carries
 # the same wiring to x as a feedback unit.
-OFFSETS = [-1.6, 1.6, -1.0, 1.0]
 TRACK_WIDTH = 0.7
+# A column holds one feedback unit unless the counts outgrow the middle row. A second feedback
+# net then drops at +1.0 onto its own met1 track at -1.0, and the column's feedback units are
+# wired from the top down, so that its track runs only below the first one's stub.
+TRACKS = [-1.6, -1.6, -1.0]
+DROPS = [-1.6, 1.6, 1.0]
 
 # small devices, w and l per finger in um; must match ip/ccia_capnet.spice
 DEVICES = {
@@ -193,15 +197,16 @@ def array(lay, rows, slots):
 
     # active units and their drops
     tracks = {}
-    for (c, r), net in sorted(slots.items(), key=lambda item: not item[1].startswith("a")):
+    for (c, r), net in sorted(slots.items(), key=lambda item: (not item[1].startswith("a"), -item[0][1])):
         x, y = c * PITCH, r * PITCH
         mim(lay, x, y, SIDE, margin=MARGIN)
         nets = tracks.setdefault(c, {})
         if net not in nets:
             k = len(nets)
-            nets[net] = dict(x=snap(x + CENTRE + OFFSETS[0 if k == 1 else k]), top=y + DROP,
-                             layer="met2" if k == 0 else "met1")
-        track, drop = nets[net], snap(x + CENTRE + OFFSETS[list(nets).index(net)])
+            if k >= len(TRACKS):
+                raise ValueError(f"column {c} would need a fourth track")
+            nets[net] = dict(x=snap(x + CENTRE + TRACKS[k]), top=y + DROP, layer="met2" if k == 0 else "met1")
+        track, drop = nets[net], snap(x + CENTRE + DROPS[list(nets).index(net)])
         if track["layer"] == "met1":
             lay.hline("met1", y + DROP, min(track["x"], drop) - 0.15, max(track["x"], drop) + 0.15)
             lay.via1(drop, y + DROP)

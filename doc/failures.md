@@ -72,6 +72,17 @@ coupling to fp, which had worked the other way. A vss shield under an (112.0 fF 
 off the f collectors and read 99.013. fn's collector now runs next to ap's, and gain_hi reads 99.037,
 gain_mid 33.015 and gain_lo 9.911 at ss_cold.
 
+**The planted fault gain_unit_model crashed the model bench instead of being caught.** In the CI run of
+main 4e62520 the fault's copy, with two fixed feedback units a side, drew an array of 12 rows whose
+feedback units took two rows, so some columns held two feedback nets. The second net's met1 track ran
+down through the first net's met1 stub, which shorted every feedback unit to fp. Cfb was then 11 units
+in every range, and the model bench's loop-gain run found no flat low end to read. gain_unit itself was
+still caught (gain_hi far below 97.5), for the wrong reason. A second feedback net in a column now drops
+on the other side of the column onto its own track, and the feedback units of a column are wired from
+the top down, so that track runs only below the first net's stub. The normal array is unchanged,
+polygon for polygon, and the copies of gain_unit and group_split pass DRC and LVS of
+signoff/ccia_capnet.toml, with cap_ratio reading 50 % and 25 % off.
+
 ## Ripple-reduction loop
 
 **The first loop ran away.** With CH4 straight on p1 and Gm4's gate vrp on the integrator output
