@@ -335,7 +335,7 @@ Review of the plan for the rest of the IP drawn
 
 The plan draws the rest of the IP in three steps: the input network (ccia_capnet and ccia_chopper),
 then ccia_bias and ccia_rrl, then ccia_clkgen and the whole IP as a macro. D1 to D3 concern the first
-step and are covered by the CI run of main CIRUN. D4 and D5 concern the second and stay open.
+step and are covered by the CI run of main 7a7bac1. D4 and D5 concern the second and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +355,7 @@ step and are covered by the CI run of main CIRUN. D4 and D5 concern the second a
      - The finger width is chosen first. Every chopper gate and every range gate is drawn as one
        finger of its whole width, written one instance per drawn finger in ip/ccia_chopper.spice and
        ip/gen_capnet.py, so the extraction holds the schematic's devices and no resize is needed.
-     - row switch_ron of signoff/ccia_chopper.toml on the extracted chopper, every gate: SWRON at
+     - row switch_ron of signoff/ccia_chopper.toml on the extracted chopper, every gate: 946 Ohm at
        ss_cold; row switch_ron of pocketbridgeamp.toml, now on the extraction too
    * - D2
      - Once ccia_capnet has a layout key, every bench simulates the extraction of the drawn array,
@@ -373,8 +373,9 @@ step and are covered by the CI run of main CIRUN. D4 and D5 concern the second a
      - serious
      - One extraction of a small form of the array was timed before its form was fixed (1.25 s for
        89 MIM units); no block has more than a few fingers a device.
-     - the final extractions: ccia_capnet XCAP s for 287 MIM units, ccia_chopper XCHOP s; the CI
-       run's table of runs and extractions in the README (Simulation time), CITIME
+     - the final extractions, 1 s to 2 s each (287 MIM units in ccia_capnet), 31 of them in that
+       CI run, which took 23 min 50 s and 133 CPU minutes (table of runs and extractions in the
+       README, Simulation time)
    * - D4
      - The common-mode repair must include Gm4's current.
      - serious

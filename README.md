@@ -44,12 +44,13 @@ is 0.
 
 ## Results
 
-Every figure below is from the CI run of main 36e335d (`.ci/run` in a clean clone, which runs `make
-test` and with it `signoff run` on signoff/ccia_core.toml and signoff/pocketbridgeamp.toml). It ended
-SIGNOFF PASS for pocketbridgeamp and SIGNOFF OPEN for ccia_core on its one pending row. Where a row holds at every
-corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V,
-85 C). ccia_core is drawn, Gm4 with it, and every bench that holds it simulates its extracted netlist
-(Magic, capacitance only). ccia_ctrl is simulated from its routed netlist, in the kit's standard
+Every figure below is from the CI run of main 7a7bac1 (`.ci/run` in a clean clone, which runs `make
+test` and with it `signoff run` on every configuration in signoff/). It ended SIGNOFF PASS for
+pocketbridgeamp, ccia_capnet and ccia_chopper and SIGNOFF OPEN for ccia_core on its one pending row.
+Where a row holds at every corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C) and ff_hot (1.98 V, 85 C). ccia_core (with Gm4), ccia_capnet and ccia_chopper are drawn, and
+every bench that holds them simulates their extracted netlists (Magic, capacitance only), the "drawn
+blocks" of the view column. ccia_ctrl is simulated from its routed netlist, in the kit's standard
 cells in the top and ctrl benches and as XSPICE gates written from the same netlist in the other
 transient benches of the whole IP (row ctrl_gate_view holds the two views together). The other blocks, ccia_rrl among them, are simulated from their schematics, which is why signoff labels
 rows "met on the schematic". The view column says which of these a figure comes from. Every transient
@@ -58,38 +59,44 @@ loop frozen and cleared but biased, so its noise and loading count.
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 29.4 nV/rtHz | ff_hot | noise_hi | extracted core |
-| Gain, high range | 97.5 to 102.5 | 99.23 | ss_cold | gain_hi | extracted core, routed logic as gates |
-| Gain, low range | 9.75 to 10.25 | 9.931 | ss_cold | gain_lo | extracted core, routed logic as gates |
-| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -79.9 dB | ss_cold | thd_hi | extracted core, routed logic as gates |
-| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -67.0 dB | ss_cold | thd_lo | extracted core, routed logic as gates |
-| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -25.3 uV to +21.4 uV | tt | offset | extracted core, routed logic as gates |
-| Phase margin, low range, choppers held | at least 55 deg | 86.6 deg | ff_hot | stability | extracted core |
-| Common-mode loop phase margin | at least 45 deg | 68.3 deg | ff_hot | stability | extracted core |
-| Power, whole IP with the 5 uA reference | at most 180 uW | 153.1 uW | tt | top | extracted core, routed logic in cells |
-| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.22 | ss_cold | top | extracted core, routed logic in cells |
-| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | tt, ff_hot | top | extracted core, routed logic in cells |
-| High-range gain, model against transistors | at most 0.5 % | 0.18 % | ss_cold | model | model, fitted to block runs |
+| Input-referred noise at 200 kHz, high range (estimate from .noise, choppers held) | at most 45 nV/rtHz | 29.7 nV/rtHz | ff_hot | noise_hi | drawn blocks extracted |
+| Gain, high range | 97.5 to 102.5 | 99.04 | ss_cold | gain_hi | drawn blocks extracted, routed logic as gates |
+| Gain, low range | 9.75 to 10.25 | 9.911 | ss_cold | gain_lo | drawn blocks extracted, routed logic as gates |
+| THD at 1.6 Vppd, 2 kHz, high range | at most -60 dB | -81.0 dB | ss_cold | thd_hi | drawn blocks extracted, routed logic as gates |
+| THD at 1.6 Vppd, 2 kHz, low range | at most -60 dB | -65.6 dB | ss_cold | thd_lo | drawn blocks extracted, routed logic as gates |
+| Residual input offset, high range, mean and 3 sigma of 30 samples, clock duty 50.2 % | within 50 uV | -25.8 uV to +23.9 uV | tt | offset | drawn blocks extracted, routed logic as gates |
+| Phase margin, low range, choppers held | at least 55 deg | 87.0 deg | ff_hot | stability | drawn blocks extracted |
+| Common-mode loop phase margin | at least 45 deg | 67.9 deg | ff_hot | stability | drawn blocks extracted |
+| Power, whole IP with the 5 uA reference | at most 180 uW | 153.2 uW | tt | top | drawn blocks extracted, routed logic in cells |
+| Gain of the whole IP from power-up, high range | 97.5 to 102.5 | 99.02 | ss_cold | top | drawn blocks extracted, routed logic in cells |
+| Start-up, outputs within 1 % of full scale (clock-period averages) | at most 200 us | 60 us | every corner | top | drawn blocks extracted, routed logic in cells |
+| High-range gain, model against transistors | at most 0.5 % | 0.23 % | ss_cold | model | model, fitted to block runs |
 | Dynamic range, 10 Hz to 2 kHz, low range (stretch) | at least 88 dB | 92.7 dB | ff_hot | model | model |
 | Control logic, self-checking bench | 0 failures | 0 | | logic | RTL in Icarus |
 | Control logic, reset test | 0 unknown outputs | 0 | | logic | RTL in Icarus |
 | Setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 8.60 ns and 0.146 ns | | flow | routed logic (OpenROAD) |
 | Violations after detailed routing | 0 | 0 | | flow | routed logic |
 
-The stretch rows of 1 % gain error hold too (gain_hi 99.23 and gain_lo 9.931, both at ss_cold). The
-loop costs 10.7 uW at tt (153.1 uW against 142.4 uW before it), and the rows it could move read as
-before within their margins: noise_hi 29.4 nV/rtHz at ff_hot against 28.9, pm_lo 86.6 deg against
-87.1, pm_cm 68.3 deg against 69.4, THD -79.9 dB and -67.0 dB against -78.7 dB and -66.8 dB, and the offset's mean -2.0 uV
-against -3.6 uV with a 3 sigma of 23.4 uV against 28.3 uV. The 30 offset samples draw other values
-than before, because the loop added devices and every device draws its own mismatch.
+The stretch rows of 1 % gain error hold too, with little to spare at ss_cold: gain_hi 99.04,
+gain_mid 33.01 and gain_lo 9.911. Against the CI run of main 36e335d, where the input network was
+still a schematic with estimated wire loads, the drawn capacitor network and choppers cost 0.20 % of
+gain at ss_cold (99.233 then). The ratio itself is within 0.025 % (row cap_ratio of
+signoff/ccia_capnet.toml), and the loss is the bridge settling loss e_s, which grows with everything
+that the 2.5 kOhm legs charge on ap and an at each chopper edge (0.576 % then, 0.709 % now, model
+bench at ss_cold; Design failures, Capacitor network and bias). The same wiring slows the input
+charge path against the feedback path, so thd_lo at ss_cold fell from -67.0 dB to -65.6 dB. The
+other rows read as before within their margins: noise_hi 29.7 nV/rtHz at ff_hot against 29.4 (the
+design's own target is 30), pm_lo 87.0 deg, pm_cm 67.9 deg, thd_hi -81.0 dB against -79.9 dB, and the
+offset's mean -1.0 uV against -2.0 uV with a 3 sigma of 24.8 uV against 23.4 uV, so |mean| + 3 sigma
+is 25.8 uV against the design's own target of 35 uV.
 
 The mid range has rows of the design's own, as the specification leaves it to later work:
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.08 (33.14 at tt) | ss_cold | gain_mid | extracted core, routed logic as gates |
-| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.08 | ss_cold | gain_mid | extracted core, routed logic as gates |
-| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.8 dB | ss_cold | thd_mid | extracted core, settle, hi and lo from the bench |
+| Gain, mid range (within 2.5 % of 100/3) | 32.5 to 34.17 | 33.01 (33.09 at tt) | ss_cold | gain_mid | drawn blocks extracted, routed logic as gates |
+| Gain error, mid range (stretch, within 1 %) | 33.0 to 33.67 | 33.01 | ss_cold | gain_mid | drawn blocks extracted, routed logic as gates |
+| THD at 1.6 Vppd, 2 kHz, mid range, ss_cold only | at most -60 dB | -79.0 dB | ss_cold | thd_mid | drawn blocks extracted, settle, hi and lo from the bench |
 
 thd_mid runs at ss_cold alone, the worst THD corner of both other ranges, and simulates the blocks as
 the top level wires them with settle, hi, lo, freeze and clear from the bench, as the curve benches
@@ -101,23 +108,24 @@ the differential output, peak to peak, from a DFT over whole clock periods:
 
 | Row | Limit | Result | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Tone, balanced bridge, high range, every one of 30 samples, window 7.5 periods after settle falls | at most 10 mVppd | 4.52 mVppd (mean 1.44, least 0.26) | tt | offset | extracted core, routed logic as gates |
-| Tone, balanced bridge, low range, every one of 4 samples, window 20 periods after settle falls | at most 10 mVppd | 3.75 mVppd (least 0.37) | tt | ripple_lo | extracted core, routed logic as gates |
-| Tone after a change from the high to the mid and from the mid to the low range, full-scale bridge, windows 8 periods after settle falls, 2 samples | at most 10 mVppd | 2.49 mVppd (least 1.89) | tt | rrl_restart | extracted core, routed logic as gates |
-| Integrator output after power-up, full-scale bridge, no mismatch | at most 50 mV | 0.020 mV | ff_hot | top | extracted core, routed logic in cells |
-| Smallest Vds - Vdsat of Gm4, its tails and its sources | at least 0 mV | 56.2 mV | ss_cold | ota_op | extracted core |
-| Smallest Vds - Vdsat of the integrator and its common-mode loop | at least 0 mV | 68.8 mV | ff_hot | ota_op | extracted core |
+| Tone, balanced bridge, high range, every one of 30 samples, window 7.5 periods after settle falls | at most 10 mVppd | 3.22 mVppd (mean 1.30, least 0.19) | tt | offset | drawn blocks extracted, routed logic as gates |
+| Tone, balanced bridge, low range, every one of 4 samples, window 20 periods after settle falls | at most 10 mVppd | 2.66 mVppd (least 0.14) | tt | ripple_lo | drawn blocks extracted, routed logic as gates |
+| Tone after a change from the high to the mid and from the mid to the low range, full-scale bridge, windows 8 periods after settle falls, 2 samples | at most 10 mVppd | 0.80 mVppd (least 0.45) | tt | rrl_restart | drawn blocks extracted, routed logic as gates |
+| Integrator output after power-up, full-scale bridge, no mismatch | at most 50 mV | 0.19 mV | ff_hot | top | drawn blocks extracted, routed logic in cells |
+| Smallest Vds - Vdsat of Gm4, its tails and its sources | at least 0 mV | 56.2 mV | ss_cold | ota_op | core schematic, capacitor network and chopper extracted |
+| Smallest Vds - Vdsat of the integrator and its common-mode loop | at least 0 mV | 68.8 mV | ff_hot | ota_op | core schematic, capacitor network and chopper extracted |
 | freeze after the fall of settle, after the release of rst_n and after a range change | 1.9 to 2.1 periods | 2.00 | every corner | ctrl | routed logic |
 | From a pin change to the rise of settle (high to low, low to mid, mid to high) | 2.14 to 2.34 periods | 2.240 | every corner | ctrl | routed logic |
 | clear while rrl is low with rst_n high | at least 0.9 of vdd | 1.00 | every corner | ctrl | routed logic |
 | Highest clear while the loop runs | at most 0.1 of vdd | 2e-7 | ff_hot | ctrl | routed logic |
 | Time that an output of the gate view differs from the standard cells', summed over the five outputs | at most 0.5 periods | 0.025 | ff_hot | ctrl | routed logic, both views |
 
-With rrl at 0 the same 30 offset samples read 56.6 mVppd on average and 132.4 mVppd at most
-(`make ripple-off` in the clone of the CI run, 16 CPU minutes and 4 min 24 s with 4 runs at a time).
-The loop takes that worst sample, sample 18, from 132.4 mVppd to 1.42 mVppd (a factor of 93) and the
-worst of the 30 from 132.4 mVppd to 4.52 mVppd (sample 22). The low range's loop is the slowest (M3 of the design review): its time constant is
-22.4 us at tt and 29.3 us at ss_cold against 6.2 us and 7.4 us in the high range (model bench), so
+With rrl at 0 the same 30 offset samples read 61.4 mVppd on average and 195.1 mVppd at most
+(`make ripple-off` in the clone of the CI run, 18 CPU minutes and 2 min 31 s with 8 runs at a time).
+The loop takes that worst sample, sample 11, from 195.1 mVppd to 0.93 mVppd (a factor of 211) and the
+worst of the 30 from 195.1 mVppd to 3.22 mVppd (sample 25), 35.7 dB. The samples draw other values
+than in earlier runs, because the drawn blocks' extracted devices draw their own mismatch. The low range's loop is the slowest (M3 of the design review): its time constant is
+22.2 us at tt and 29.0 us at ss_cold against 6.2 us and 7.4 us in the high range (model bench), so
 the low range needs about 90 us at tt, 4 time constants past the freeze, before its tone has
 settled, and ripple_lo opens its window 20 periods after settle falls.
 
@@ -125,11 +133,11 @@ The other rows of the design's own:
 
 | Row | Limit | Result | Corner | Bench |
 |---|---|---|---|---|
-| Model's predicted high-range gain | 97.5 to 102.5 | 99.42 to 99.49 | every corner | model |
-| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 94.7 mVppd | tt | top |
+| Model's predicted high-range gain | 97.5 to 102.5 | 99.27 to 99.35 | every corner | model |
+| Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 111.9 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Amplifier inputs against vcmi, clock held | at most 10 mV | 3.89 mV | ff_hot | noise_hi, stability |
-| Chopper gate on-resistance, 0.3 V to 1.3 V | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
+| Chopper gate on-resistance, 0.3 V to 1.3 V, extracted chopper | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
 | Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
 | Source-drain voltage of the input pair's tail | at least 0.15 V | 0.241 V | ff_hot | ota_op |
@@ -143,16 +151,16 @@ The model's figures at each corner (model bench of the same run):
 
 | Corner | Model | Block runs alone | Transistors | Transistors, 0 Ohm legs | e_s | A0 | Mid range, model | Mid range, transistors | gm4 | Loop time constant, high and low range | Tone per 1 mV chopped, loop held and on (high range) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 99.479 | 99.351 | 99.440 | 99.943 | 0.503 % | 7.2e5 | 33.164 | 33.144 | 3.40 uS | 6.22 us, 22.4 us | 95.6 mVppd, 1.87 mVppd |
-| ss_cold | 99.416 | 99.122 | 99.233 | 99.808 | 0.576 % | 1.5e6 | 33.141 | 33.078 | 3.23 uS | 7.39 us, 29.3 us | 104.9 mVppd, 2.56 mVppd |
-| ff_hot | 99.488 | 99.394 | 99.449 | 99.880 | 0.432 % | 1.8e5 | 33.180 | 33.165 | 3.62 uS | 5.19 us, 17.9 us | 92.7 mVppd, 1.68 mVppd |
+| tt | 99.337 | 99.292 | 99.279 | 99.904 | 0.626 % | 7.2e5 | 33.124 | 33.094 | 3.40 uS | 6.22 us, 22.2 us | 95.6 mVppd, 1.86 mVppd |
+| ss_cold | 99.266 | 99.060 | 99.037 | 99.744 | 0.709 % | 1.5e6 | 33.097 | 33.015 | 3.23 uS | 7.38 us, 29.0 us | 104.9 mVppd, 2.56 mVppd |
+| ff_hot | 99.351 | 99.332 | 99.299 | 99.844 | 0.546 % | 1.8e5 | 33.144 | 33.119 | 3.62 uS | 5.18 us, 17.7 us | 92.7 mVppd, 1.68 mVppd |
 
 e_s is fitted as 1 - G(2.5 kOhm) / G(0 Ohm) from two runs of the whole IP, and the 2.5 kOhm run is also
 the transistor gain that the model is compared with, so row model_gain tests the capacitor ratio and
 the loop gain against the transistors. The column "block runs alone" uses 4 f_ch (R_leg + R_on) C_in
 instead, from AC block runs only, and agrees within 0.1 %. The mid range has its own Cfb and Cp,
 fitted from a held instance in the mid range, and uses the high range's e_s, because the bridge loss
-depends on the legs and Cin and not on the range. Its prediction is within 0.2 % of a transistor run
+depends on the legs and Cin and not on the range. Its prediction is within 0.25 % of a transistor run
 of the mid range at every corner. The model's tones are for 1 mV of chopped offset at xp and xn and 1 mV
 of integrator offset, fixed figures and not fits: with the loop held, the triangle pi GBW V_chop /
 f_ch, peak to peak; with the loop on, the fundamental that is left in the offset bench's window. The
@@ -172,11 +180,22 @@ Over 200 fixed-seed mismatch samples at tt (`make offset-mc`, outside CI, on mai
 logic and the loop were in) the residual offset had a mean of +0.04 uV and a sigma of 8.6 uV, so mean
 and 3 sigma spanned -25.8 uV to +25.9 uV.
 
-The drawn core takes 41,489 um2 with Gm4 (ccia_core.area_um2 of `signoff run signoff/ccia_core.toml`,
-37,445 um2 before) and passes Magic's and KLayout's DRC and netgen's LVS there. Its low-range loop
-(the stability bench) reads 86.6 deg of phase margin at ff_hot in that configuration, but the row
-stays pending, because the bench closes the core with ccia_bias, ccia_capnet, ccia_chopper and
-ccia_rrl, which are not drawn yet.
+The drawn blocks, each with its own configuration of kind analog that checks Magic's and KLayout's
+DRC, netgen's LVS and the extraction, and holds one row on the block alone:
+
+| Block | Area | Row on the block alone | Result | Corner |
+|---|---|---|---|---|
+| ccia_core (with Gm4) | 41,489 um2 | low-range phase margin, core_pm_lo (at least 55 deg) | 87.0 deg, pending (below) | ff_hot |
+| ccia_capnet | 21,469 um2 | Cin/Cfb within 0.3 % of 100, 100/3 and 10, cap_ratio | 0.024 % | ff_hot |
+| ccia_chopper | 665 um2 | worst gate on-resistance from 0.3 V to 1.3 V, switch_ron (at most 1 kOhm) | 946 Ohm | ss_cold |
+
+The ratios of the extracted array read 99.986, 33.332 and 10.001 on the xp side at tt, with 0.011 fF
+from xp to fn in the high range. No clock phase couples to xp or xn in the extractions, and each phase
+reaches ap and an, and fp and fn, with the same capacitance to 0.001 fF; settle reaches xp and xn with
+0.177 fF each (doc/coupling.md, `make coupling`). Row core_pm_lo stays pending, because the stability
+bench closes the drawn core, capacitor network and chopper with ccia_bias and ccia_rrl, which are not
+drawn yet, so signoff judges it on the schematic. Row pm_lo of pocketbridgeamp.toml holds the same
+loop.
 
 ![ccia_core as drawn](doc/layout_ccia_core.png)
 
@@ -186,45 +205,50 @@ datasheet` in that clone from its sign-off run, with the curves of its own runs 
 
 ### Simulation time
 
-The CI run above took 20 min 54 s on 8 cores and 117 CPU minutes (user time of `/usr/bin/time`
-around `.ci/run`): about a minute for the charts, the layout and the flow, 11.3 minutes for the rows
-of pocketbridgeamp.toml, with pytest and signoff/ccia_core.toml beside them, and 8.6 minutes for its
-planted faults. That is within the specification's aim of 30 minutes and the project's budget of 180
-CPU minutes. The CPU seconds of its ngspice runs, read from /proc every 2 s while it ran (runs
-shorter than that are missed):
+The CI run above took 23 min 50 s on 8 cores and 133 CPU minutes (user time of `/usr/bin/time`
+around `.ci/run`): about a minute for the charts, the layouts and the flow, 12.5 minutes for the
+rows of pocketbridgeamp.toml, with pytest and the three drawn blocks' configurations beside them, and
+10.3 minutes for its planted faults. That is within the specification's aim of 30 minutes and the
+project's budget of 180 CPU minutes. The CPU seconds of its ngspice runs, read from /proc every 2 s
+while it ran (runs shorter than that are missed):
 
 | Runs | Corners | Samples | Count | CPU s each | CPU s in all |
 |---|---|---|---|---|---|
-| offset | tt | 30 | 30 | 29 to 44 | 1073 |
-| thd_hi, thd_lo | 3 each | | 6 | 192 to 208 | 1178 |
-| model (seven runs a corner) | 3 | | 21 | 1 to 59 | 689 |
-| top | 3 | | 3 | 205 to 238 | 666 |
-| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 45 to 61 | 464 |
-| thd_mid | ss_cold | | 1 | 141 | 141 |
-| ripple_lo | tt | 4 | 4 | 54 to 66 | 236 |
-| rrl_restart | tt | 2 | 2 | 71 to 73 | 144 |
-| clkgen, ctrl | 3 each | | 6 | 38 to 47 | 254 |
-| noise_hi, stability (both configurations), ota_op, rb, switch_ron | 3 each | | 18 | under 15 | 79 |
-| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 43 to 52 | 284 |
-| fault gain_unit_model (model) | 3 | | 21 | 1 to 49 | 561 |
-| fault reset_trap (top) | 3 | | 3 | 130 to 210 | 481 |
-| fault rrl_open (ripple_lo) | tt | 4 | 4 | 46 to 55 | 199 |
-| fault gate_order (ctrl) | 3 | | 3 | 41 to 60 | 155 |
-| charts, pytest and the tools | | | | | 160 |
-| all | | | | | 6765 |
+| offset | tt | 30 | 30 | 30 to 49 | 1079 |
+| thd_hi, thd_lo | 3 each | | 6 | 180 to 211 | 1177 |
+| model (seven runs a corner) | 3 | | 21 | 1 to 171 | 1047 |
+| top | 3 | | 3 | 240 to 280 | 763 |
+| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 45 to 73 | 512 |
+| thd_mid | ss_cold | | 1 | 152 | 152 |
+| ripple_lo | tt | 4 | 4 | 58 to 68 | 251 |
+| rrl_restart | tt | 2 | 2 | 83 to 86 | 169 |
+| clkgen, ctrl | 3 each | | 6 | 38 to 58 | 272 |
+| noise_hi, stability (both configurations), ota_op, rb, switch_ron, cap_ratio, chopper_ron | 3 each | | 24 | under 16 | 68 |
+| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 45 to 64 | 318 |
+| fault gain_unit_model (model) | 3 | | 21 | 1 to 86 | 688 |
+| fault reset_trap (top) | 3 | | 3 | 179 to 219 | 586 |
+| fault rrl_open (ripple_lo) | tt | 4 | 4 | 47 to 68 | 220 |
+| fault gate_order (ctrl) | 3 | | 3 | 47 to 62 | 168 |
+| charts, pytest and the tools | | | | | 204 |
+| all | | | | | 7674 |
 
-Every transient bench of the whole IP but the top bench simulates the routed logic as XSPICE gates
-(ccia_ctrl_gates), which cut CI from 282 CPU minutes (CI run of main 75f8b47, with the logic's
-standard cells in every such bench) to 117: an offset sample now takes 29 to 44 CPU seconds against
-101 to 152, a THD run 192 to 208 against 602 to 722, and the gain_hi deck at tt 38 CPU seconds
-against 72 with the cells (`signoff sim` at tt, with at most one other run on the machine). The rows
-read as in that run to the digits printed here, except thd_hi (-79.9 dB against -79.7 dB at ss_cold)
-and the restart tones (2.49 and 1.89 mVppd against 2.53 and 1.94), and the offset samples agree
-within 0.01 uV. The top bench keeps the
-cells, because its power row counts the logic's supply current, and so do the ctrl bench's rows. The
-machine is busy (6.2 to 7.7 of its 8 cores in each minute) until the faults start. signoff runs the
-faults side by side, each at its corners one after another, so reset_trap (three top runs with the
-logic in cells) takes the last six minutes on one core.
+Magic extracted a drawn block 31 times, each in 1 s to 2 s: ccia_core, ccia_capnet and ccia_chopper
+once for pocketbridgeamp.toml and again in each of the five fault copies that simulate them (gain_unit,
+gain_unit_model, group_split, reset_trap, rrl_open), all three once for ccia_core.toml and again for
+pair_gate, ccia_capnet once for its configuration and again for capnet_cross, and ccia_chopper once.
+Against the CI run of main 36e335d (20 min 54 s and 117 CPU minutes, input network as schematics),
+a transient of the whole IP costs the same or up to 17 % more with the extracted input network (the
+top runs 240 to 280 CPU seconds against 205 to 238), and the model's loop-gain run (blocks_ac, four
+capnet instances in one .ac deck) takes 57 to 171 CPU seconds against 43 to 46. Every
+transient bench of the whole IP but the top bench simulates the routed logic as XSPICE gates
+(ccia_ctrl_gates), which took CI from 282 CPU minutes (CI run of main 75f8b47, the logic's standard
+cells in every such bench) to 117 on main 36e335d: an offset sample took 29 to 44 CPU seconds there
+against 101 to 152, a THD run 192 to 208 against 602 to 722, and the gain_hi deck at tt 38 CPU seconds
+against 72 with the cells (`signoff sim` at tt, with at most one other run on the machine). The top
+bench keeps the cells, because its power row counts the logic's supply current, and so do the ctrl
+bench's rows. The machine is busy (6.4 to 7.9 of its 8 cores in each minute) until the faults are
+half done. signoff runs the faults side by side, each at its corners one after another, so reset_trap
+(three top runs with the logic in cells) takes the last six minutes on one core.
 `make datasheet` took 8.7 CPU minutes in the clone of 36e335d after its CI run (5 min 7 s with four
 simulations at a time), with its curve benches at tt, which leave the logic out.
 
@@ -241,8 +265,9 @@ make test                                          # pytest, signoff run on ever
 
 `.ci/run` checks the tools, installs the Python packages and runs `make test` from a clean clone.
 doc/sizing.md explains the charts and the sizing call. `make layout` writes
-build/gds/BLOCK.gds from layout/BLOCK.py for every drawn block (ccia_core and ccia_chopper), and `make
-extract` extracts them with signoff.
+build/gds/BLOCK.gds from layout/BLOCK.py for every drawn block (ccia_core, ccia_capnet and
+ccia_chopper), `make extract` extracts them with signoff, `make coupling` writes doc/coupling.md from
+the extractions and `make layout-picture` the blocks' pictures in doc/.
 
 `make model` runs the model bench at one corner (CORNER=tt by default, 4 CPU minutes in the CI run) and
 prints the fitted parameters and predictions beside the transistor figures, among them the mid-range
@@ -255,7 +280,7 @@ that the model bench writes into its run folder).
 `make datasheet` runs the curve benches of doc/curves.toml at tt (about 9 CPU minutes) and writes
 doc/datasheet.md and its curves from the last sign-off runs in build/signoff and the samples of `make
 ripple-off`, which must have been made on the same sources. `make ripple-off` runs the 30 offset
-samples with rrl at 0 (about 16 CPU minutes); it succeeds once all 30 tones are printed, although row
+samples with rrl at 0 (about 18 CPU minutes); it succeeds once all 30 tones are printed, although row
 ripple_rrl is missed with the loop off, as it must be. `make datasheet-tables` rewrites only the tables.
 
 The control logic has its own targets: `make logic` runs the Icarus testbench, `make flow` the
