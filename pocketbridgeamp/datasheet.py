@@ -625,8 +625,8 @@ def ratio_table(drawn_runs, corners):
                 cross = float(printed[f"cross_ff_xp_fn_{key}"])
             except (KeyError, ValueError):
                 raise DatasheetError(f"{log}: no readable ratio of range {key}") from None
-            cells.append(f"{number(sides[0])} / {number(sides[1])} ({100 * (sum(sides) / 2 / target - 1):+.2f} %)")
-            cells.append(number(cross))
+            cells.append(f"{sides[0]:.5g} / {sides[1]:.5g} ({100 * (sum(sides) / 2 / target - 1):+.3f} %)")
+            cells.append(f"{cross:.3g}")
         rows.append(cells)
     header = ["Corner"]
     for _, name, target in RATIOS:

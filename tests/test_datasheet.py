@@ -511,7 +511,7 @@ def test_tables_step_writes_the_datasheet(tmp_path):
     assert "*caption of bridge_step*" in text and "*caption of ripple_histogram*" in text
     assert "| ccia_core | 37,445 | signoff/ccia_core.toml | abc1234 |" in text and "| ff_hot | 140.5 |" in text
     assert "| ccia_chopper | 665 |" in text
-    assert "| tt | 99.86 / 99.88 (-0.13 %) | 0.033 | 33.28 / 33.29 (-0.14 %) | 0.096 | 9.987 / 9.987 (-0.13 %) | 0.313 |" in text
+    assert "| tt | 99.86 / 99.88 (-0.130 %) | 0.033 | 33.285 / 33.29 (-0.138 %) | 0.096 | 9.9874 / 9.9874 (-0.126 %) | 0.313 |" in text
     assert "not filled yet" in text
     assert re.search(r"\| rrl = 1, sign-off run, commit abc1234 \| rrl = 0, make ripple-off, commit \w+", text)
     assert "| 200 kHz tone, mean | 1.55 | 1550 |" in text

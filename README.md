@@ -249,8 +249,8 @@ bench keeps the cells, because its power row counts the logic's supply current, 
 bench's rows. The machine is busy (6.4 to 7.9 of its 8 cores in each minute) until the faults are
 half done. signoff runs the faults side by side, each at its corners one after another, so reset_trap
 (three top runs with the logic in cells) takes the last six minutes on one core.
-`make datasheet` took 8.7 CPU minutes in the clone of 36e335d after its CI run (5 min 7 s with four
-simulations at a time), with its curve benches at tt, which leave the logic out.
+`make datasheet` took 9.8 CPU minutes in the clone of 7a7bac1 after its CI run (5 min 50 s with up
+to eight simulations at a time), with its curve benches at tt, which leave the logic out.
 
 ## Using it
 

@@ -134,31 +134,31 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-36e335d. The source column names the bench and its netlist: "extracted core" means that ccia_core was
-simulated from its extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, and "schematic" means that the bench holds no ccia_core. The routed control logic is
+7a7bac1. The source column names the bench and its netlist: "extracted" names the drawn blocks
+that the bench simulated from their extracted layouts (Magic, capacitance only), the other blocks
+being simulated from their schematics, and "schematic" means that the bench holds no drawn block. The routed control logic is
 simulated in the kit's standard cells in the top bench (power, start-up) and as XSPICE gates written
 from the same routed netlist in the other transient benches of the whole IP.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Gain, high range | DC, bridge step, range = 1 | 99.23 (ss_cold) | 99.44 | 99.45 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, gain_hi |
-| Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.08 (ss_cold) | 33.14 | 33.16 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, gain_mid |
-| Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.931 (ss_cold) | 9.939 | 9.943 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, gain_lo |
-| Gain of the whole IP from power-up | high range, from the supply ramp | 99.22 (ss_cold) | 99.43 | 99.44 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, top |
-| Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 20.91 (ss_cold) | 25.5 | 29.39 (ff_hot) | nV/rtHz | at most 45 | extracted core, noise_hi |
-| THD, high range | 1.6 Vppd output, 2 kHz | -88.19 (ff_hot) | -82.24 | -79.87 (ss_cold) | dB | at most -60 | extracted core, thd_hi |
-| THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi, lo, freeze and clear from the bench, ss_cold only |  |  | -79.83 (ss_cold) | dB | at most -60 (design's own row) | extracted core, thd_mid |
-| THD, low range | 1.6 Vppd output, 2 kHz | -77.54 (ff_hot) | -73.72 | -67.04 (ss_cold) | dB | at most -60 | extracted core, thd_lo |
-| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -25.32 | -1.963 | 21.4 | uV | -50 to 50 | extracted core, offset |
-| Output ripple, 200 kHz tone, high range | balanced bridge, rrl = 1, window 7.5 periods after settle falls, 30 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.2556 | 1.445 | 4.521 | mVppd | at most 10 (design's own row) | extracted core, offset |
-| Output ripple, 200 kHz tone, low range | balanced bridge, rrl = 1, window 20 periods after settle falls, 4 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.366 | 2.29 | 3.747 | mVppd | at most 10 (design's own row) | extracted core, ripple_lo |
-| Output ripple, 200 kHz tone after range changes | full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both, 2 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 1.893 | 2.19 | 2.486 | mVppd | at most 10 (design's own row) | extracted core, rrl_restart |
-| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 90.65 (ss_cold) | 94.72 | 94.72 (tt) | mVppd | at most 340 (design's own row) | extracted core, top |
-| Phase margin, low range | choppers held | 86.64 (ff_hot) | 89.49 | 93.26 (ss_cold) | deg | at least 55 | extracted core, stability |
-| Phase margin, common-mode loop | choppers held | 68.3 (ff_hot) | 76.73 | 85.81 (ss_cold) | deg | at least 45 | extracted core, stability |
-| Start-up time | outputs within 1 % of full scale | 55 (ss_cold) | 60 | 60 (tt, ff_hot) | us | at most 200 | extracted core, top |
-| Supply power | whole IP with the 5 uA reference, tt only |  | 153.1 |  | uW | at most 180 | extracted core, top |
+| Gain, high range | DC, bridge step, range = 1 | 99.04 (ss_cold) | 99.28 | 99.3 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, capacitor network and chopper, gain_hi |
+| Gain, mid range | DC, bridge step, range = 0, mid = 1 | 33.01 (ss_cold) | 33.09 | 33.12 (ff_hot) | V/V | 32.5 to 34.17 (design's own row) | extracted core, capacitor network and chopper, gain_mid |
+| Gain, low range | DC, bridge step, range = 0, mid = 0 | 9.911 (ss_cold) | 9.925 | 9.93 (ff_hot) | V/V | 9.75 to 10.25 | extracted core, capacitor network and chopper, gain_lo |
+| Gain of the whole IP from power-up | high range, from the supply ramp | 99.02 (ss_cold) | 99.27 | 99.29 (ff_hot) | V/V | 97.5 to 102.5 | extracted core, capacitor network and chopper, top |
+| Input-referred noise density | high range, 5 kOhm bridge included, estimate from .noise | 21.1 (ss_cold) | 25.76 | 29.71 (ff_hot) | nV/rtHz | at most 45 | extracted core, capacitor network and chopper, noise_hi |
+| THD, high range | 1.6 Vppd output, 2 kHz | -88.36 (ff_hot) | -83.6 | -80.98 (ss_cold) | dB | at most -60 | extracted core, capacitor network and chopper, thd_hi |
+| THD, mid range | 1.6 Vppd output, 2 kHz, settle, hi, lo, freeze and clear from the bench, ss_cold only |  |  | -79 (ss_cold) | dB | at most -60 (design's own row) | extracted core, capacitor network and chopper, thd_mid |
+| THD, low range | 1.6 Vppd output, 2 kHz | -75.86 (ff_hot) | -72.22 | -65.62 (ss_cold) | dB | at most -60 | extracted core, capacitor network and chopper, thd_lo |
+| Residual input offset | high range, no trim, clock duty 50.2 %, 30 mismatch samples at tt, typical is the mean, min and max are 3 sigma about it | -25.78 | -0.9564 | 23.86 | uV | -50 to 50 | extracted core, capacitor network and chopper, offset |
+| Output ripple, 200 kHz tone, high range | balanced bridge, rrl = 1, window 7.5 periods after settle falls, 30 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.1939 | 1.301 | 3.219 | mVppd | at most 10 (design's own row) | extracted core, capacitor network and chopper, offset |
+| Output ripple, 200 kHz tone, low range | balanced bridge, rrl = 1, window 20 periods after settle falls, 4 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.1438 | 1.114 | 2.664 | mVppd | at most 10 (design's own row) | extracted core, capacitor network and chopper, ripple_lo |
+| Output ripple, 200 kHz tone after range changes | full-scale bridge, rrl = 1, high to mid and mid to low, windows 8 periods after settle falls, larger of both, 2 mismatch samples at tt, typical is the mean, min and max are the least and the greatest sample | 0.4467 | 0.6248 | 0.8028 | mVppd | at most 10 (design's own row) | extracted core, capacitor network and chopper, rrl_restart |
+| Output ripple, chopper-edge glitches | full-scale bridge after power-up, no mismatch, peak to peak | 107.3 (ss_cold) | 111.9 | 111.9 (tt) | mVppd | at most 340 (design's own row) | extracted core, capacitor network and chopper, top |
+| Phase margin, low range | choppers held | 86.95 (ff_hot) | 89.77 | 93.52 (ss_cold) | deg | at least 55 | extracted core, capacitor network and chopper, stability |
+| Phase margin, common-mode loop | choppers held | 67.87 (ff_hot) | 76.36 | 85.55 (ss_cold) | deg | at least 45 | extracted core, capacitor network and chopper, stability |
+| Start-up time | outputs within 1 % of full scale | 60 (every corner) | 60 | 60 (every corner) | us | at most 200 | extracted core, capacitor network and chopper, top |
+| Supply power | whole IP with the 5 uA reference, tt only |  | 153.2 |  | uW | at most 180 | extracted core, capacitor network and chopper, top |
 
 THD and gain are read from clock-period averages of the output, so the chopper ripple is left out of
 them. The noise row is an estimate: ngspice has no periodic noise analysis, so the bench runs .noise
@@ -176,26 +176,26 @@ commit.
 
 ![Closed-loop gain against frequency](gain_frequency.png)
 
-*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 36e335d; extracted core, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 36e335d. The high range falls 3 dB below its 2 kHz gain at 49 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.* The gain is fitted at each tone of one multi-tone run, over a whole
+*Closed-loop gain against frequency, both ranges, choppers running. Extracted core, capacitor network and chopper, bench freq_hi in signoff sim of doc/curves.toml, tt, commit 7a7bac1; extracted core, capacitor network and chopper, bench freq_lo in signoff sim of doc/curves.toml, tt, commit 7a7bac1. The high range falls 3 dB below its 2 kHz gain at 49 kHz and the low range stays within 3 dB up to 90 kHz. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.* The gain is fitted at each tone of one multi-tone run, over a whole
 period of the 2 kHz base tone, with the bridge voltage as the reference.
 
 ![Input-referred noise](noise_spectrum.png)
 
-*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 36e335d.* With the choppers running, the band around 200 kHz is what reaches the
+*Input-referred noise, high range, estimate from .noise with the choppers held (ngspice has no periodic noise analysis). Extracted core, capacitor network and chopper, bench noise_spectrum in signoff sim of doc/curves.toml, tt, commit 7a7bac1.* With the choppers running, the band around 200 kHz is what reaches the
 output at baseband. The rise at low frequency is the held amplifier's 1/f noise and the high-pass of
 the pseudo-resistors, which the running choppers move away from the signal.
 
 ![Output for a bridge step](bridge_step.png)
 
-*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, bench top in the sign-off run, tt, commit 36e335d.* The right panel is the ripple at full scale just before the step.
+*Output from power-up with a full-scale bridge, then a bridge step, high range. Extracted core, capacitor network and chopper, bench top in the sign-off run, tt, commit 7a7bac1.* The right panel is the ripple at full scale just before the step.
 
 ![THD against output amplitude](thd_amplitude.png)
 
-*THD of a 2 kHz tone against output amplitude, high range. Extracted core, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 36e335d; extracted core, bench thd_hi in the sign-off run, tt, commit 36e335d. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.*
+*THD of a 2 kHz tone against output amplitude, high range. Extracted core, capacitor network and chopper, bench thd_sweep in signoff sim of doc/curves.toml, tt, commit 7a7bac1; extracted core, capacitor network and chopper, bench thd_hi in the sign-off run, tt, commit 7a7bac1. The curve benches wire the blocks as the top level does but drive settle, hi, lo, freeze and clear themselves, leaving out the control logic, which has no part in the signal path once settle has fallen and the loop's freeze has ended.*
 
 ![Offset histogram](offset_histogram.png)
 
-*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, bench offset in the sign-off run, tt, commit 36e335d.*
+*Residual input offset of 30 mismatch samples, high range, clock duty 50.2 %. Extracted core, capacitor network and chopper, bench offset in the sign-off run, tt, commit 7a7bac1.*
 
 ## Model
 
@@ -224,45 +224,45 @@ legs. The row "from block runs alone" replaces the fitted e_s with the estimate
 4 f_ch (R_leg + R_on) C_in, where R_on is the input chopper's gate resistance from an AC block run,
 and uses no transient run at all.
 
-Fitted parameters and predictions at each corner, from the model bench of the same sign-off run. The parameters and the transistor-level gain come from block runs on the extracted core, and every other row is the model's prediction. The chopped offset behind the offset and ripple predictions is a fixed 1 mV, not a fit.
+Fitted parameters and predictions at each corner, from the model bench of the same sign-off run. The parameters and the transistor-level gain come from block runs on the extracted core, capacitor network and chopper, and every other row is the model's prediction. The chopped offset behind the offset and ripple predictions is a fixed 1 mV, not a fit.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit |
 |---|---|---|---|---|---|
-| C_in, one side (cin_ff) | 2988 | 3497 | 2530 | fF |  |
-| C_fb, high range, one side (cfb_ff) | 29.88 | 34.97 | 25.3 | fF |  |
-| C_fb, mid range, one side (cfb_mid_ff) | 89.63 | 104.9 | 75.9 | fF |  |
-| C_fb, low range, one side (cfb_lo_ff) | 298.8 | 349.7 | 253 | fF |  |
-| C_p, high range, one side (cp_ff) | 766.5 | 844.7 | 706.6 | fF |  |
-| C_p, mid range, one side (cp_mid_ff) | 706.7 | 774.8 | 656 | fF |  |
-| C_p, low range, one side (cp_lo_ff) | 497.6 | 530 | 478.9 | fF |  |
-| A_0 of ccia_core (a0) | 7.201e+05 | 1.490e+06 | 1.795e+05 | V/V |  |
+| C_in, one side (cin_ff) | 3175 | 3685 | 2717 | fF |  |
+| C_fb, high range, one side (cfb_ff) | 31.76 | 36.85 | 27.18 | fF |  |
+| C_fb, mid range, one side (cfb_mid_ff) | 95.25 | 110.5 | 81.52 | fF |  |
+| C_fb, low range, one side (cfb_lo_ff) | 317.5 | 368.4 | 271.7 | fF |  |
+| C_p, high range, one side (cp_ff) | 861.7 | 939.9 | 801.7 | fF |  |
+| C_p, mid range, one side (cp_mid_ff) | 798.2 | 866.2 | 747.4 | fF |  |
+| C_p, low range, one side (cp_lo_ff) | 575.9 | 608.4 | 557.2 | fF |  |
+| A_0 of ccia_core (a0) | 7.200e+05 | 1.489e+06 | 1.794e+05 | V/V |  |
 | GBW of ccia_core (gbw_mhz) | 6.084 | 6.677 | 5.901 | MHz |  |
-| e_s, 2.5 kOhm legs (e_s_pct) | 0.5031 | 0.576 | 0.432 | % |  |
-| v_n, high range, bridge included (vn_hi_nv) | 25.5 | 20.91 | 29.39 | nV/rtHz |  |
-| v_n, low range, bridge included (vn_lo_nv) | 25.49 | 20.91 | 29.38 | nV/rtHz |  |
-| k_3 of ccia_core (k3_per_v2) | 0.001076 | 0.0009431 | 0.001442 | 1/V2 |  |
-| G, high range, model (gain_hi_model) | 99.48 | 99.42 | 99.49 | V/V |  |
-| G, high range, transistors (gain_hi_transistors) | 99.44 | 99.23 | 99.45 | V/V |  |
-| model against transistors (gain_agree_pct) | 0.03953 | 0.1844 | 0.03883 | % | at most 0.5 |
-| R_on of one CHin gate at the bridge common mode (r_on_ohm) | 141.9 | 609.1 | 95.21 | Ohm |  |
-| G, high range, from block runs alone (gain_hi_blocks) | 99.35 | 99.12 | 99.39 | V/V |  |
-| block runs alone against transistors (gain_agree_blocks_pct) | 0.08948 | 0.1116 | 0.05489 | % |  |
-| G, mid range, model (gain_mid_model) | 33.16 | 33.14 | 33.18 | V/V |  |
-| G, mid range, transistors (gain_mid_transistors) | 33.14 | 33.08 | 33.16 | V/V |  |
-| G, low range, model (gain_lo_model) | 9.95 | 9.942 | 9.956 | V/V |  |
-| duty-cycle offset at 50.2 %, per 1 mV chopped (offset_duty_uv) | 5.066 | 5.006 | 5.157 | uV |  |
+| e_s, 2.5 kOhm legs (e_s_pct) | 0.626 | 0.7089 | 0.5455 | % |  |
+| v_n, high range, bridge included (vn_hi_nv) | 25.76 | 21.1 | 29.71 | nV/rtHz |  |
+| v_n, low range, bridge included (vn_lo_nv) | 25.76 | 21.1 | 29.71 | nV/rtHz |  |
+| k_3 of ccia_core (k3_per_v2) | 0.001061 | 0.0009342 | 0.001424 | 1/V2 |  |
+| G, high range, model (gain_hi_model) | 99.34 | 99.27 | 99.35 | V/V |  |
+| G, high range, transistors (gain_hi_transistors) | 99.28 | 99.04 | 99.3 | V/V |  |
+| model against transistors (gain_agree_pct) | 0.05874 | 0.2314 | 0.05175 | % | at most 0.5 |
+| R_on of one CHin gate at the bridge common mode (r_on_ohm) | 140.8 | 604.3 | 94.5 | Ohm |  |
+| G, high range, from block runs alone (gain_hi_blocks) | 99.29 | 99.06 | 99.33 | V/V |  |
+| block runs alone against transistors (gain_agree_blocks_pct) | 0.01362 | 0.02339 | 0.03313 | % |  |
+| G, mid range, model (gain_mid_model) | 33.12 | 33.1 | 33.14 | V/V |  |
+| G, mid range, transistors (gain_mid_transistors) | 33.09 | 33.01 | 33.12 | V/V |  |
+| G, low range, model (gain_lo_model) | 9.939 | 9.931 | 9.947 | V/V |  |
+| duty-cycle offset at 50.2 %, per 1 mV chopped (offset_duty_uv) | 5.125 | 5.06 | 5.22 | uV |  |
 | ripple with the loop held, per 1 mV chopped (ripple_off_mvpp) | 95.57 | 104.9 | 92.69 | mVpp |  |
 | gm4 of the ripple loop's injection pair (gm4_us) | 3.402 | 3.229 | 3.62 | uS |  |
 | C_sens, one side (csens_ff) | 458.7 | 517.8 | 403.2 | fF |  |
 | C_int, one side (cint_ff) | 1593 | 1791 | 1408 | fF |  |
-| ripple loop time constant, high range (tau_rrl_hi_us) | 6.222 | 7.391 | 5.188 | us |  |
-| ripple loop time constant, low range (tau_rrl_lo_us) | 22.44 | 29.29 | 17.91 | us |  |
+| ripple loop time constant, high range (tau_rrl_hi_us) | 6.215 | 7.382 | 5.183 | us |  |
+| ripple loop time constant, low range (tau_rrl_lo_us) | 22.18 | 28.97 | 17.69 | us |  |
 | residual tone, per 1 mV of integrator offset (ripple_floor_mvpp) | 1.621 | 1.621 | 1.621 | mVpp |  |
-| tone with the loop on, offset bench's window, high range (ripple_on_hi_mvpp) | 1.866 | 2.563 | 1.68 | mVpp |  |
-| tone with the loop on, ripple_lo's window, low range (ripple_on_lo_mvpp) | 2.352 | 2.507 | 2.331 | mVpp |  |
-| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.42 | -95.46 | -90.47 | dB |  |
-| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.3 | -115.4 | -110.4 | dB |  |
-| DR, 10 Hz to 2 kHz, low range (dr_db) | 93.98 | 95.7 | 92.74 | dB | at least 88 |
+| tone with the loop on, offset bench's window, high range (ripple_on_hi_mvpp) | 1.863 | 2.557 | 1.679 | mVpp |  |
+| tone with the loop on, ripple_lo's window, low range (ripple_on_lo_mvpp) | 2.347 | 2.497 | 2.327 | mVpp |  |
+| HD3 at 1.6 Vppd, high range (hd3_hi_db) | -93.45 | -95.45 | -90.47 | dB |  |
+| HD3 at 1.6 Vppd, low range (hd3_lo_db) | -113.4 | -115.4 | -110.4 | dB |  |
+| DR, 10 Hz to 2 kHz, low range (dr_db) | 93.9 | 95.64 | 92.65 | dB | at least 88 |
 
 The model's HD3, from the core's open-loop transfer curve, lies 10 dB to 40 dB below the THD rows of the
 electrical characteristics. The distortion of the transistors therefore comes from the chopper edges
@@ -271,12 +271,12 @@ and not from the core's compression, and the model does not predict THD.
 ## Power
 
 Supply power of the whole IP with its 5 uA reference and the clock running, from the top bench of
-the sign-off run (extracted core), as clock-period averages of vdd times its current after start-up.
+the sign-off run (extracted core, capacitor network and chopper), as clock-period averages of vdd times its current after start-up.
 The specification states power at tt only, where the row above holds it.
 
 | Corner | Power (uW) |
 |---|---|
-| tt | 153.1 |
+| tt | 153.2 |
 | ss_cold | 135.9 |
 | ff_hot | 171.2 |
 
@@ -293,42 +293,67 @@ and the raw peak to peak with the glitches. The samples with rrl at 1 are those 
 `make ripple-off` runs the same bench and seeds with rrl at 0, so a sample number stands for the
 same mismatch in both columns.
 
-| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 36e335d | rrl = 0, make ripple-off, commit 36e335d |
+| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 7a7bac1 | rrl = 0, make ripple-off, commit 4e41b1d+changes |
 |---|---|---|
-| 200 kHz tone, mean | 1.445 | 56.59 |
-| 200 kHz tone, worst | 4.521 (sample 22) | 132.4 (sample 18) |
-| Raw peak to peak, mean | 2.26 | 70.19 |
-| Raw peak to peak, worst | 5.871 (sample 22) | 163.9 (sample 18) |
+| 200 kHz tone, mean | 1.301 | 61.41 |
+| 200 kHz tone, worst | 3.219 (sample 25) | 195.1 (sample 11) |
+| Raw peak to peak, mean | 2.058 | 76.14 |
+| Raw peak to peak, worst | 4.093 (sample 25) | 241.8 (sample 11) |
 
-The loop lowers the worst tone by 29.3 dB, from the worst sample with rrl at 0 to the
+The loop lowers the worst tone by 35.7 dB, from the worst sample with rrl at 0 to the
 worst with rrl at 1.
 
 ![Histogram of the 200 kHz tone](ripple_histogram.png)
 
-*200 kHz output tone of 30 mismatch samples, high range, balanced bridge, ripple-reduction loop running and held. Extracted core, bench offset in the sign-off run, tt, commit 36e335d; extracted core, bench offset in signoff sim of signoff/pocketbridgeamp.toml with rrl at 0 (make ripple-off), tt, commit 36e335d.*
+*200 kHz output tone of 30 mismatch samples, high range, balanced bridge, ripple-reduction loop running and held. Extracted core, capacitor network and chopper, bench offset in the sign-off run, tt, commit 7a7bac1; extracted core, capacitor network and chopper, bench offset in signoff sim of signoff/pocketbridgeamp.toml with rrl at 0 (make ripple-off), tt, commit 7a7bac1.*
 
 Without mismatch and with the bridge balanced, the offset bench reads a tone of 0.05 mVppd at tt
 (`signoff sim signoff/pocketbridgeamp.toml offset --corner tt --samples 0` on main d695333, before the
 loop was added), which is what the glitches alone leave in the fundamental. The glitches are read from
-the top bench of the sign-off run (extracted core) as the peak-to-peak differential output over the
+the top bench of the sign-off run (extracted core, capacitor network and chopper) as the peak-to-peak differential output over the
 last clock periods before the bridge step, with a full-scale bridge since power-up, no mismatch and
 rrl at 1:
 
 | Corner | Output ripple (mVppd) |
 |---|---|
-| tt | 94.72 |
-| ss_cold | 90.65 |
-| ff_hot | 93.17 |
+| tt | 111.9 |
+| ss_cold | 107.3 |
+| ff_hot | 110.9 |
 
-## Area
+## Area and layout
 
-ccia_core is drawn and takes 41,489 um2, from `signoff run signoff/ccia_core.toml` at commit
-36e335d, which also checks its DRC and LVS. ccia_bias, ccia_capnet, ccia_chopper,
-ccia_clkgen and ccia_rrl are not drawn, so the area of the whole IP is not known yet.
+The drawn blocks, each checked for DRC and LVS and extracted in a sign-off configuration of its own:
+
+| Block | Area (um2) | DRC, LVS and extraction in | Commit |
+|---|---|---|---|
+| ccia_core | 41,489 | signoff/ccia_core.toml | 7a7bac1 |
+| ccia_capnet | 21,469 | signoff/ccia_capnet.toml | 7a7bac1 |
+| ccia_chopper | 665 | signoff/ccia_chopper.toml | 7a7bac1 |
+
+ccia_bias, ccia_clkgen and ccia_rrl are not drawn yet, and neither is the whole IP as a macro, so the
+area of the whole IP is not known yet.
 
 ![ccia_core as drawn](layout_ccia_core.png)
 
 *ccia_core as drawn, by `make layout-picture` from the GDS of layout/ccia_core.py.*
+
+![ccia_capnet as drawn](layout_ccia_capnet.png)
+
+*ccia_capnet as drawn, by `make layout-picture` from the GDS of layout/ccia_capnet.py.*
+
+![ccia_chopper as drawn](layout_ccia_chopper.png)
+
+*ccia_chopper as drawn, by `make layout-picture` from the GDS of layout/ccia_chopper.py.*
+
+The capacitor ratio Cin/Cfb of the extracted ccia_capnet in each range, from bench cap_ratio of
+signoff/ccia_capnet.toml (xp and xn held at vcmi by sources, each plate net driven in turn), with
+the error of the mean of both sides against the nominal ratio and the cross term from xp to fn:
+
+| Corner | high range, xp / xn side (against 100) | high range, xp to fn (fF) | mid range, xp / xn side (against 33.33) | mid range, xp to fn (fF) | low range, xp / xn side (against 10) | low range, xp to fn (fF) |
+|---|---|---|---|---|---|---|
+| tt | 99.986 / 99.995 (-0.009 %) | 0.0112 | 33.332 / 33.335 (+0.002 %) | 0.0441 | 10.001 / 10.001 (+0.013 %) | 0.164 |
+| ss_cold | 99.988 / 99.996 (-0.008 %) | 0.0112 | 33.333 / 33.335 (+0.001 %) | 0.0441 | 10.001 / 10.001 (+0.011 %) | 0.164 |
+| ff_hot | 99.976 / 99.986 (-0.019 %) | 0.0112 | 33.331 / 33.335 (-0.001 %) | 0.0441 | 10.002 / 10.001 (+0.015 %) | 0.164 |
 
 ## Application notes
 
