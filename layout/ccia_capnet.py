@@ -6,10 +6,8 @@ import os
 import re
 import sys
 
-import gdstk
-
 from ccia_core import row_width
-from draw import RING, RING_GAP, ROW_GAP, TRACK, Layout, mim, place_group, snap, stack
+from draw import RING, RING_GAP, ROW_GAP, TRACK, Layout, mim, place_group, snap, stack, write_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -348,12 +346,7 @@ def build():
 
 
 def main():
-    path = os.path.join(ROOT, "build", "gds", "ccia_capnet.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library = gdstk.Library()
-    library.add(build().cell)
-    library.write_gds(path)
-    print(f"wrote {os.path.relpath(path, ROOT)}")
+    write_gds(build())
 
 
 if __name__ == "__main__":

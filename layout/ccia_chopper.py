@@ -1,11 +1,8 @@
 """Layout of ccia_chopper, four low-Vt transmission gates in one mirrored row: writes build/gds/ccia_chopper.gds."""
 
-import os
 import sys
 
-import gdstk
-
-from draw import BUS, RING, RING_GAP, Layout, Ring, contact_column, snap
+from draw import BUS, RING, RING_GAP, Layout, Ring, contact_column, snap, write_gds
 
 # One finger per device, w and l in um as in ip/ccia_chopper.spice. The strips are wider than the
 # contact needs, so that a gate pad clears the c or d strip that runs down beside it (pitch 0.78 in
@@ -155,13 +152,7 @@ def build():
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    path = os.path.join(root, "build", "gds", "ccia_chopper.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library = gdstk.Library()
-    library.add(build().cell)
-    library.write_gds(path)
-    print(f"wrote {os.path.relpath(path, root)}")
+    write_gds(build())
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
 """Layout of ccia_core (ccia_ota and ccia_cmfb), hand placed and wired: writes build/gds/ccia_core.gds."""
 
-import os
 import sys
 
-import gdstk
-
 from draw import (RING, RING_GAP, ROW_GAP, TRACK, Layout, common_row, meander, mim, place_group, resistor, snap,
-                  split_row, stack, strip_width)
+                  split_row, stack, strip_width, write_gds)
 
 # Devices, w and l per finger in um. A pattern lists the fingers from left to right, A for the xp side
 # (fa, o1a, outp) and B for the xn side, so its length is the finger count. Totals must match
@@ -251,13 +248,7 @@ def passives(lay, left):
 
 
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    path = os.path.join(root, "build", "gds", "ccia_core.gds")
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library = gdstk.Library()
-    library.add(build().cell)
-    library.write_gds(path)
-    print(f"wrote {os.path.relpath(path, root)}")
+    write_gds(build())
 
 
 if __name__ == "__main__":

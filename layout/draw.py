@@ -1,6 +1,8 @@
 """Drawing primitives shared by the layout scripts: rectangles, vias and labels, rows of transistor
 fingers with their buses, tap rings, poly resistors, MIM capacitors and vertical tracks."""
 
+import os
+
 import gdstk
 
 LAYERS = {
@@ -344,3 +346,14 @@ def place_group(lay, top_y, specs, ring_kind, ring_net):
     ring = ring_around(lay, rows, ring_kind, ring_net)
     wire_rows(lay, rows, ring)
     return ring, rows
+
+
+def write_gds(lay):
+    """build/gds/CELL.gds with the layout's top cell."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    path = os.path.join(root, "build", "gds", f"{lay.cell.name}.gds")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    library = gdstk.Library()
+    library.add(lay.cell)
+    library.write_gds(path)
+    print(f"wrote {os.path.relpath(path, root)}")
