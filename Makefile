@@ -60,7 +60,7 @@ build/gds/%.gds: layout/%.py layout/draw.py $(STAMP)
 	$(PYTHON) layout/$*.py
 
 # the capacitor array takes its unit counts and gate sizes from the schematic's generator
-build/gds/ccia_capnet.gds: ip/gen_capnet.py layout/ccia_core.py
+build/gds/ccia_capnet.gds: ip/gen_capnet.py
 
 layout: $(LAYOUT)
 

@@ -6,8 +6,7 @@ import os
 import re
 import sys
 
-from ccia_core import row_width
-from draw import RING, RING_GAP, ROW_GAP, TRACK, Layout, mim, place_group, snap, stack, write_gds
+from draw import RING, RING_GAP, ROW_GAP, TRACK, Layout, mim, place_group, row_width, snap, stack, write_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

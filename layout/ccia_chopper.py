@@ -2,7 +2,7 @@
 
 import sys
 
-from draw import BUS, RING, RING_GAP, Layout, Ring, contact_column, snap, write_gds
+from draw import BUS, RING, RING_GAP, Layout, Ring, gate_finger, snap, strip_contacts, write_gds
 
 # One finger per device, w and l in um as in ip/ccia_chopper.spice. The strips are wider than the
 # contact needs, so that a gate pad clears the c or d strip that runs down beside it (pitch 0.78 in
@@ -61,9 +61,7 @@ def diffusion(lay, x, kind, strips, gates, buses):
     # source and drain strips
     for i, net in enumerate(strips):
         cx = x + i * pitch + sd / 2
-        low, high = contact_column(lay, "licon", cx, 0.06, w - 0.06, 0.17, 0.17)
-        lay.rect("li", cx - 0.085, low - 0.08, cx + 0.085, high + 0.08)
-        low, high = contact_column(lay, "mcon", cx, low, high, 0.17, 0.19)
+        low, high = strip_contacts(lay, cx, 0, w)
         if net in ("a", "b"):
             lay.rect("met1", cx - 0.115, low - 0.06, cx + 0.115, buses[net])
         else:
@@ -74,16 +72,7 @@ def diffusion(lay, x, kind, strips, gates, buses):
     pad_y = -0.45
     pads = []
     for j, net in enumerate(gates):
-        gx = x + sd + j * pitch
-        gc = gx + l / 2
-        lay.rect("poly", gx, pad_y, gx + l, w + 0.15)
-        lay.box("poly", gc, pad_y, max(l, 0.33), 0.33)
-        lay.box("licon", gc, pad_y, 0.17, 0.17)
-        lay.box("li", gc, pad_y, max(l, 0.33), 0.33)
-        lay.box("mcon", gc, pad_y, 0.17, 0.17)
-        lay.rect("met1", gc - 0.115, buses[net], gc + 0.115, pad_y + 0.145)
-        lay.via1(gc, buses[net])
-        pads.append(gc)
+        pads.append(gate_finger(lay, x + sd + j * pitch, l, w + 0.15, pad_y, buses[net]))
     lay.rect("npc", pads[0] - 0.185, pad_y - 0.185, pads[-1] + 0.185, pad_y + 0.185)
     return x + width
 

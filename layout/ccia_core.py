@@ -2,8 +2,8 @@
 
 import sys
 
-from draw import (RING, RING_GAP, ROW_GAP, TRACK, Layout, common_row, meander, mim, place_group, resistor, snap,
-                  split_row, stack, strip_width, write_gds)
+from draw import (RING, RING_GAP, ROW_GAP, TRACK, Layout, common_row, meander, mim, place_group, resistor, row_width,
+                  snap, split_row, stack, write_gds)
 
 # Devices, w and l per finger in um. A pattern lists the fingers from left to right, A for the xp side
 # (fa, o1a, outp) and B for the xn side, so its length is the finger count. Totals must match
@@ -150,11 +150,6 @@ def build():
         track = lay.tracks[net]
         lay.label(track["layer"], net, track["x"], max(track["ys"] + ([1.0] if net in ("xp", "xn") else [])))
     return lay
-
-
-def row_width(spec):
-    sd = strip_width(spec["l"], spec["segments"])
-    return sum(len(g) * (sd + spec["l"]) + sd for g, _ in spec["segments"]) + 0.6 * (len(spec["segments"]) - 1)
 
 
 def gm4_resistor(lay, rings):

@@ -101,6 +101,27 @@ def contact_column(lay, layer, cx, y0, y1, size, space):
     return start, start + span
 
 
+def strip_contacts(lay, cx, y0, y1):
+    """licon, li and mcon of one source or drain strip of a diffusion from y0 to y1; returns the mcons' span."""
+    low, high = contact_column(lay, "licon", cx, y0 + 0.06, y1 - 0.06, 0.17, 0.17)
+    lay.rect("li", cx - 0.085, low - 0.08, cx + 0.085, high + 0.08)
+    return contact_column(lay, "mcon", cx, low, high, 0.17, 0.19)
+
+
+def gate_finger(lay, gx, l, top, pad_y, bus_y):
+    """Poly gate from its contacted pad at pad_y up to top, wired on met1 to a met2 bus at bus_y below;
+    returns its centre."""
+    gc = gx + l / 2
+    lay.rect("poly", gx, pad_y, gx + l, top)
+    lay.box("poly", gc, pad_y, max(l, 0.33), 0.33)
+    lay.box("licon", gc, pad_y, 0.17, 0.17)
+    lay.box("li", gc, pad_y, max(l, 0.33), 0.33)
+    lay.box("mcon", gc, pad_y, 0.17, 0.17)
+    lay.rect("met1", gc - 0.115, bus_y, gc + 0.115, pad_y + 0.145)
+    lay.via1(gc, bus_y)
+    return gc
+
+
 def strip_width(l, segments):
     """Gates shorter than their contact pad get wider strips where neighbours differ, to keep the pads apart."""
     gates = [net for segment_gates, _ in segments for net in segment_gates]
@@ -133,21 +154,11 @@ class Row:
             lay.rect("diff", cursor, y, cursor + width, y + w)
             for i, net in enumerate(strips):
                 cx = cursor + i * pitch + sd / 2
-                low, high = contact_column(lay, "licon", cx, y + 0.06, y + w - 0.06, 0.17, 0.17)
-                lay.rect("li", cx - 0.085, low - 0.08, cx + 0.085, high + 0.08)
-                low, _ = contact_column(lay, "mcon", cx, low, high, 0.17, 0.19)
+                low, _ = strip_contacts(lay, cx, y, y + w)
                 lay.rect("met1", cx - 0.115, low - 0.06, cx + 0.115, self.top[net])
                 lay.via1(cx, self.top[net])
             for j, net in enumerate(segment_gates):
-                gx = cursor + sd + j * pitch
-                gc = gx + l / 2
-                lay.rect("poly", gx, pad_y, gx + l, y + w + 0.15)
-                lay.box("poly", gc, pad_y, max(l, 0.33), 0.33)
-                lay.box("licon", gc, pad_y, 0.17, 0.17)
-                lay.box("li", gc, pad_y, max(l, 0.33), 0.33)
-                lay.box("mcon", gc, pad_y, 0.17, 0.17)
-                lay.rect("met1", gc - 0.115, self.bottom[net], gc + 0.115, pad_y + 0.145)
-                lay.via1(gc, self.bottom[net])
+                gc = gate_finger(lay, cursor + sd + j * pitch, l, y + w + 0.15, pad_y, self.bottom[net])
                 pads.append((gc, net))
             cursor += width + 0.6
         # neighbouring gates of one net share their pads
@@ -331,6 +342,11 @@ def stack(lay, x, y, low, high):
     """Vias from met1 (1) up to met4 (4) at one point."""
     for level in range(low, high):
         (lay.via1, lay.via2, lay.via3)[level - 1](x, y)
+
+
+def row_width(spec):
+    sd = strip_width(spec["l"], spec["segments"])
+    return sum(len(g) * (sd + spec["l"]) + sd for g, _ in spec["segments"]) + 0.6 * (len(spec["segments"]) - 1)
 
 
 def place_group(lay, top_y, specs, ring_kind, ring_net):
