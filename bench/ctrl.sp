@@ -95,7 +95,7 @@ Xgates clk rst_n range mid rrl gsettle ghi glo gfreeze gclear vdd vss ccia_ctrl_
 * The gate view against the cells: the time that each output differs, in periods, summed over the
 * five outputs from 20 us, once hi and lo have followed the pins through reset (the cells' range
 * synchronisers have no reset, and start where the operating point leaves them). One decision taken
-* apart is a whole period; the views' edges lie a few ns apart, about 0.001 period an edge.
+* apart is a whole period; the views' edges lie some ns apart, about 0.002 period an edge.
 .meas tran view_settle integ par('abs(v(settle) - v(gsettle))') from=20u to=170u
 .meas tran view_hi integ par('abs(v(hi) - v(ghi))') from=20u to=170u
 .meas tran view_lo integ par('abs(v(lo) - v(glo))') from=20u to=170u

@@ -37,7 +37,7 @@ First review
      - serious
      - Low-Vt gates (nfet_01v8_lvt, pfet_01v8_lvt) in CHin, CHfb, the range switches and the PMOS half
        of CHout, sized for 1 kOhm from 0.3 V to 1.3 V at ss_cold.
-     - bench switch_ron, row switch_ron; thd_lo and gain_hi at ss_cold
+     - bench chopper_ron (every gate of the drawn chopper), row switch_ron; thd_lo and gain_hi at ss_cold
    * - R4
      - Unchopped cascodes after CHout leave about 100 uV of residual offset (3 sigma).
      - serious

@@ -104,12 +104,12 @@ def test_report_older_than_its_sources_fails(tmp_path):
 # Netlist
 
 
-def netlist_of(definition="flow_netlist.def"):
+def netlist_of(definition="flow_netlist.def", liberty=None):
     return flow.spice_netlist(
         read_case("flow_netlist.v"),
         read_case(definition),
         read_case("flow_kit.spice"),
-        read_case("flow_kit.lib"),
+        liberty if liberty is not None else read_case("flow_kit.lib"),
         "tests/cases/flow_netlist.v",
     )
 
@@ -193,17 +193,13 @@ def test_gate_view_bridges_ports_and_maps_each_cell():
 def test_gate_view_fails_on_a_cell_missing_from_the_liberty():
     liberty = read_case("flow_kit.lib").replace('cell ("kit__inv_1")', 'cell ("kit__other_1")')
     with pytest.raises(FlowError, match="kit__inv_1 is not in the kit's Liberty"):
-        flow.spice_netlist(
-            read_case("flow_netlist.v"), read_case("flow_netlist.def"), read_case("flow_kit.spice"), liberty, "x"
-        )
+        netlist_of(liberty=liberty)
 
 
 def test_gate_view_fails_on_an_output_without_function():
     liberty = read_case("flow_kit.lib").replace('function : "(!A)";', "")
     with pytest.raises(FlowError, match="no function"):
-        flow.spice_netlist(
-            read_case("flow_netlist.v"), read_case("flow_netlist.def"), read_case("flow_kit.spice"), liberty, "x"
-        )
+        netlist_of(liberty=liberty)
 
 
 def test_liberty_flop_with_enable_and_clear():
