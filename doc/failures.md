@@ -43,6 +43,10 @@ weak inversion, where the same ratio costs less Vsg. The margin is now 53 mV.
 
 **Top sources with 0.14 V of Vsd at ss_cold.** The replica's margin resistor was too short; it is now 0.35 um by 380 um, for 0.23 V.
 
+The figures of the next four entries are from `signoff sim signoff/pocketbridgeamp.toml` (gain_hi,
+gain_mid and gain_lo at ss_cold, top at tt) and `signoff extract signoff/ccia_capnet.toml ccia_capnet`
+on the layout as it stood at each step, and from the CI runs they name.
+
 **The drawn capacitor network lost 0.3 % of gain at ss_cold.** With the first drawn array in every
 bench, gain_hi fell from 99.233 to 98.932, gain_mid to 32.969 and gain_lo to 9.896, below the 1 %
 gain-error rows. Two things added up. Every ratio read about 0.12 % low, because a feedback unit's
@@ -229,7 +233,8 @@ followed the CPU time. Against e21991a (160 CPU minutes, before the loop) every 
 whole IP cost 1.4 to 1.7 times as much, and the loop's own benches and fault added 28 CPU minutes.
 The cause was the routed logic's standard cells, which every transient of the whole IP simulated in
 transistors: 474 BSIM4 instances against the analog blocks' few hundred, about two thirds of each
-run's CPU time. The flops were already as few as the sequencing allows.
+run's CPU time (the gain_hi deck at tt took 28 CPU seconds with settle, hi and lo from ideal sources
+against 93 with the cells, before the loop). The flops were already as few as the sequencing allows.
 
 Fix: flow.py writes a second view of the same routed instances, ccia_ctrl_gates, with every cell as
 XSPICE gates and flops built from its Liberty function (d_lut tables and d_dff), bridged to the
@@ -239,6 +244,8 @@ cells, because power counts the logic's supply current. The ctrl bench runs both
 on the same pins, and row ctrl_gate_view holds the time that any output differs to 0.5 periods (it
 reads 0.022 to 0.025, the gate view's edges some ns later than the cells'). The planted fault
 gate_order writes the tables in the wrong bit order and is caught there (13.5 periods at tt). The
+gain_hi deck at tt takes 38 CPU seconds with the gates against 72 with the cells (`signoff sim` at tt,
+with at most one other run on the machine). The
 CI run of main 36e335d took 20 min 54 s and 117 CPU minutes, with every row as before to the printed
 digits but thd_hi (-79.9 dB against -79.7 dB at ss_cold) and the restart tones. The last six
 minutes are the three top runs of reset_trap one after another on one core.
