@@ -373,9 +373,9 @@ step and are covered by the CI run of main 7a7bac1. D4 and D5 concern the second
      - serious
      - One extraction of a small form of the array was timed before its form was fixed (1.25 s for
        89 MIM units); no block has more than a few fingers a device.
-     - the final extractions, 1 s to 2 s each (287 MIM units in ccia_capnet), 31 of them in that
-       CI run, which took 23 min 50 s and 133 CPU minutes (table of runs and extractions in the
-       README, Simulation time)
+     - the final extractions, 1 s to 2 s each (287 MIM units in ccia_capnet), 27 of them in that
+       CI run, which took 23 min 50 s and 133 CPU minutes, and in the CI run of main 7913142, 24 min
+       56 s and 142 CPU minutes (its table of runs and extractions in the README, Simulation time)
    * - D4
      - The common-mode repair must include Gm4's current.
      - serious

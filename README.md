@@ -44,8 +44,9 @@ is 0.
 
 ## Results
 
-Every figure below is from the CI run of main 7a7bac1 (`.ci/run` in a clean clone, which runs `make
-test` and with it `signoff run` on every configuration in signoff/). It ended SIGNOFF PASS for
+Every figure below is from the CI run of main 7913142 (`.ci/run` in a clean clone, which runs `make
+test` and with it `signoff run` on every configuration in signoff/), whose spec/values.csv is the
+same, value for value, as that of the CI run of main 7a7bac1, from which the datasheet was made. It ended SIGNOFF PASS for
 pocketbridgeamp, ccia_capnet and ccia_chopper and SIGNOFF OPEN for ccia_core on its one pending row.
 Where a row holds at every corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C). ccia_core (with Gm4), ccia_capnet and ccia_chopper are drawn, and
@@ -121,7 +122,7 @@ the differential output, peak to peak, from a DFT over whole clock periods:
 | Time that an output of the gate view differs from the standard cells', summed over the five outputs | at most 0.5 periods | 0.025 | ff_hot | ctrl | routed logic, both views |
 
 With rrl at 0 the same 30 offset samples read 61.4 mVppd on average and 195.1 mVppd at most
-(`make ripple-off` in the clone of the CI run, 18 CPU minutes and 2 min 31 s with 8 runs at a time).
+(`make ripple-off` in the clone of the CI run of 7a7bac1, 18 CPU minutes and 2 min 31 s with 8 runs at a time).
 The loop takes that worst sample, sample 11, from 195.1 mVppd to 0.93 mVppd (a factor of 211) and the
 worst of the 30 from 195.1 mVppd to 3.22 mVppd (sample 25), 35.7 dB. The samples draw other values
 than in earlier runs, because the drawn blocks' extracted devices draw their own mismatch. The low range's loop is the slowest (M3 of the design review): its time constant is
@@ -137,7 +138,7 @@ The other rows of the design's own:
 | Output ripple after power-up at full-scale input (chopper-edge glitches) | at most 340 mVppd | 111.9 mVppd | tt | top |
 | Pseudo-resistor, 10 mV across | 1 GOhm to 5 GOhm | 1.58 GOhm to 3.24 GOhm | ff_hot, ss_cold | rb |
 | Amplifier inputs against vcmi, clock held | at most 10 mV | 3.89 mV | ff_hot | noise_hi, stability |
-| Chopper gate on-resistance, 0.3 V to 1.3 V, extracted chopper | at most 1 kOhm | 946 Ohm | ss_cold | switch_ron |
+| Chopper gate on-resistance, 0.3 V to 1.3 V, worst of the four gates, extracted chopper | at most 1 kOhm | 946 Ohm | ss_cold | chopper_ron |
 | Output-chopper dead time | 3 ns to 10 ns | 3.60 ns to 8.48 ns | ff_hot, ss_cold | clkgen |
 | Smallest Vds - Vdsat in the amplifier | at least 0 mV | 39.1 mV | ff_hot | ota_op |
 | Source-drain voltage of the input pair's tail | at least 0.15 V | 0.241 V | ff_hot | ota_op |
@@ -201,52 +202,53 @@ loop.
 
 doc/layout_ccia_core.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
 writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet, written by `make
-datasheet` in that clone from its sign-off run, with the curves of its own runs at tt.
+datasheet` in the clone of 7a7bac1 from its sign-off run, with the curves of its own runs at tt.
 
 ### Simulation time
 
-The CI run above took 23 min 50 s on 8 cores and 133 CPU minutes (user time of `/usr/bin/time`
-around `.ci/run`): about a minute for the charts, the layouts and the flow, 12.5 minutes for the
+The CI run above took 24 min 56 s on 8 cores and 142 CPU minutes (user time of `/usr/bin/time`
+around `.ci/run`): about a minute for the charts, the layouts and the flow, 13.8 minutes for the
 rows of pocketbridgeamp.toml, with pytest and the three drawn blocks' configurations beside them, and
-10.3 minutes for its planted faults. That is within the specification's aim of 30 minutes and the
+10.0 minutes for its planted faults. That is within the specification's aim of 30 minutes and the
 project's budget of 180 CPU minutes. The CPU seconds of its ngspice runs, read from /proc every 2 s
 while it ran (runs shorter than that are missed):
 
 | Runs | Corners | Samples | Count | CPU s each | CPU s in all |
 |---|---|---|---|---|---|
-| offset | tt | 30 | 30 | 30 to 49 | 1079 |
-| thd_hi, thd_lo | 3 each | | 6 | 180 to 211 | 1177 |
-| model (seven runs a corner) | 3 | | 21 | 1 to 171 | 1047 |
-| top | 3 | | 3 | 240 to 280 | 763 |
-| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 45 to 73 | 512 |
-| thd_mid | ss_cold | | 1 | 152 | 152 |
-| ripple_lo | tt | 4 | 4 | 58 to 68 | 251 |
-| rrl_restart | tt | 2 | 2 | 83 to 86 | 169 |
-| clkgen, ctrl | 3 each | | 6 | 38 to 58 | 272 |
-| noise_hi, stability (both configurations), ota_op, rb, switch_ron, cap_ratio, chopper_ron | 3 each | | 24 | under 16 | 68 |
-| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 45 to 64 | 318 |
-| fault gain_unit_model (model) | 3 | | 21 | 1 to 86 | 688 |
-| fault reset_trap (top) | 3 | | 3 | 179 to 219 | 586 |
-| fault rrl_open (ripple_lo) | tt | 4 | 4 | 47 to 68 | 220 |
-| fault gate_order (ctrl) | 3 | | 3 | 47 to 62 | 168 |
-| charts, pytest and the tools | | | | | 204 |
-| all | | | | | 7674 |
+| offset | tt | 30 | 30 | 33 to 60 | 1336 |
+| thd_hi, thd_lo | 3 each | | 6 | 245 to 279 | 1560 |
+| model (seven runs a corner) | 3 | | 21 | 1 to 155 | 1100 |
+| top | 3 | | 3 | 232 to 258 | 728 |
+| gain_hi, gain_lo, gain_mid | 3 each | | 9 | 42 to 76 | 518 |
+| thd_mid | ss_cold | | 1 | 156 | 156 |
+| ripple_lo | tt | 4 | 4 | 50 to 65 | 226 |
+| rrl_restart | tt | 2 | 2 | 76 to 85 | 160 |
+| clkgen, ctrl | 3 each | | 6 | 34 to 51 | 261 |
+| noise_hi, stability (both configurations), ota_op, rb, cap_ratio, chopper_ron (both configurations) | 3 each | | 24 | under 16 | 73 |
+| faults gain_unit, group_split (gain_hi, gain_mid) | 3 each | | 6 | 48 to 54 | 308 |
+| fault gain_unit_model (model) | 3 | | 21 | 1 to 87 | 644 |
+| fault reset_trap (top) | 3 | | 3 | 150 to 214 | 571 |
+| fault rrl_open (ripple_lo) | tt | 4 | 4 | 43 to 58 | 205 |
+| fault gate_order (ctrl) | 3 | | 3 | 55 to 57 | 168 |
+| charts, pytest and the tools | | | | | 161 |
+| all | | | | | 8175 |
 
-Magic extracted a drawn block 31 times, each in 1 s to 2 s: ccia_core, ccia_capnet and ccia_chopper
+Magic extracted a drawn block 27 times, each in 1 s to 2 s: ccia_core, ccia_capnet and ccia_chopper
 once for pocketbridgeamp.toml and again in each of the five fault copies that simulate them (gain_unit,
 gain_unit_model, group_split, reset_trap, rrl_open), all three once for ccia_core.toml and again for
 pair_gate, ccia_capnet once for its configuration and again for capnet_cross, and ccia_chopper once.
+The same circuits cost different CPU time from run to run on this machine: the THD runs took 180 to
+211 CPU seconds in the CI run of 7a7bac1 (23 min 50 s and 133 CPU minutes) and 245 to 279 here.
 Against the CI run of main 36e335d (20 min 54 s and 117 CPU minutes, input network as schematics),
-a transient of the whole IP costs the same or up to 17 % more with the extracted input network (the
-top runs 240 to 280 CPU seconds against 205 to 238), and the model's loop-gain run (blocks_ac, four
-capnet instances in one .ac deck) takes 57 to 171 CPU seconds against 43 to 46. Every
+the top runs took 240 to 280 CPU seconds in the run of 7a7bac1 against 205 to 238, and the model's
+loop-gain run (blocks_ac, four capnet instances in one .ac deck) 57 to 171 against 43 to 46. Every
 transient bench of the whole IP but the top bench simulates the routed logic as XSPICE gates
 (ccia_ctrl_gates), which took CI from 282 CPU minutes (CI run of main 75f8b47, the logic's standard
 cells in every such bench) to 117 on main 36e335d: an offset sample took 29 to 44 CPU seconds there
 against 101 to 152, a THD run 192 to 208 against 602 to 722, and the gain_hi deck at tt 38 CPU seconds
 against 72 with the cells (`signoff sim` at tt, with at most one other run on the machine). The top
 bench keeps the cells, because its power row counts the logic's supply current, and so do the ctrl
-bench's rows. The machine is busy (6.4 to 7.9 of its 8 cores in each minute) until the faults are
+bench's rows. The machine is busy (5.2 to 7.9 of its 8 cores in each minute) until the faults are
 half done. signoff runs the faults side by side, each at its corners one after another, so reset_trap
 (three top runs with the logic in cells) takes the last six minutes on one core.
 `make datasheet` took 9.8 CPU minutes in the clone of 7a7bac1 after its CI run (5 min 50 s with up
