@@ -377,7 +377,8 @@ step and are covered by the CI run of main 7a7bac1. D4 and D5 concern the second
        CI run, which took 23 min 50 s and 133 CPU minutes, and in the CI run of main 7913142, 24 min
        56 s and 142 CPU minutes (its table of runs and extractions in the README, Simulation time)
    * - D4
-     - The common-mode repair must include Gm4's current.
+     - The output common mode sits above vdd/2 at every corner (README, Ports) and no row holds it;
+       the common-mode repair must include Gm4's current.
      - serious
      - open: the current-balance fix comes with the drawn ccia_bias and ccia_rrl
      - not yet

@@ -111,7 +111,8 @@ PINS = [
     ("vss", "supply", "ground"),
     ("inp", "input", "bridge output, positive side"),
     ("inn", "input", "bridge output, negative side"),
-    ("outp", "output", "differential output, positive side, common mode vdd/2"),
+    ("outp", "output", "differential output, positive side, common mode 49 mV to 94 mV above vdd/2 "
+              "(0.904 V at ss_cold to 1.039 V at ff_hot, ota_op)"),
     ("outn", "output", "differential output, negative side"),
     ("clk", "input", "200 kHz chopper clock, duty 50 % within 0.2 %"),
     ("range", "input", "static; 1 selects gain 100 (high range)"),

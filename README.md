@@ -329,7 +329,7 @@ p2 and p1, so it switches in the middle of the 3.6 ns to 8.5 ns dead time.
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | inp, inn | input | bridge outputs, common mode near vdd/2, 5 kOhm bridge |
-| outp, outn | output | differential output, 1.6 Vppd full scale, common mode vdd/2, up to 2 pF on each side |
+| outp, outn | output | differential output, 1.6 Vppd full scale, common mode 49 mV to 94 mV above vdd/2 (0.904 V at ss_cold to 1.039 V at ff_hot, ota_op in the sign-off run of main 395c8ae), up to 2 pF on each side |
 | clk | input | 200 kHz chopper clock, 50 % duty within 0.2 % |
 | range | input | static; 1 selects the high range (gain 100) |
 | mid | input | static, read while range is 0; 1 selects the mid range (gain 100/3), 0 the low range (gain 10) |

@@ -11,7 +11,8 @@ out of the signal band.
 - Three gain ranges selected by two pins: 100 (40 dB), 100/3 (30.5 dB) and 10 (20 dB).
 - Chopping at 200 kHz from an external clock, with the non-overlapping phases made inside.
 - Amplifies DC: the bridge connects directly to the input chopper, with no trim of offset or gain.
-- Differential output of 1.6 Vppd at full scale around vdd/2, for loads up to 2 pF a side.
+- Differential output of 1.6 Vppd at full scale around a common mode just above vdd/2, for loads up
+  to 2 pF a side.
 - One supply of 1.62 V to 1.98 V and a 5 uA reference current, -40 C to 85 C.
 - Reset and range changes are sequenced on chip, so no differential charge is trapped on the input
   capacitors.
@@ -257,7 +258,7 @@ the error of the mean of both sides against the nominal ratio and the cross term
 Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
 figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
 through the bridge in each chopper phase, so the source resistance lowers the gain a little: e_s in
-the model table, 0.43 % to 0.58 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
+the model table, 0.55 % to 0.71 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
 bridge of other resistance moves the gain in proportion to its leg resistance.
 
 ### Clock
