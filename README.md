@@ -46,7 +46,7 @@ is 0.
 
 Every figure below is from the CI run of main 7913142 (`.ci/run` in a clean clone, which runs `make
 test` and with it `signoff run` on every configuration in signoff/), whose spec/values.csv is the
-same, value for value, as that of the CI run of main 7a7bac1, from which the datasheet was made. It ended SIGNOFF PASS for
+same, value for value, as that of the CI run of main 7a7bac1. It ended SIGNOFF PASS for
 pocketbridgeamp, ccia_capnet and ccia_chopper and SIGNOFF OPEN for ccia_core on its one pending row.
 Where a row holds at every corner, the figure is the worst of tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C) and ff_hot (1.98 V, 85 C). ccia_core (with Gm4), ccia_capnet and ccia_chopper are drawn, and
@@ -201,8 +201,13 @@ loop.
 ![ccia_core as drawn](doc/layout_ccia_core.png)
 
 doc/layout_ccia_core.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
-writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet, written by `make
-datasheet` in the clone of 7a7bac1 from its sign-off run, with the curves of its own runs at tt.
+writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet. Its curves are
+from `make datasheet` in the clone of 7a7bac1, with the curve runs at tt and that clone's sign-off run.
+Its tables were written by `python3 -m pocketbridgeamp.datasheet tables --commit 395c8ae` (the step
+of `make datasheet-tables`, naming the run's commit) from the sign-off run of main 395c8ae (`make
+signoff` in a clean clone, SIGNOFF PASS for pocketbridgeamp, spec 50 of 50, faults 7 of 7) and from
+`make ripple-off` in the same clone at a195fe6, which differs from 395c8ae in documents and the
+generator's pin text alone.
 
 ### Simulation time
 

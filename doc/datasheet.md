@@ -12,7 +12,8 @@ out of the signal band.
 - Three gain ranges selected by two pins: 100 (40 dB), 100/3 (30.5 dB) and 10 (20 dB).
 - Chopping at 200 kHz from an external clock, with the non-overlapping phases made inside.
 - Amplifies DC: the bridge connects directly to the input chopper, with no trim of offset or gain.
-- Differential output of 1.6 Vppd at full scale around vdd/2, for loads up to 2 pF a side.
+- Differential output of 1.6 Vppd at full scale around a common mode just above vdd/2, for loads up
+  to 2 pF a side.
 - One supply of 1.62 V to 1.98 V and a 5 uA reference current, -40 C to 85 C.
 - Reset and range changes are sequenced on chip, so no differential charge is trapped on the input
   capacitors.
@@ -92,7 +93,7 @@ freeze, so allow about 130 us there (the freeze and 4 time constants) for the to
 |---|---|---|
 | inp | input | bridge output, positive side |
 | inn | input | bridge output, negative side |
-| outp | output | differential output, positive side, common mode vdd/2 |
+| outp | output | differential output, positive side, common mode 49 mV to 94 mV above vdd/2 (0.904 V at ss_cold to 1.039 V at ff_hot, ota_op) |
 | outn | output | differential output, negative side |
 | clk | input | 200 kHz chopper clock, duty 50 % within 0.2 % |
 | range | input | static; 1 selects gain 100 (high range) |
@@ -134,7 +135,7 @@ corners and not limits of a production test. The limit is the specification's ro
 holds at every corner, or the design's own row where it says so.
 
 Every row comes from the sign-off run of `signoff run signoff/pocketbridgeamp.toml` at commit
-7a7bac1. The source column names the bench and its netlist: "extracted" names the drawn blocks
+395c8ae. The source column names the bench and its netlist: "extracted" names the drawn blocks
 that the bench simulated from their extracted layouts (Magic, capacitance only), the other blocks
 being simulated from their schematics, and "schematic" means that the bench holds no drawn block. The routed control logic is
 simulated in the kit's standard cells in the top bench (power, start-up) and as XSPICE gates written
@@ -293,7 +294,7 @@ and the raw peak to peak with the glitches. The samples with rrl at 1 are those 
 `make ripple-off` runs the same bench and seeds with rrl at 0, so a sample number stands for the
 same mismatch in both columns.
 
-| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 7a7bac1 | rrl = 0, make ripple-off, commit 4e41b1d+changes |
+| Output ripple, balanced bridge, high range (mVppd) | rrl = 1, sign-off run, commit 395c8ae | rrl = 0, make ripple-off, commit a195fe6 |
 |---|---|---|
 | 200 kHz tone, mean | 1.301 | 61.41 |
 | 200 kHz tone, worst | 3.219 (sample 25) | 195.1 (sample 11) |
@@ -326,9 +327,9 @@ The drawn blocks, each checked for DRC and LVS and extracted in a sign-off confi
 
 | Block | Area (um2) | DRC, LVS and extraction in | Commit |
 |---|---|---|---|
-| ccia_core | 41,489 | signoff/ccia_core.toml | 7a7bac1 |
-| ccia_capnet | 21,469 | signoff/ccia_capnet.toml | 7a7bac1 |
-| ccia_chopper | 665 | signoff/ccia_chopper.toml | 7a7bac1 |
+| ccia_core | 41,489 | signoff/ccia_core.toml | 395c8ae |
+| ccia_capnet | 21,469 | signoff/ccia_capnet.toml | 395c8ae |
+| ccia_chopper | 665 | signoff/ccia_chopper.toml | 395c8ae |
 
 ccia_bias, ccia_clkgen and ccia_rrl are not drawn yet, and neither is the whole IP as a macro, so the
 area of the whole IP is not known yet.
@@ -362,7 +363,7 @@ the error of the mean of both sides against the nominal ratio and the cross term
 Connect the bridge outputs directly to inp and inn, with the bridge's common mode near vdd/2. Every
 figure above is simulated with 2.5 kOhm legs (a 5 kOhm bridge). The input capacitors are charged
 through the bridge in each chopper phase, so the source resistance lowers the gain a little: e_s in
-the model table, 0.43 % to 0.58 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
+the model table, 0.55 % to 0.71 % in the high range with 2.5 kOhm legs, close to 4 f_ch R_leg C_in. A
 bridge of other resistance moves the gain in proportion to its leg resistance.
 
 ### Clock
