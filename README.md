@@ -201,13 +201,9 @@ loop.
 ![ccia_core as drawn](doc/layout_ccia_core.png)
 
 doc/layout_ccia_core.png is drawn by `make layout-picture` (layout/plot.py) from the GDS that layout/ccia_core.py
-writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet. Its curves are
-from `make datasheet` in the clone of 7a7bac1, with the curve runs at tt and that clone's sign-off run.
-Its tables were written by `python3 -m pocketbridgeamp.datasheet tables --commit 395c8ae` (the step
-of `make datasheet-tables`, naming the run's commit) from the sign-off run of main 395c8ae (`make
-signoff` in a clean clone, SIGNOFF PASS for pocketbridgeamp, spec 50 of 50, faults 7 of 7) and from
-`make ripple-off` in the same clone at a195fe6, which differs from 395c8ae in documents and the
-generator's pin text alone.
+writes. doc/corners.md has the supply crossings. doc/datasheet.md is the datasheet: its tables come
+from the sign-off run of main 395c8ae and its curves from `make datasheet` in the clone of 7a7bac1,
+and each table and caption names its run.
 
 ### Simulation time
 
